@@ -1,0 +1,158 @@
+..
+   ==========================================================
+   design_review.rst
+   Failing cases found in the plan, with fixes
+   ==========================================================
+
+=====================
+Gorvel design review
+=====================
+
+The Gorvel plan (Gorvel architecture) went through one design review before
+any design work, and findings DR1 to DR8 come from it (Design review of the
+plan). DR9, DR10 and DR11 came later from a reading of the plan and the
+specification, in which nothing was simulated. Each finding keys one row of
+the table below, and the table is kept up to date as the steps in the order
+of work (Gorvel architecture, section 14) land. Nothing has been
+simulated or signed off yet except where a row says so.
+
+--------------
+1. Findings
+--------------
+
+The findings, their fixes and the tests that cover them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - DR1
+     - The stock sky130hd tap script staggers the taps of alternate rows, so
+       a double-height cell meets a tap every 13.8 um and nothing wider than
+       13.34 um can be placed. Every 4-bit bank (14 to 18 um) then fails
+       detailed placement, and the tour block and the study fail with it.
+     - high
+     - flow/tapcell.tcl places the taps of every row in the same columns,
+       27.6 um apart, which keeps the stock tap count and a tap distance of
+       13.8 um. The specification's cell width limit is 20 um. DR11 later
+       sets the pitch from the bank width.
+     - Not built yet. Step 3 places the widest bank in the tour block, which
+       must pass check_placement clean.
+   * - DR2
+     - Magic extracts an nFET narrower than 0.42 um as
+       sky130_fd_pr__special_nfet_01v8, which netgen does not merge with
+       sky130_fd_pr__nfet_01v8. A CDL that names a 0.36 um device
+       nfet_01v8 fails LVS, and ngspice finds no model for it.
+     - high
+     - The CDL names such devices sky130_fd_pr__special_nfet_01v8, as the
+       kit's CDL does. The CDL reader in gorvel_place accepts both names and
+       rejects a plain sky130_fd_pr__nfet_01v8 under 0.42 um.
+     - Three ctest cases of the reader, in which 0.36 um special_nfet_01v8
+       and 0.42 um nfet_01v8 are accepted and 0.36 um plain nfet_01v8 is
+       rejected. Also signoff lvs on gorvel__dfxtp_1, whose pass-gate nFETs
+       are 0.36 um special_nfet_01v8.
+   * - DR3
+     - Cells contain no taps and only the li1 pins and the rails were
+       labelled. VPB and VNB then reach nothing in the extracted layout
+       while the schematic ties all bulks to them, and LVS fails on all
+       cells.
+     - high
+     - The writer in gorvel_place labels VPB on the n-well and VNB on the
+       pwell under each NMOS row, with the port indices used in the kit. Double-height
+       cells list their split VGND and VNB under ``joined``.
+     - signoff lvs on gorvel__dfxtp_1. The ``joined`` list for the
+       double-height cells is not built yet (step 2).
+   * - DR4
+     - Loading the PDK models takes 6 to 7 s per ngspice process, and the
+       tables and constraint searches need about 27,500 transients over the
+       two corners. With one process per simulation, characterisation alone
+       takes hours and CI cannot end within 60 minutes.
+     - high
+     - One ngspice session per cell and corner, which steps through its
+       points with alter and alterparam. All bits of a bank share one
+       transient, and a constraint search takes its bracket from one
+       multi-cycle transient before secant steps to 1 ps.
+     - Not built yet. Step 4 runs a timed pilot on the extracted
+       gorvel__mbdfxtp4_1 and records it in reports/char_time.csv. CI prints
+       the wall time of each stage now.
+   * - DR5
+     - A clock node draws C VDD\ :sup:`2` once per cycle, which is half of
+       that per edge, and a data node at 100% activity draws a quarter per
+       edge. The hand figure in the plan, C VDD\ :sup:`2`, sat closer to a bench
+       that divides by N instead of 2N than to a correct bench.
+     - medium
+     - The hand figure is VDD\ :sup:`2` (Cclk/2 + Cdata/4) from the
+       extracted netlist, CLK pin included. The bench must lie within 0.8 to
+       1.5 times it.
+     - Not built yet. Step 6 adds a capacitor-only netlist, on which a bench
+       result off by a factor of 2 in either direction must fail.
+   * - DR6
+     - The signoff arcs check does not simulate setup and hold for a cell with
+       clocked_on_also. A falling-edge setup measured from the rising edge
+       would be half a period wrong while CI stays green.
+     - medium
+     - A project bench places D at the Liberty setup and hold of each bit
+       and each clock edge at both corners. It expects a capture at the
+       value and a disturbance 30% short of it.
+     - Not built yet. Step 7 adds the bench and the wrong-edge fault, which
+       must fail the dual-edge setup and hold rows.
+   * - DR7
+     - Asked for three access points on a pin, z3 moves the pin stub to a
+       free column or widens the cell by a site and returns sat. The boxed-in
+       case that must be unsat would then pass.
+     - medium
+     - gorvel_place reads an optional fixed-geometry file holding a width
+       bound, locked met1 segments and a locked pin column.
+     - tests/cases/boxed_pin asks for three access points and must exit
+       non-zero naming the pin_access group. The tiny-rlimit case must exit
+       non-zero as unknown.
+   * - DR8
+     - When the inverted-clock node to bit 3 is cut, ngspice parks the
+       floating net near 0.36 V and coupling moves it to about 0.73 V by
+       3 ns. Whether bit 3 fails then depends on that voltage.
+     - medium
+     - signoff/gorvel.toml sets rshunt=1e12 in the [spice] options now. This
+       gives every net a defined DC level and moves no figure by a
+       measurable amount.
+     - Not built yet. Step 4 adds the bit 3 fault, which must fail the bit 3
+       capture row while the bits 0 to 2 rows pass. If it does not, the miss
+       is listed.
+   * - DR9
+     - The plan calls gorvel__mbdfxtp4c_1 only a clocked-inverter (C2MOS)
+       bank, which can be built dynamic. With CLK stopped, a master or slave
+       node is left floating and leakage at ss_100C_1v80 can lose the bit,
+       while benches a few clock periods long still pass. The case holds for
+       the plan as written.
+     - high
+     - Storage is specified static, with a clocked keeper on every master
+       and slave node of gorvel__mbdfxtp4c_1. A hold row stores 0 and 1 with
+       CLK stopped at each level for 2 ms at ss_100C_1v80 without rshunt.
+     - Not built yet (step 5). Listed in signoff/pending.
+   * - DR10
+     - Access points are counted in the study and the misses are kept in
+       signoff/pending, but no landing counts them again. A change to
+       gorvel_place or the template that loses an access point would pass
+       CI, and the pending list would drift from the cells. The case holds
+       for the plan as written.
+     - medium
+     - ``make check`` counts OpenROAD access points on the freshly built LEF
+       of every central cell and prints each miss. It fails when the result
+       disagrees with signoff/pending or reports/access.csv.
+     - Not built yet (step 2). Listed in signoff/pending.
+   * - DR11
+     - With aligned taps 27.6 um apart the gap between taps is 27.14 um and
+       holds one 14.72 um bank. Banks then cover at most about 53% of a
+       row, and a block whose flip-flops are 80% of its cell area then cannot be
+       placed above about 67% utilisation, while sky130_fd_sc_hd__dfxtp_1
+       packs three to a gap. The case holds for the numbers in the plan.
+     - high
+     - The tap pitch is set from the drawn bank width so that two banks fit
+       between taps within the specification's 15 um tap-distance limit
+       (about 29.9 um for 14.72 um banks). The study reports placement
+       failures apart from routing failures.
+     - Not built yet (steps 3 and 8). Listed in signoff/pending.

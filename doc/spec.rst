@@ -1,0 +1,207 @@
+..
+   ==========================================================
+   spec.rst
+   Gorvel library specification
+   ==========================================================
+
+=============================
+Gorvel library specification
+=============================
+
+----------
+1. Library
+----------
+
+Gorvel is a library of multi-bit flip-flops for SKY130, drawn as
+double-height banks in the 2.72 um rows of sky130_fd_sc_hd and generated
+from hand-written CDL by gorvel_place. It exists to find which bank topology
+gives the best routability per bit after extraction, measured beside
+sky130_fd_sc_hd__dfxtp_1.
+
+The library is characterised at the two corners below, from the netlist that
+``signoff extract`` writes.
+
+==============  =======  =======  ===============
+Corner          Process  VDD (V)  Temperature (C)
+==============  =======  =======  ===============
+tt_025C_1v80    tt       1.80     25
+ss_100C_1v80    ss       1.80     100
+==============  =======  =======  ===============
+
+----------------
+2. Cell template
+----------------
+
+Double-height cells follow the template below.
+
+=================  ==========================================================
+Item               Value
+=================  ==========================================================
+Site               gorvel_dbl, 0.46 x 5.44 um, CLASS CORE, SYMMETRY Y
+Height             5.44 um (two rows of 2.72 um)
+Rails              met1, 0.48 um wide, full width, over li1 rails. VGND at
+                   y = 0 and y = 5.44 um, VPWR at y = 2.72 um. The met1
+                   rails are never cut.
+Wells              One n-well around the VPWR rail covering both PMOS rows,
+                   labelled VPB. A pwell under each NMOS row, labelled VNB.
+Device rows        nFETs near VGND and pFETs near VPWR in the bottom half,
+                   mirrored about VPWR in the top half
+nFET               sky130_fd_pr__special_nfet_01v8 for W from 0.36 um to
+                   below 0.42 um, sky130_fd_pr__nfet_01v8 from 0.42 um,
+                   L = 0.15 um, under areaid.standardc
+pFET               sky130_fd_pr__pfet_01v8_hvt, W >= 0.42 um, L = 0.15 um
+Gate pitch         0.46 um, with gates on site boundaries and diffusion
+                   contacts on site-column centres
+Pins               li1 vertical stubs at site-column centres
+                   (x = 0.23 + 0.46k um), each crossing at least two met1
+                   tracks (y = 0.17 + 0.34k um) that no in-cell met1 blocks
+In-cell wiring     Poly vertical, li1 in both directions, met1 horizontal on
+                   met1 tracks, nothing above met1
+Taps               None inside a cell
+Cell edge          Every layer except the rails, n-well and implants stays at
+                   least half its spacing rule inside the left and right
+                   edges, so any two cells abut in any flip.
+Width              At most 20 um
+=================  ==========================================================
+
+Signals cross the middle rail on poly, or on li1 where the li1 rail is cut.
+The cell is symmetric about VPWR, so R0 and MX placements are both legal in
+rows made by ``initialize_floorplan -additional_sites gorvel_dbl``.
+
+The single-height reference cell uses the unithd site of sky130_fd_sc_hd,
+with VGND at y = 0 and VPWR at y = 2.72 um.
+
+--------
+3. Cells
+--------
+
+The library contains the cells below. The first five are the central cells,
+and only gorvel__dfxtp_1 is drawn in this release.
+
+===================  ====  =========================================  ======  ========================
+Cell                 Bits  Topology                                   Height  Signal pins
+                                                                      (um)
+===================  ====  =========================================  ======  ========================
+gorvel__dfxtp_1      1     Transmission-gate master-slave, local      2.72    CLK D Q
+                           clock inverters
+gorvel__mbdfxtp2_1   2     Transmission-gate master-slave, one        5.44    CLK D0 D1 Q0 Q1
+                           shared clock inverter pair
+gorvel__mbdfxtp4_1   4     As mbdfxtp2_1, clock driver at the power   5.44    CLK D0..D3 Q0..Q3
+                           optimum
+gorvel__mbdfxtp4c_1  4     Clocked inverters (C2MOS) with clocked     5.44    CLK D0..D3 Q0..Q3
+                           keepers, shared clock pair
+gorvel__mbdfrtp4_1   4     As mbdfxtp4_1, shared active-low           5.44    CLK RESET_B D0..D3 Q0..Q3
+                           asynchronous reset
+gorvel__mbdfxtp4f_1  4     As mbdfxtp4_1, clock driver at the delay   5.44    CLK D0..D3 Q0..Q3
+                           optimum
+gorvel__mbdfxtp4_2   4     As mbdfxtp4_1 with doubled output drive    5.44    CLK D0..D3 Q0..Q3
+gorvel__dedfxtp2_1   2     Dual-edge, a positive and a negative       5.44    CLK D0 D1 Q0 Q1
+                           latch per bit with an output mux on CLK
+===================  ====  =========================================  ======  ========================
+
+Every cell also has the supply and body ports VGND, VNB, VPB and VPWR, in
+the port order of sky130_fd_sc_hd. The transmission-gate flops follow the
+register of Mixed Swing Techniques for Low Energy/Operation Datapath
+Circuits, section 7.1.1 (Figure 48a). The power and delay optima of the
+shared clock driver are found by the buffer-sizing method of the same
+thesis, section 5.2.2.
+
+-------------------------------
+4. Storage and clocking rules
+-------------------------------
+
+Every cell is static. Each storage node has a keeper or a feedback path that
+holds its state with CLK stopped at either level. The transmission-gate
+flops use clocked feedback. For gorvel__mbdfxtp4c_1 this means a clocked
+keeper on every master and slave node, and its hold row stores 0 and 1 with
+CLK stopped at each level for 2 ms at ss_100C_1v80. That row runs without
+rshunt so that only the devices of the cell hold the node.
+
+All bits of a bank share one local clock inverter pair, and the reset of
+gorvel__mbdfrtp4_1 is shared by its four bits.
+
+--------------
+5. Pin access
+--------------
+
+Every input pin of every central cell must have two OpenROAD access points,
+both with the cell alone and with it abutted on each side (by itself and by
+sky130_fd_sc_hd__dfxtp_1, in R0 and MX). Counts are taken one pin at a time
+on a copy of the LEF in which only that pin remains a PIN, because OpenROAD
+keeps only the chosen access point of each pin after ``pin_access``.
+
+The counts are measured again on every landing, on the freshly built LEF.
+``make check`` prints each miss and fails when the result disagrees with
+signoff/pending or reports/access.csv. A pin with fewer than two access
+points is a row in signoff/pending.
+
+------------------------
+6. Taps and placement
+------------------------
+
+sky130_fd_sc_hd__tapvpwrvgnd_1 is placed in every row by flow/tapcell.tcl,
+in columns aligned across all rows. The stock sky130hd script staggers the
+taps of alternate rows, which leaves no more than 13.34 um for a
+double-height cell. The tap pitch is set from the drawn bank width so that
+two banks fit between taps within the 15 um tap-distance limit. For a
+14.72 um bank this gives a pitch of about 29.9 um.
+
+The routability study reports placement failures apart from routing
+failures.
+
+---------------------------------
+7. Figures reported per cell
+---------------------------------
+
+The figures below are reported for each cell and for
+sky130_fd_sc_hd__dfxtp_1 at both corners, after extraction. None has been
+measured in this release.
+
+==============================  ===============================================
+Figure                          Definition
+==============================  ===============================================
+Area per bit                    LEF area divided by the number of bits
+Clock pin capacitance per bit   CLK capacitance from the Liberty file divided
+                                by the number of bits
+Energy per clock edge per bit   Supply energy, CLK pin charge included,
+                                divided by 2N edges and by the bits, at 10%
+                                and 100% data activity with fixed-seed data
+Clock-to-Q                      Each bit, rise and fall, at CLK slew 0.05 ns
+                                and load 0.005 pF, worst bit reported
+Setup and hold                  Each bit and each clock edge used, worst bit
+                                reported
+Access points per pin           OpenROAD count of section 5, alone and abutted
+==============================  ===============================================
+
+At 100% activity the energy bench must lie within 0.8 to 1.5 times the hand
+figure VDD\ :sup:`2` (Cclk/2 + Cdata/4), in which Cclk and Cdata are the
+clock-node and data-node capacitances of the extracted netlist, CLK pin
+included.
+
+-----------------
+8. Planted faults
+-----------------
+
+Each fault below is a ``[[fault]]`` entry that signoff applies as a patch to
+a copy of the project, and each must fail the check named. Only the li1
+spacing fault is in this release.
+
++------------------------------------+-------------------------------------+-------------+
+| Fault                              | Must fail                           | In release  |
++====================================+=====================================+=============+
+| li1_spacing group dropped from     | drc                                 | yes         |
+| gorvel_place                       |                                     |             |
++------------------------------------+-------------------------------------+-------------+
+| Inverted-clock node cut to bit 3   | The bit 3 capture row, while the    | no (step 4) |
+| of gorvel__mbdfxtp4_1              | bits 0 to 2 rows still pass         |             |
++------------------------------------+-------------------------------------+-------------+
+| Falling-edge setup of              | The dual-edge setup and hold rows   | no (step 7) |
+| gorvel__dedfxtp2_1 measured from   |                                     |             |
+| the rising edge                    |                                     |             |
++------------------------------------+-------------------------------------+-------------+
+| Second latch of gorvel__dedfxtp2_1 | logic                               | no (step 7) |
+| capturing on the rising phase      |                                     |             |
++------------------------------------+-------------------------------------+-------------+
+| D0 and D3 exchanged in the CDL of  | logic                               | no (step 4) |
+| gorvel__mbdfxtp4_1                 |                                     |             |
++------------------------------------+-------------------------------------+-------------+

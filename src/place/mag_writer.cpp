@@ -1,0 +1,356 @@
+// ----------------------------------------------------------------------------
+// mag_writer.cpp  Magic .mag and placement report writers
+// ----------------------------------------------------------------------------
+#include "place/mag_writer.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "place/sky130_rules.hpp"
+
+namespace gorvel {
+
+namespace {
+
+using namespace rules;
+
+struct Rect {
+  int left, bottom, right, top;  // nm
+};
+
+struct Label {
+  std::string layer;
+  Rect box;
+  std::string text;
+  int port;
+  std::string use;
+  std::string direction;
+};
+
+// layers in the order Magic paints them: residues before their contacts
+const std::vector<std::string> layerOrder = {"nwell", "pwell",  "ndiff",    "pdiff",  "scnmos",
+                                             "scpmoshvt", "ndiffc", "pdiffc", "poly", "polycont",
+                                             "locali", "viali", "metal1"};
+
+class Drawing {
+public:
+  void add(const std::string &layer, Rect rect) {
+    if (rect.right <= rect.left || rect.top <= rect.bottom)
+      throw std::logic_error("empty rectangle on " + layer);
+    shapes[layer].push_back(rect);
+  }
+  std::map<std::string, std::vector<Rect>> shapes;
+  std::vector<Label> labels;
+};
+
+int deviceWidthNm(const Subckt &cell, int device) {
+  return static_cast<int>(cell.devices[device].width_um * 1000.0 + 0.5);
+}
+
+int trackBottom(int track) { return trackY(track) - mconSize / 2; }
+int trackTop(int track) { return trackY(track) + mconSize / 2; }
+
+// pad levels: licon and poly pad spans
+constexpr int nLiconTop = nPadLiconBottom + liconSize;
+constexpr int pLiconBottom = pPadLiconTop - liconSize;
+constexpr int nPadBottom = nPadLiconBottom - polyPadEnclosureY;
+constexpr int nPadTop = nLiconTop + polyPadEnclosureY;
+constexpr int pPadBottom = pLiconBottom - polyPadEnclosureY;
+constexpr int pPadTop = pPadLiconTop + polyPadEnclosureY;
+constexpr int halfLicon = liconSize / 2;
+constexpr int halfPoly = polyWidth / 2;
+constexpr int padHalfX = halfLicon + polyPadEnclosureX;
+constexpr int mconHalf = mconSize / 2;
+constexpr int met1PadHalfX = mconHalf + met1McEnclosureEnd;
+constexpr int met1PadHalfY = mconHalf + met1McEnclosure;
+constexpr int endEnclosure = 60;
+constexpr int pwellInset = 415;
+constexpr int pwellBottom = 170;
+constexpr int pwellTop = 850;
+
+int portIndex(const Subckt &cell, const std::string &net) {
+  auto found = std::find(cell.ports.begin(), cell.ports.end(), net);
+  if (found == cell.ports.end()) throw std::logic_error("no port " + net);
+  return static_cast<int>(found - cell.ports.begin()) + 1;
+}
+
+Drawing draw(const Subckt &cell, const Layout &layout) {
+  Drawing drawing;
+  const int width = layout.columns * sitePitch;
+
+  // rails, with an mcon in every column
+  drawing.add("metal1", {0, -railHalf, width, railHalf});
+  drawing.add("metal1", {0, rowHeight - railHalf, width, rowHeight + railHalf});
+  drawing.add("locali", {0, -li1RailHalf, width, li1RailHalf});
+  drawing.add("locali", {0, rowHeight - li1RailHalf, width, rowHeight + li1RailHalf});
+  for (int column = 0; column < layout.columns; ++column) {
+    int x = column * sitePitch + sitePitch / 2;
+    drawing.add("viali", {x - mconHalf, -mconHalf, x + mconHalf, mconHalf});
+    drawing.add("viali", {x - mconHalf, rowHeight - mconHalf, x + mconHalf, rowHeight + mconHalf});
+  }
+
+  // wells
+  drawing.add("nwell", {-nwellOverhang, nwellBottom, width + nwellOverhang, rowHeight + nwellOverhang});
+  // pwell under the N row, with a tongue to the rail where VNB is labelled
+  const int labelX = sitePitch + sitePitch / 2;
+  drawing.add("pwell", {pwellInset, pwellBottom, width - pwellInset, pwellTop});
+  drawing.add("pwell", {labelX - halfLicon, -halfLicon, labelX + halfLicon, pwellBottom});
+
+  // gate boundaries per chain, to find diffusion ends
+  std::map<int, int> gateAt;  // boundary -> gate
+  for (size_t g = 0; g < layout.gates.size(); ++g) gateAt[layout.boundary[g]] = g;
+
+  // diffusion regions and their contacts
+  for (size_t r = 0; r < layout.regions.size(); ++r) {
+    const auto &region = layout.regions[r];
+    const auto &plan = layout.regionPlans[r];
+    auto leftGate = gateAt.find(plan.first);
+    auto rightGate = gateAt.find(plan.last + 1);
+    bool hasLeft = leftGate != gateAt.end() && layout.gates[leftGate->second].chain == region.chain;
+    bool hasRight = rightGate != gateAt.end() && layout.gates[rightGate->second].chain == region.chain;
+    // an end contact gets 0.06 um of diffusion beyond it, because the 0.04 um side is below it (licon.5c)
+    int left = hasLeft ? plan.first * sitePitch + halfPoly : plan.first * sitePitch + sitePitch / 2 - halfLicon - endEnclosure;
+    int right = hasRight ? (plan.last + 1) * sitePitch - halfPoly
+                         : plan.last * sitePitch + sitePitch / 2 + halfLicon + endEnclosure;
+
+    for (int row = 0; row < 2; ++row) {
+      bool nRow = row == 0;
+      int leftWidth = 0, rightWidth = 0;
+      if (hasLeft) {
+        const auto &gate = layout.gates[leftGate->second];
+        leftWidth = deviceWidthNm(cell, nRow ? gate.nDevice : gate.pDevice);
+      }
+      if (hasRight) {
+        const auto &gate = layout.gates[rightGate->second];
+        rightWidth = deviceWidthNm(cell, nRow ? gate.nDevice : gate.pDevice);
+      }
+      if (!hasLeft) leftWidth = rightWidth;
+      if (!hasRight) rightWidth = leftWidth;
+      int wide = std::max(leftWidth, rightWidth);
+      auto span = [&](int w) { return nRow ? std::pair{nDiffBottom, nDiffBottom + w} : std::pair{pDiffTop - w, pDiffTop}; };
+      std::string layer = nRow ? "ndiff" : "pdiff";
+      // a narrower neighbour keeps its own width for one poly spacing, so the step stays off the gate
+      int stepLeft = left, stepRight = right;
+      if (leftWidth < wide) {
+        auto [bottom, top] = span(leftWidth);
+        drawing.add(layer, {left, bottom, left + 75, top});
+        stepLeft = left + 75;
+      }
+      if (rightWidth < wide) {
+        auto [bottom, top] = span(rightWidth);
+        drawing.add(layer, {right - 75, bottom, right, top});
+        stepRight = right - 75;
+      }
+      auto [bottom, top] = span(wide);
+      drawing.add(layer, {stepLeft, bottom, stepRight, top});
+    }
+
+    int x = plan.contact * sitePitch + sitePitch / 2;
+    drawing.add("ndiffc", {x - halfLicon, nContactBottom, x + halfLicon, nContactBottom + liconSize});
+    drawing.add("pdiffc", {x - halfLicon, pContactTop - liconSize, x + halfLicon, pContactTop});
+    int nLiBottom = nContactBottom - li1LiconEnclosure;
+    int nLiTop = trackTop(firstTrack);
+    int pLiTop = pContactTop + li1LiconEnclosure;
+    if (region.power) {
+      drawing.add("locali", {x - halfLicon, 0, x + halfLicon, nContactBottom + liconSize + li1LiconEnclosure});
+      drawing.add("locali", {x - halfLicon, pContactTop - liconSize - li1LiconEnclosure, x + halfLicon, rowHeight});
+    } else {
+      drawing.add("locali", {x - halfLicon, nLiBottom, x + halfLicon, std::max(nLiTop, pLiTop)});
+    }
+  }
+
+  // gates and their poly
+  for (size_t g = 0; g < layout.gates.size(); ++g) {
+    const auto &gate = layout.gates[g];
+    int x = layout.boundary[g] * sitePitch;
+    int nWidth = deviceWidthNm(cell, gate.nDevice);
+    int pWidth = deviceWidthNm(cell, gate.pDevice);
+    drawing.add("scnmos", {x - halfPoly, nDiffBottom, x + halfPoly, nDiffBottom + nWidth});
+    drawing.add("scpmoshvt", {x - halfPoly, pDiffTop - pWidth, x + halfPoly, pDiffTop});
+    drawing.add("poly", {x - halfPoly, nDiffBottom - polyEndcap, x + halfPoly, nDiffBottom});
+    drawing.add("poly", {x - halfPoly, pDiffTop, x + halfPoly, pDiffTop + polyEndcap});
+    if (gate.common) {
+      drawing.add("poly", {x - halfPoly, nDiffBottom + nWidth, x + halfPoly, pDiffTop - pWidth});
+    } else {
+      drawing.add("poly", {x - halfPoly, nDiffBottom + nWidth, x + halfPoly, nPadTop});
+      drawing.add("poly", {x - halfPoly, pPadBottom, x + halfPoly, pDiffTop - pWidth});
+    }
+  }
+
+  // pads: poly pad, licon and the li1 stub up or down to its track
+  std::set<std::string> pinNets;
+  for (const auto &pin : layout.pins)
+    if (!pin.stripe) pinNets.insert(pin.net);
+  for (const auto &pad : layout.pads) {
+    int lineX = layout.boundary[pad.gate] * sitePitch;
+    int x = pad.halfSlot * sitePitch / 2;
+    bool nLevel = pad.level == Level::n;
+    int padBottom = nLevel ? nPadBottom : pPadBottom;
+    int padTop = nLevel ? nPadTop : pPadTop;
+    int liconBottom = nLevel ? nPadLiconBottom : pLiconBottom;
+    drawing.add("poly", {std::min(lineX - halfPoly, x - padHalfX), padBottom, std::max(lineX + halfPoly, x + padHalfX), padTop});
+    drawing.add("polycont", {x - halfLicon, liconBottom, x + halfLicon, liconBottom + liconSize});
+    int liBottom = std::min(padBottom, trackBottom(pad.track));
+    int liTop = std::max(padTop, trackTop(pad.track));
+    if (pinNets.count(pad.net)) {
+      liBottom = std::min(liBottom, trackBottom(2));
+      liTop = std::max(liTop, trackTop(5));
+    }
+    drawing.add("locali", {x - halfLicon, liBottom, x + halfLicon, liTop});
+  }
+
+  // mcons and their met1 landings; one net's landings on neighbouring tracks merge
+  std::map<std::pair<std::string, int>, std::set<int>> landings;  // (net, halfSlot) -> tracks
+  for (const auto &mcon : layout.mcons) {
+    if (mcon.track == 0) continue;
+    int x = mcon.halfSlot * sitePitch / 2;
+    int y = trackY(mcon.track);
+    drawing.add("viali", {x - mconHalf, y - mconHalf, x + mconHalf, y + mconHalf});
+    drawing.add("metal1", {x - met1PadHalfX, y - met1PadHalfY, x + met1PadHalfX, y + met1PadHalfY});
+    landings[{mcon.net, mcon.halfSlot}].insert(mcon.track);
+  }
+  for (const auto &[key, tracks] : landings) {
+    int x = key.second * sitePitch / 2;
+    for (int track : tracks)
+      if (tracks.count(track + 1))
+        drawing.add("metal1", {x - met1PadHalfX, trackY(track) - met1PadHalfY, x + met1PadHalfX, trackY(track + 1) + met1PadHalfY});
+  }
+  for (const auto &segment : layout.segments) {
+    int y = trackY(segment.track);
+    drawing.add("metal1", {segment.first * sitePitch / 2 - met1PadHalfX, y - met1Width / 2,
+                           segment.last * sitePitch / 2 + met1PadHalfX, y + met1Width / 2});
+  }
+
+  // ports
+  for (const auto &pin : layout.pins) {
+    int x = pin.halfSlot * sitePitch / 2;
+    int track = pin.stripe ? 3 : 2;
+    std::string direction = pin.direction == PinDirection::input ? "input" : pin.direction == PinDirection::output ? "output" : "inout";
+    drawing.labels.push_back({"locali", {x - halfLicon, trackBottom(track), x + halfLicon, trackTop(track)},
+                              pin.net, portIndex(cell, pin.net), "signal", direction});
+  }
+  Rect bottomSpot{labelX - halfLicon, -halfLicon, labelX + halfLicon, halfLicon};
+  Rect topSpot{labelX - halfLicon, rowHeight - halfLicon, labelX + halfLicon, rowHeight + halfLicon};
+  for (const auto &port : cell.ports) {
+    if (isGroundNet(port)) drawing.labels.push_back({"metal1", bottomSpot, port, portIndex(cell, port), "ground", "bidirectional"});
+    if (isPowerNet(port)) drawing.labels.push_back({"metal1", topSpot, port, portIndex(cell, port), "power", "bidirectional"});
+    if (port == "VNB") drawing.labels.push_back({"pwell", bottomSpot, port, portIndex(cell, port), "ground", "bidirectional"});
+    if (port == "VPB") drawing.labels.push_back({"nwell", topSpot, port, portIndex(cell, port), "power", "bidirectional"});
+  }
+  return drawing;
+}
+
+// Magic's internal unit is 5 nm under magscale 1 2
+std::string magUnits(const Rect &rect) {
+  for (int value : {rect.left, rect.bottom, rect.right, rect.top})
+    if (value % 5 != 0) throw std::logic_error("coordinate off the 5 nm grid");
+  return std::to_string(rect.left / 5) + " " + std::to_string(rect.bottom / 5) + " " +
+         std::to_string(rect.right / 5) + " " + std::to_string(rect.top / 5);
+}
+
+}  // namespace
+
+std::string magText(const Subckt &cell, const Layout &layout) {
+  Drawing drawing = draw(cell, layout);
+  std::ostringstream out;
+  out << "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n";
+  out << "<< checkpaint >>\n";
+  for (const auto &layer : layerOrder) {
+    auto found = drawing.shapes.find(layer);
+    if (found == drawing.shapes.end()) continue;
+    out << "<< " << layer << " >>\n";
+    auto rects = found->second;
+    std::sort(rects.begin(), rects.end(), [](const Rect &a, const Rect &b) {
+      return std::tie(a.bottom, a.left, a.top, a.right) < std::tie(b.bottom, b.left, b.top, b.right);
+    });
+    for (const auto &rect : rects) out << "rect " << magUnits(rect) << "\n";
+  }
+  out << "<< labels >>\n";
+  for (const auto &label : drawing.labels) {
+    out << "flabel " << label.layer << " s " << magUnits(label.box) << " 0 FreeSans 200 0 0 0 " << label.text << "\n";
+    out << "port " << label.port << " nsew " << label.use << " " << label.direction << "\n";
+  }
+  int width = layout.columns * sitePitch;
+  out << "<< properties >>\n";
+  out << "string FIXED_BBOX 0 0 " << width / 5 << " " << rowHeight / 5 << "\n";
+  out << "string LEFclass CORE\n";
+  out << "string LEFsite unithd\n";
+  out << "string LEFsymmetry X Y\n";
+  // implants and hvtp span the whole cell, so that any neighbour abuts them cleanly
+  out << "string MASKHINTS_NSDM 0 -38 " << width / 5 << " 203\n";
+  out << "string MASKHINTS_PSDM 0 271 " << width / 5 << " 582\n";
+  out << "string MASKHINTS_HVTP 0 261 " << width / 5 << " 544\n";
+  out << "<< end >>\n";
+  return out.str();
+}
+
+std::string placeJson(const Subckt &cell, const Layout &layout, const PlaceOptions &options) {
+  std::ostringstream out;
+  auto quote = [](const std::string &text) { return "\"" + text + "\""; };
+  char number[64];
+  std::snprintf(number, sizeof number, "%.2f", layout.columns * sitePitch / 1000.0);
+  out << "{\n  \"cell\": " << quote(cell.name) << ",\n";
+  out << "  \"generator\": \"gorvel_place\",\n";
+  out << "  \"columns\": " << layout.columns << ",\n  \"width_um\": " << number << ",\n";
+  out << "  \"z3\": {\"random_seed\": " << options.seed << ", \"rlimit\": " << options.rlimit
+      << ", \"rlimit_used\": " << layout.stats.rlimitUsed << "},\n";
+  out << "  \"access_required\": " << options.access << ",\n";
+
+  out << "  \"regions\": [\n";
+  for (size_t r = 0; r < layout.regions.size(); ++r) {
+    const auto &region = layout.regions[r];
+    const auto &plan = layout.regionPlans[r];
+    out << "    {\"chain\": " << region.chain << ", \"net\": " << quote(region.net) << ", \"first\": " << plan.first
+        << ", \"last\": " << plan.last << ", \"contact\": " << plan.contact << ", \"kind\": "
+        << quote(region.power ? "power" : "stripe") << "}" << (r + 1 < layout.regions.size() ? "," : "") << "\n";
+  }
+  out << "  ],\n  \"gates\": [\n";
+  for (size_t g = 0; g < layout.gates.size(); ++g) {
+    const auto &gate = layout.gates[g];
+    out << "    {\"n\": " << quote(cell.devices[gate.nDevice].name) << ", \"p\": " << quote(cell.devices[gate.pDevice].name)
+        << ", \"boundary\": " << layout.boundary[g] << ", \"n_gate\": " << quote(gate.nNet) << ", \"p_gate\": "
+        << quote(gate.pNet) << "}" << (g + 1 < layout.gates.size() ? "," : "") << "\n";
+  }
+  out << "  ],\n  \"met1\": [\n";
+  for (size_t s = 0; s < layout.segments.size(); ++s) {
+    const auto &segment = layout.segments[s];
+    out << "    {\"net\": " << quote(segment.net) << ", \"track\": " << segment.track << ", \"from_half_slot\": "
+        << segment.first << ", \"to_half_slot\": " << segment.last << "}" << (s + 1 < layout.segments.size() ? "," : "") << "\n";
+  }
+  out << "  ],\n  \"pins\": [\n";
+  for (size_t p = 0; p < layout.pins.size(); ++p) {
+    const auto &pin = layout.pins[p];
+    std::snprintf(number, sizeof number, "%.3f", pin.halfSlot * sitePitch / 2000.0);
+    out << "    {\"name\": " << quote(pin.net) << ", \"direction\": "
+        << quote(pin.direction == PinDirection::input ? "input" : "output") << ", \"x_um\": " << number
+        << ", \"access_points\": " << pin.accessTracks.size() << ", \"access_y_um\": [";
+    for (size_t t = 0; t < pin.accessTracks.size(); ++t) {
+      std::snprintf(number, sizeof number, "%.2f", trackY(pin.accessTracks[t]) / 1000.0);
+      out << (t ? ", " : "") << number;
+    }
+    out << "]}" << (p + 1 < layout.pins.size() ? "," : "") << "\n";
+  }
+  out << "  ]\n}\n";
+  return out.str();
+}
+
+void writeAtomically(const std::string &path, const std::string &text) {
+  std::string temporary = path + ".partial";
+  {
+    std::ofstream output(temporary, std::ios::binary);
+    if (!output) throw std::runtime_error("cannot write " + temporary);
+    output << text;
+    if (!output) throw std::runtime_error("cannot write " + temporary);
+  }
+  if (std::rename(temporary.c_str(), path.c_str()) != 0) {
+    std::remove(temporary.c_str());
+    throw std::runtime_error("cannot rename " + temporary + " to " + path);
+  }
+}
+
+}  // namespace gorvel

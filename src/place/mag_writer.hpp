@@ -1,0 +1,19 @@
+// ----------------------------------------------------------------------------
+// mag_writer.hpp  Magic .mag and placement report writers
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+
+#include "common/cdl.hpp"
+#include "place/slice_model.hpp"
+
+namespace gorvel {
+
+std::string magText(const Subckt &cell, const Layout &layout);
+std::string placeJson(const Subckt &cell, const Layout &layout, const PlaceOptions &options);
+
+// writes through a temporary name, so a failure leaves nothing behind
+void writeAtomically(const std::string &path, const std::string &text);
+
+}  // namespace gorvel

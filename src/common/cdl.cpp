@@ -189,6 +189,8 @@ Subckt parseCdl(const std::string &text, const std::string &file, const std::str
   bool collecting = false;
   bool found = false;
   int subcktLine = 0;
+  int openLine = 0;
+  std::string openName;
   std::set<std::string> names;
   std::map<std::string, PinDirection> pininfo;
 
@@ -211,7 +213,10 @@ Subckt parseCdl(const std::string &text, const std::string &file, const std::str
       if (inside) throw CdlError(file, logical.line, "nested .SUBCKT");
       if (words.size() < 2) throw CdlError(file, logical.line, ".SUBCKT without a name");
       bool wanted = cell.empty() ? !found : words[1] == cell;
+      if (wanted && found) throw CdlError(file, logical.line, ".SUBCKT " + words[1] + " is defined twice");
       inside = true;
+      openLine = logical.line;
+      openName = words[1];
       collecting = wanted;
       if (!wanted) continue;
       found = true;
@@ -240,12 +245,12 @@ Subckt parseCdl(const std::string &text, const std::string &file, const std::str
     char first = std::toupper(static_cast<unsigned char>(keyword[0]));
     if (first != 'X' && first != 'M')
       throw CdlError(file, logical.line, "unsupported element '" + words[0] + "'");
-    if (!names.insert(words[0]).second)
+    if (!names.insert(lower(words[0])).second)
       throw CdlError(file, logical.line, "duplicate instance " + words[0]);
     result.devices.push_back(parseDevice(words, logical.line, file));
   }
 
-  if (inside) throw CdlError(file, subcktLine, ".SUBCKT " + result.name + " has no .ENDS");
+  if (inside) throw CdlError(file, openLine, ".SUBCKT " + openName + " has no .ENDS");
   if (!found) throw CdlError(file, 0, cell.empty() ? "no .SUBCKT found" : "no .SUBCKT named " + cell);
   if (result.devices.empty()) throw CdlError(file, subcktLine, result.name + " has no devices");
 

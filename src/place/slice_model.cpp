@@ -10,6 +10,7 @@
 #include <numeric>
 #include <optional>
 #include <map>
+#include <cstdlib>
 #include <set>
 
 #include "place/sky130_rules.hpp"
@@ -111,6 +112,25 @@ std::vector<std::vector<int>> rankChainOrders(const Layout &layout, const std::v
   return ranked;
 }
 
+// the same blocking rule as the model, on the final shapes
+std::vector<int> freeTracks(const PinPlan &pin, const std::vector<SegmentPlan> &segments,
+                            const std::vector<SegmentPlan> &fixedSegments, const std::vector<McontPlan> &mcons) {
+  std::vector<int> free;
+  for (int track : pin.stubTracks) {
+    bool blocked = false;
+    for (const auto *list : {&segments, &fixedSegments})
+      for (const auto &segment : *list)
+        if (segment.net != pin.net && segment.track == track && segment.first - 1 <= pin.halfSlot &&
+            pin.halfSlot <= segment.last + 1)
+          blocked = true;
+    for (const auto &mcon : mcons)
+      if (mcon.net != pin.net && std::abs(mcon.track - track) == 1 && std::abs(mcon.halfSlot - pin.halfSlot) <= 1)
+        blocked = true;
+    if (!blocked) free.push_back(track);
+  }
+  return free;
+}
+
 }  // namespace
 
 Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &options) {
@@ -168,6 +188,7 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
   std::vector<z3::expr> regionFirst, regionLast, contact;
   std::vector<z3::expr> boundary;
   for (size_t k = 0; k < rows.nChains.size(); ++k) {
+    const auto &chain = rows.nChains[k];
     std::string tag = "chain" + std::to_string(k);
     start.push_back(ctx.int_const((tag + "_start").c_str()));
     flip.push_back(ctx.bool_const((tag + "_flip").c_str()));
@@ -176,6 +197,15 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
     for (size_t r = 0; r < chainRegions[k].size(); ++r) {
       width.push_back(ctx.int_const((tag + "_width" + std::to_string(r)).c_str()));
       require("diffusion", width.back() >= 1 && width.back() <= 3);
+      // between two widths the step needs 0.075 um from one gate and 0.25 um of full diffusion at the other
+      if (r > 0 && r + 1 < chainRegions[k].size()) {
+        const auto &left = cell.devices[chain.devices[r - 1]];
+        const auto &right = cell.devices[chain.devices[r]];
+        const auto &leftP = cell.devices[rows.partner[chain.devices[r - 1]]];
+        const auto &rightP = cell.devices[rows.partner[chain.devices[r]]];
+        if (left.width_um != right.width_um || leftP.width_um != rightP.width_um)
+          require("diffusion", width.back() >= 2);
+      }
       offset.push_back(sum);
       sum = sum + width.back();
     }
@@ -492,12 +522,28 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
   for (auto &pad : pads)
     layout.pads.push_back({pad.gate, pad.net, truth(pad.isN) ? Level::n : Level::p, value(pad.halfSlot),
                            value(pad.track), value(pad.mode) == 0});
-  for (auto &segment : segments) {
-    if (segment.net.rfind("fixed", 0) == 0 || !truth(segment.active)) continue;
-    layout.segments.push_back({segment.net, segment.track, value(segment.first), value(segment.last)});
+  // met1 spans shrink to the terminals they serve, which can only widen every gap the model kept
+  std::vector<SegmentPlan> fixedSegments;
+  for (const auto &locked : options.fixed.met1)
+    fixedSegments.push_back({"fixed", locked.track, 2 * locked.firstColumn + 1, 2 * locked.lastColumn + 1});
+  for (const auto &net : routedNets) {
+    std::map<int, std::vector<int>> onTrack;
+    for (auto &terminal : netTerminals[net]) {
+      int halfSlot = value(terminal.halfSlot);
+      int track = value(terminal.track);
+      onTrack[track].push_back(halfSlot);
+      layout.mcons.push_back({net, halfSlot, track});
+    }
+    for (auto &[track, places] : onTrack) {
+      if (netStripes.count(net)) {
+        int hub = value(contactHalfSlot(netStripes[net][0]));
+        places.push_back(hub);
+        layout.mcons.push_back({net, hub, track});
+      }
+      auto [low, high] = std::minmax_element(places.begin(), places.end());
+      layout.segments.push_back({net, track, *low, *high});
+    }
   }
-  for (auto &mcon : mcons)
-    if (truth(mcon.present)) layout.mcons.push_back({mcon.net, value(mcon.halfSlot), value(mcon.track)});
   for (auto &pin : pins) {
     PinPlan plan;
     plan.net = pin.net;
@@ -505,8 +551,9 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
     plan.halfSlot = value(pin.halfSlot);
     plan.stripe = pin.stripe;
     plan.stubTracks = pin.tracks;
-    for (size_t i = 0; i < pin.tracks.size(); ++i)
-      if (truth(pin.freeTrack[i])) plan.accessTracks.push_back(pin.tracks[i]);
+    plan.accessTracks = freeTracks(plan, layout.segments, fixedSegments, layout.mcons);
+    if (isInputPin(cell, pin.net) && int(plan.accessTracks.size()) < options.access)
+      throw std::logic_error("pin " + pin.net + " lost access points after the spans shrank");
     layout.pins.push_back(plan);
   }
   return layout;

@@ -1,0 +1,10 @@
+* defined_twice.cdl  inv defined twice with other instance names
+.SUBCKT inv A Y VGND VNB VPB VPWR
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ENDS
+
+.SUBCKT inv A Y VGND VNB VPB VPWR
+XN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ENDS

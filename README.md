@@ -1,0 +1,44 @@
+# Gorvel
+
+Gorvel is a library of multi-bit flip-flops for SKY130 and the study that ranks them for routability per bit. Every cell is drawn by the project's own generator, gorvel_place, from a hand-written CDL schematic, signed off by the machine's `signoff` command, and later characterised by the project's own ngspice runs and routed in a block beside the kit's sky130_fd_sc_hd__dfxtp_1.
+
+## 1. Status
+
+The first cell, the single-height reference flop gorvel__dfxtp_1, is drawn and passes signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks. The double-height banks, the Liberty and Verilog views, the routed block and the study are not built yet. signoff/pending lists every open item with its reason, and `make check` prints it.
+
+The table below compares the reference flop with the kit's flop. The Gorvel figures come from `make` at this commit (build/place/gorvel__dfxtp_1.json and signoff's lvs area figure).
+
+| Cell                     | Width (um) | Height (um) | Area (um2) |
+|--------------------------|-----------:|------------:|-----------:|
+| sky130_fd_sc_hd__dfxtp_1 |       7.36 |        2.72 |      20.02 |
+| gorvel__dfxtp_1          |      13.34 |        2.72 |      36.28 |
+
+## 2. Building
+
+Two commands do everything on a fresh machine:
+
+    make          # z3 venv, gorvel_place, and every cell's .mag, GDS and LEF under build/
+    make check    # unit tests (ctest), the pending list, then signoff run signoff/gorvel.toml
+
+The tools needed are CMake, a C++17 compiler, the Boost Graph Library headers, Python 3.11 (for a venv that holds the pinned z3-solver wheel, whose z3++.h and libz3.so the build links), Magic with the sky130A PDK under $PDK_ROOT, and `signoff`. .ci/run installs the Debian packages and runs `make check`.
+
+`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+`make views` copies the built .mag and LEF files into views/, whose committed copies signoff's rebuilt check holds equal to a fresh build.
+
+## 3. Layout generator
+
+gorvel_place reads one CDL subcircuit and writes a Magic .mag file and build/place/CELL.json, which records the column plan, the met1 segments and the predicted access points of every pin.
+
+    gorvel_place --cdl cells/CELL.cdl --cell CELL --mag OUT.mag --json OUT.json
+                 [--fixed FILE] [--access N] [--rlimit N] [--seed N]
+
+The N row is split into Euler trails (Hierholzer's walk on a Boost multigraph), cut again at every inner VGND region, and the P row mirrors it. z3 then places the chains, pads and met1 tracks under named constraint groups. Every check runs with a fixed random seed and a resource limit (--rlimit, per check). An unknown result stops the build with the slice's name, and an unsat result names the conflicting groups. A failed run writes nothing.
+
+The optional fixed-geometry file bounds a placement, one item a line:
+
+| Line                     | Meaning                                          |
+|--------------------------|--------------------------------------------------|
+| `width_columns N`        | the cell is at most N sites wide                 |
+| `met1 TRACK FIRST LAST`  | a locked met1 segment on a track, over columns   |
+| `pin NAME COLUMN`        | the pin's li1 stub stays in this site column     |

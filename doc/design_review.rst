@@ -13,8 +13,9 @@ any design work, and findings DR1 to DR8 come from it (Design review of the
 plan). DR9, DR10 and DR11 came later from a reading of the plan and the
 specification, in which nothing was simulated. Each finding keys one row of
 the table below, and the table is kept up to date as the steps in the order
-of work (Gorvel architecture, section 14) land. Nothing has been
-simulated or signed off yet except where a row says so.
+of work (Gorvel architecture, section 14) land. Only gorvel__dfxtp_1 is
+drawn so far, and it passes signoff's drc, abutment, lvs, pex, lef and
+original checks. Nothing has been simulated yet.
 
 --------------
 1. Findings
@@ -108,9 +109,10 @@ The findings, their fixes and the tests that cover them are listed below.
      - medium
      - gorvel_place reads an optional fixed-geometry file holding a width
        bound, locked met1 segments and a locked pin column.
-     - tests/cases/boxed_pin asks for three access points and must exit
-       non-zero naming the pin_access group. The tiny-rlimit case must exit
-       non-zero as unknown.
+     - The ctest case boxed_pin_unsat asks for three access points and must
+       exit non-zero naming the pin_access group, and boxed_pin_two asks the
+       same box for two and must place. The case tiny_rlimit_unknown must
+       exit non-zero as unknown, naming the slice.
    * - DR8
      - When the inverted-clock node to bit 3 is cut, ngspice parks the
        floating net near 0.36 V and coupling moves it to about 0.73 V by

@@ -69,6 +69,7 @@ constexpr int mconHalf = mconSize / 2;
 constexpr int met1PadHalfX = mconHalf + met1McEnclosureEnd;
 constexpr int met1PadHalfY = mconHalf + met1McEnclosure;
 constexpr int endEnclosure = 60;
+constexpr int stripeShift = 110;
 constexpr int pwellInset = 415;
 constexpr int pwellBottom = 170;
 constexpr int pwellTop = 850;
@@ -159,8 +160,17 @@ Drawing draw(const Subckt &cell, const Layout &layout) {
     if (region.power) {
       drawing.add("locali", {x - halfLicon, 0, x + halfLicon, nContactBottom + liconSize + li1LiconEnclosure});
       drawing.add("locali", {x - halfLicon, pContactTop - liconSize - li1LiconEnclosure, x + halfLicon, rowHeight});
-    } else {
+    } else if (plan.shift == 0) {
       drawing.add("locali", {x - halfLicon, nLiBottom, x + halfLicon, std::max(nLiTop, pLiTop)});
+    } else {
+      // contacts stay on the column, the run between them moves aside
+      int moved = x + plan.shift * stripeShift;
+      int pLiBottom = trackBottom(lastTrack);
+      drawing.add("locali", {x - halfLicon, nLiBottom, x + halfLicon, nLiTop});
+      drawing.add("locali", {x - halfLicon, pLiBottom, x + halfLicon, pLiTop});
+      drawing.add("locali", {std::min(x, moved) - halfLicon, trackBottom(firstTrack), std::max(x, moved) + halfLicon, nLiTop});
+      drawing.add("locali", {std::min(x, moved) - halfLicon, pLiBottom, std::max(x, moved) + halfLicon, trackTop(lastTrack)});
+      drawing.add("locali", {moved - halfLicon, trackBottom(firstTrack), moved + halfLicon, trackTop(lastTrack)});
     }
   }
 
@@ -204,21 +214,12 @@ Drawing draw(const Subckt &cell, const Layout &layout) {
     drawing.add("locali", {x - halfLicon, liBottom, x + halfLicon, liTop});
   }
 
-  // mcons and their met1 landings; one net's landings on neighbouring tracks merge
-  std::map<std::pair<std::string, int>, std::set<int>> landings;  // (net, halfSlot) -> tracks
+  // mcons and their met1 landings
   for (const auto &mcon : layout.mcons) {
-    if (mcon.track == 0) continue;
     int x = mcon.halfSlot * sitePitch / 2;
     int y = trackY(mcon.track);
     drawing.add("viali", {x - mconHalf, y - mconHalf, x + mconHalf, y + mconHalf});
     drawing.add("metal1", {x - met1PadHalfX, y - met1PadHalfY, x + met1PadHalfX, y + met1PadHalfY});
-    landings[{mcon.net, mcon.halfSlot}].insert(mcon.track);
-  }
-  for (const auto &[key, tracks] : landings) {
-    int x = key.second * sitePitch / 2;
-    for (int track : tracks)
-      if (tracks.count(track + 1))
-        drawing.add("metal1", {x - met1PadHalfX, trackY(track) - met1PadHalfY, x + met1PadHalfX, trackY(track + 1) + met1PadHalfY});
   }
   for (const auto &segment : layout.segments) {
     int y = trackY(segment.track);
@@ -229,7 +230,7 @@ Drawing draw(const Subckt &cell, const Layout &layout) {
   // ports
   for (const auto &pin : layout.pins) {
     int x = pin.halfSlot * sitePitch / 2;
-    int track = pin.stripe ? 3 : 2;
+    int track = pin.stripe ? firstTrack : 2;
     std::string direction = pin.direction == PinDirection::input ? "input" : pin.direction == PinDirection::output ? "output" : "inout";
     drawing.labels.push_back({"locali", {x - halfLicon, trackBottom(track), x + halfLicon, trackTop(track)},
                               pin.net, portIndex(cell, pin.net), "signal", direction});
@@ -307,7 +308,7 @@ std::string placeJson(const Subckt &cell, const Layout &layout, const PlaceOptio
     const auto &region = layout.regions[r];
     const auto &plan = layout.regionPlans[r];
     out << "    {\"chain\": " << region.chain << ", \"net\": " << quote(region.net) << ", \"first\": " << plan.first
-        << ", \"last\": " << plan.last << ", \"contact\": " << plan.contact << ", \"kind\": "
+        << ", \"last\": " << plan.last << ", \"contact\": " << plan.contact << ", \"shift\": " << plan.shift << ", \"kind\": "
         << quote(region.power ? "power" : "stripe") << "}" << (r + 1 < layout.regions.size() ? "," : "") << "\n";
   }
   out << "  ],\n  \"gates\": [\n";

@@ -291,17 +291,36 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
       require("poly_spacing", z3::implies(sameLevel, !absEq(pads[a].halfSlot, pads[b].halfSlot, 2)));
     }
 
-  // li1: no pad on a stripe, none beside one, and track 1 or 6 only where no contact is near
+  // A stripe may run 0.11 um off its column between the contacts, so that a pad on the next
+  // gate line keeps 0.17 um of li1 spacing. It then serves met1 only on tracks 1 and 6.
+  std::vector<z3::expr> shift;
+  for (size_t r = 0; r < layout.regions.size(); ++r) {
+    if (layout.regions[r].power) {
+      shift.push_back(ctx.int_val(0));
+      continue;
+    }
+    shift.push_back(ctx.int_const(("region" + std::to_string(r) + "_shift").c_str()));
+    require("li1_short", shift.back() >= -1 && shift.back() <= 1);
+  }
+
+  // li1: no pad on a stripe, none beside an unshifted one, and track 1 or 6 only where no contact is near
   for (auto &pad : pads) {
     for (int r : stripes) {
       require("li1_short", z3::implies(pad.mode != 0, contact[r] != pad.column));
-      require("li1_spacing", z3::implies(pad.mode == 0,
-                                         contact[r] != boundary[pad.gate] - 1 && contact[r] != boundary[pad.gate]));
+      require("li1_spacing", z3::implies(pad.mode == 0 && contact[r] == boundary[pad.gate] - 1, shift[r] == -1));
+      require("li1_spacing", z3::implies(pad.mode == 0 && contact[r] == boundary[pad.gate], shift[r] == 1));
+      require("li1_spacing", z3::implies(pad.mode == 0 && shift[r] == 1, boundary[pad.gate] != contact[r] + 1));
+      require("li1_spacing", z3::implies(pad.mode == 0 && shift[r] == -1, boundary[pad.gate] != contact[r]));
     }
     for (size_t r = 0; r < layout.regions.size(); ++r)
       require("li1_spacing", z3::implies(pad.track == 1 || pad.track == 6,
                                          !absLe(contactHalfSlot(r), pad.halfSlot, 1)));
   }
+
+  for (int r : stripes)
+    for (int other : stripes)
+      if (other != r)
+        require("li1_spacing", !(shift[r] == 1 && shift[other] == -1 && contact[other] == contact[r] + 1));
 
   // met1 terminals per net: the first stripe is the hub, every other stripe and pad a terminal
   std::map<std::string, std::vector<int>> netStripes;
@@ -311,6 +330,7 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
     for (size_t i = 1; i < list.size(); ++i) {
       z3::expr track = ctx.int_const(("stripe" + std::to_string(list[i]) + "_track").c_str());
       require("track_reach", track >= rules::firstTrack && track <= rules::lastTrack);
+      require("track_reach", z3::implies(shift[list[i]] != 0, track == rules::firstTrack || track == rules::lastTrack));
       netTerminals[net].push_back({net, contactHalfSlot(list[i]), track});
     }
   for (auto &pad : pads) netTerminals[pad.net].push_back({pad.net, pad.halfSlot, pad.track});
@@ -351,6 +371,8 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
       require("met1_connect", z3::implies(active, lastVar >= firstVar + 1));
       segments.push_back({net, track, active, firstVar, lastVar});
       netSegments = netSegments + z3::ite(active, ctx.int_val(1), ctx.int_val(0));
+      if (hasHub && track != rules::firstTrack && track != rules::lastTrack)
+        require("track_reach", z3::implies(shift[netStripes[net][0]] != 0, !active));
       if (hasHub) mcons.push_back({net, contactHalfSlot(netStripes[net][0]), ctx.int_val(track), active});
     }
     // implied by track_reach; stated so that z3 proves the segment floor at once
@@ -373,14 +395,11 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
                                           segments[a].last + 2 <= segments[b].first ||
                                               segments[b].last + 2 <= segments[a].first));
     }
+  // mcons on neighbouring tracks sit 0.17 um apart, under the 0.19 um of mcon.2, whatever their nets
   for (size_t a = 0; a < mcons.size(); ++a)
-    for (size_t b = a + 1; b < mcons.size(); ++b) {
-      bool sameNet = mcons[a].net == mcons[b].net;
-      z3::expr near = sameNet ? absEq(mcons[a].halfSlot, mcons[b].halfSlot, 1)
-                              : absLe(mcons[a].halfSlot, mcons[b].halfSlot, 1);
-      require("met1_spacing", !(mcons[a].present && mcons[b].present &&
-                                absEq(mcons[a].track, mcons[b].track, 1) && near));
-    }
+    for (size_t b = a + 1; b < mcons.size(); ++b)
+      require("met1_spacing", !(mcons[a].present && mcons[b].present && absEq(mcons[a].track, mcons[b].track, 1) &&
+                                absLe(mcons[a].halfSlot, mcons[b].halfSlot, 1)));
 
   // pins: inputs on a side pad (a site-column centre), li1 stub over tracks 2 to 5
   struct PinVars {
@@ -517,7 +536,7 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
   layout.columns = value(columns);
   for (auto &f : flip) layout.flipped.push_back(truth(f));
   for (size_t r = 0; r < layout.regions.size(); ++r)
-    layout.regionPlans.push_back({value(regionFirst[r]), value(regionLast[r]), value(contact[r])});
+    layout.regionPlans.push_back({value(regionFirst[r]), value(regionLast[r]), value(contact[r]), value(shift[r])});
   for (auto &b : boundary) layout.boundary.push_back(value(b));
   for (auto &pad : pads)
     layout.pads.push_back({pad.gate, pad.net, truth(pad.isN) ? Level::n : Level::p, value(pad.halfSlot),
@@ -551,6 +570,8 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
     plan.halfSlot = value(pin.halfSlot);
     plan.stripe = pin.stripe;
     plan.stubTracks = pin.tracks;
+    // a moved stripe is on its column only at the contacts
+    if (pin.stripe && value(shift[netStripes[pin.net][0]]) != 0) plan.stubTracks = {rules::firstTrack, rules::lastTrack};
     plan.accessTracks = freeTracks(plan, layout.segments, fixedSegments, layout.mcons);
     if (isInputPin(cell, pin.net) && int(plan.accessTracks.size()) < options.access)
       throw std::logic_error("pin " + pin.net + " lost access points after the spans shrank");

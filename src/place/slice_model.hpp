@@ -33,6 +33,7 @@ struct RegionInfo {
 
 struct RegionPlan {
   int first = 0, last = 0, contact = 0;  // site columns
+  int shift = 0;                          // stripe moved -0.11, 0 or +0.11 um between its contacts
 };
 
 struct PadPlan {

@@ -11,7 +11,7 @@ The table below compares the reference flop with the kit's flop. The Gorvel figu
 | Cell                     | Width (um) | Height (um) | Area (um2) |
 |--------------------------|-----------:|------------:|-----------:|
 | sky130_fd_sc_hd__dfxtp_1 |       7.36 |        2.72 |      20.02 |
-| gorvel__dfxtp_1          |      13.34 |        2.72 |      36.28 |
+| gorvel__dfxtp_1          |      11.50 |        2.72 |      31.28 |
 
 ## 2. Building
 

@@ -68,12 +68,13 @@ bool isInputPin(const Subckt &cell, const std::string &net) {
   return true;
 }
 
-// chain orders ranked by the summed span of every signal net, counted in columns
+// Chain orders ranked by the summed span of every signal net, with joins through a shared
+// power column counted and every gap charged as two columns. Units are half columns.
 std::vector<std::vector<int>> rankChainOrders(const Layout &layout, const std::vector<std::vector<int>> &chainRegions,
-                                              const std::vector<std::vector<int>> &chainGates, unsigned keep) {
+                                              unsigned keep) {
   size_t count = chainRegions.size();
   if (count > 8) throw std::runtime_error("more than 8 chains in one slice");
-  std::map<std::string, std::vector<std::pair<int, int>>> netPlaces;  // net -> (chain, offset in chain)
+  std::map<std::string, std::vector<std::pair<int, int>>> netPlaces;  // net -> (chain, position in chain)
   for (size_t r = 0; r < layout.regions.size(); ++r)
     if (!layout.regions[r].power) netPlaces[layout.regions[r].net].push_back({layout.regions[r].chain, 2 * layout.regions[r].index});
   for (size_t g = 0; g < layout.gates.size(); ++g) {
@@ -81,34 +82,54 @@ std::vector<std::vector<int>> rankChainOrders(const Layout &layout, const std::v
     netPlaces[gate.nNet].push_back({gate.chain, 2 * gate.index + 1});
     if (!gate.common) netPlaces[gate.pNet].push_back({gate.chain, 2 * gate.index + 1});
   }
+  std::vector<int> length(count);
+  std::vector<bool> firstPower(count), lastPower(count);
+  for (size_t k = 0; k < count; ++k) {
+    length[k] = 2 * (int(chainRegions[k].size()) - 1);
+    firstPower[k] = layout.regions[chainRegions[k].front()].power;
+    lastPower[k] = layout.regions[chainRegions[k].back()].power;
+  }
+  const int gapCost = 4;
+
   std::vector<int> order(count);
   std::iota(order.begin(), order.end(), 0);
   std::vector<std::pair<long, std::vector<int>>> scored;
   do {
-    std::vector<int> origin(count);
-    int cursor = 0;
-    for (int k : order) {
-      origin[k] = cursor;
-      cursor += 2 * int(chainRegions[k].size()) + 2;
-    }
-    long cost = 0;
-    for (const auto &[net, places] : netPlaces) {
-      if (places.size() < 2) continue;
-      int low = 1 << 30, high = -(1 << 30);
-      for (auto [chain, offset] : places) {
-        int centre = origin[chain] + int(chainRegions[chain].size());  // flips are left to z3
-        int position = centre + (offset - int(chainRegions[chain].size())) / 2;
-        low = std::min(low, position);
-        high = std::max(high, position);
+    long best = -1;
+    for (unsigned flips = 0; flips < (1u << count); ++flips) {
+      std::vector<int> origin(count);
+      int cursor = 0;
+      long cost = 0;
+      bool previousPower = false;
+      for (size_t i = 0; i < count; ++i) {
+        int k = order[i];
+        bool flipped = flips >> k & 1;
+        bool leftPower = flipped ? lastPower[k] : firstPower[k];
+        if (i > 0 && !(previousPower && leftPower)) {
+          cursor += gapCost;
+          cost += gapCost;
+        }
+        origin[k] = cursor;
+        cursor += length[k];
+        previousPower = flipped ? firstPower[k] : lastPower[k];
       }
-      cost += high - low;
+      for (const auto &[net, places] : netPlaces) {
+        if (places.size() < 2) continue;
+        int low = 1 << 30, high = -(1 << 30);
+        for (auto [chain, position] : places) {
+          int at = origin[chain] + ((flips >> chain & 1) ? length[chain] - position : position);
+          low = std::min(low, at);
+          high = std::max(high, at);
+        }
+        cost += high - low;
+      }
+      if (best < 0 || cost < best) best = cost;
     }
-    scored.push_back({cost, order});
+    scored.push_back({best, order});
   } while (std::next_permutation(order.begin(), order.end()));
   std::stable_sort(scored.begin(), scored.end(), [](const auto &a, const auto &b) { return a.first < b.first; });
   std::vector<std::vector<int>> ranked;
   for (size_t i = 0; i < scored.size() && ranked.size() < keep; ++i) ranked.push_back(scored[i].second);
-  (void)chainGates;
   return ranked;
 }
 
@@ -461,7 +482,7 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
   for (auto &pad : pads) li1Cost = li1Cost + z3::ite(pad.track == 1 || pad.track == 6, ctx.int_val(1), ctx.int_val(0));
 
   // each chain order is its own search; within one, the objectives descend one bound at a time
-  auto orders = rankChainOrders(layout, chainRegions, chainGates, options.orderCandidates);
+  auto orders = rankChainOrders(layout, chainRegions, options.orderCandidates);
   int upper = options.fixed.maxColumns > 0 ? options.fixed.maxColumns : int(4 * layout.regions.size() + 2 * start.size() + 4);
   std::optional<z3::model> best;
   int bestColumns = 0;

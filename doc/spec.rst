@@ -115,7 +115,8 @@ holds its state with CLK stopped at either level. The transmission-gate
 flops use clocked feedback. For gorvel__mbdfxtp4c_1 this means a clocked
 keeper on every master and slave node, and its hold row stores 0 and 1 with
 CLK stopped at each level for 2 ms at ss_100C_1v80. That row runs without
-rshunt so that only the devices of the cell hold the node.
+rshunt so that only the devices of the cell hold the node. The cell and its
+hold row are not built in this release and are listed in signoff/pending.
 
 All bits of a bank share one local clock inverter pair, and the reset of
 gorvel__mbdfrtp4_1 is shared by its four bits.
@@ -133,7 +134,10 @@ keeps only the chosen access point of each pin after ``pin_access``.
 The counts are measured again on every landing, on the freshly built LEF.
 ``make check`` prints each miss and fails when the result disagrees with
 signoff/pending or reports/access.csv. A pin with fewer than two access
-points is a row in signoff/pending.
+points is a row in signoff/pending. Neither the count nor the recount is
+built in this release, and both are listed in signoff/pending. Until then
+the only figure is the count that gorvel_place predicts, recorded in
+build/place/CELL.json.
 
 ------------------------
 6. Taps and placement
@@ -147,7 +151,8 @@ two banks fit between taps within the 15 um tap-distance limit. For a
 14.72 um bank this gives a pitch of about 29.9 um.
 
 The routability study reports placement failures apart from routing
-failures.
+failures. flow/tapcell.tcl and the study are not built in this release and
+are listed in signoff/pending.
 
 ---------------------------------
 7. Figures reported per cell

@@ -300,7 +300,8 @@ std::string placeJson(const Subckt &cell, const Layout &layout, const PlaceOptio
   out << "  \"generator\": \"gorvel_place\",\n";
   out << "  \"columns\": " << layout.columns << ",\n  \"width_um\": " << number << ",\n";
   out << "  \"z3\": {\"random_seed\": " << options.seed << ", \"rlimit\": " << options.rlimit
-      << ", \"rlimit_used\": " << layout.stats.rlimitUsed << "},\n";
+      << ", \"rlimit_used\": " << layout.stats.rlimitUsed << ", \"chain_orders\": " << layout.stats.orders
+      << ", \"checks\": " << layout.stats.checks << "},\n";
   out << "  \"access_required\": " << options.access << ",\n";
 
   out << "  \"regions\": [\n";

@@ -19,7 +19,6 @@ namespace gorvel {
 
 namespace {
 
-constexpr int far = 100000;
 
 struct PadVars {
   int gate;

@@ -26,14 +26,20 @@ The tools needed are CMake, a C++17 compiler, the Boost Graph Library headers, P
 
 `make views` copies the built .mag and LEF files into views/, whose committed copies signoff's rebuilt check holds equal to a fresh build.
 
-## 3. Layout generator
+## 3. Cell sources
+
+Each cell has a hand-written schematic, cells/CELL.cdl, in the kit's port order, and cells/CELL.func, which gives its pins, directions, clock and next-state function from the cell's specification, never from the CDL. The Verilog body and the Liberty function will be generated from the .func file once gorvel_views exists. nFETs under 0.42 um are named sky130_fd_pr__special_nfet_01v8, as Magic extracts them.
+
+## 4. Layout generator
 
 gorvel_place reads one CDL subcircuit and writes a Magic .mag file and build/place/CELL.json, which records the column plan, the met1 segments and the predicted access points of every pin.
 
     gorvel_place --cdl cells/CELL.cdl --cell CELL --mag OUT.mag --json OUT.json
                  [--fixed FILE] [--access N] [--rlimit N] [--seed N]
 
-The N row is split into Euler trails (Hierholzer's walk on a Boost multigraph), cut again at every inner VGND region, and the P row mirrors it. z3 then places the chains, pads and met1 tracks under named constraint groups. Every check runs with a fixed random seed and a resource limit (--rlimit, per check). An unknown result stops the build with the slice's name, and an unsat result names the conflicting groups. A failed run writes nothing.
+The N row is split into Euler trails (Hierholzer's walk on a Boost multigraph), cut again at every inner VGND region, and the P row mirrors it. Every non-power diffusion column carries one li1 stripe from its N contact to its P contact. A gate's poly pad sits on the gate line where the stripes beside it are moved 0.11 um aside, or else in a free column next to the gate, and reaches a met1 track through a short li1 stub. Input pins are such stubs at site-column centres, over met1 tracks 2 to 5.
+
+z3 places the chains, pads and met1 tracks under named constraint groups (diffusion, chain_order, gate_alignment, poly_spacing, li1_short, li1_spacing, track_reach, met1_connect, met1_spacing, pin_access, fixed_geometry). The three best chain orders by net span are each solved, and within an order the width, then the number of met1 segments, then the pad stubs on tracks 1 and 6 are lowered one bound at a time. Every check runs with a fixed random seed and a resource limit (--rlimit, per check). An unknown result stops the build with the slice's name, and an unsat result names the conflicting groups. A failed run writes nothing.
 
 The optional fixed-geometry file bounds a placement, one item a line:
 

@@ -258,10 +258,22 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
     leftWidth.push_back(z3::ite(flip[k], lastWidth, firstWidth));
     rightWidth.push_back(z3::ite(flip[k], firstWidth, lastWidth));
   }
+  // the devices either side of a shared column must match in width, for the reason above
+  std::vector<z3::expr> leftDevice, rightDevice;  // N width in nm times 10000 plus P width in nm
+  for (size_t k = 0; k < start.size(); ++k) {
+    auto code = [&](int device) {
+      const auto &n = cell.devices[device];
+      const auto &p = cell.devices[rows.partner[device]];
+      return ctx.int_val(int(n.width_um * 1000 + 0.5) * 10000 + int(p.width_um * 1000 + 0.5));
+    };
+    const auto &chain = rows.nChains[k];
+    leftDevice.push_back(z3::ite(flip[k], code(chain.devices.back()), code(chain.devices.front())));
+    rightDevice.push_back(z3::ite(flip[k], code(chain.devices.front()), code(chain.devices.back())));
+  }
   auto joined = [&](size_t k, size_t l) {
     // l continues k to the right through one shared power column
     return start[l] == start[k] + total[k] - 1 && rightPower[k] && leftPower[l] && rightWidth[k] == 0 &&
-           leftWidth[l] == 0;
+           leftWidth[l] == 0 && rightDevice[k] == leftDevice[l];
   };
   for (size_t k = 0; k < start.size(); ++k)
     for (size_t l = k + 1; l < start.size(); ++l)

@@ -67,6 +67,27 @@ bool isInputPin(const Subckt &cell, const std::string &net) {
   return true;
 }
 
+// the same blocking rule as the model, on the final shapes
+std::vector<int> freeTracks(const PinPlan &pin, const std::vector<SegmentPlan> &segments,
+                            const std::vector<SegmentPlan> &fixedSegments, const std::vector<McontPlan> &mcons) {
+  std::vector<int> free;
+  for (int track : pin.stubTracks) {
+    bool blocked = false;
+    for (const auto *list : {&segments, &fixedSegments})
+      for (const auto &segment : *list)
+        if (segment.net != pin.net && segment.track == track && segment.first - 1 <= pin.halfSlot &&
+            pin.halfSlot <= segment.last + 1)
+          blocked = true;
+    for (const auto &mcon : mcons)
+      if (mcon.net != pin.net && std::abs(mcon.track - track) == 1 && std::abs(mcon.halfSlot - pin.halfSlot) <= 1)
+        blocked = true;
+    if (!blocked) free.push_back(track);
+  }
+  return free;
+}
+
+}  // namespace
+
 // Chain orders ranked by the summed span of every signal net, with joins through a shared
 // power column counted and every gap charged as two columns. Units are half columns.
 std::vector<std::vector<int>> rankChainOrders(const Layout &layout, const std::vector<std::vector<int>> &chainRegions,
@@ -131,27 +152,6 @@ std::vector<std::vector<int>> rankChainOrders(const Layout &layout, const std::v
   for (size_t i = 0; i < scored.size() && ranked.size() < keep; ++i) ranked.push_back(scored[i].second);
   return ranked;
 }
-
-// the same blocking rule as the model, on the final shapes
-std::vector<int> freeTracks(const PinPlan &pin, const std::vector<SegmentPlan> &segments,
-                            const std::vector<SegmentPlan> &fixedSegments, const std::vector<McontPlan> &mcons) {
-  std::vector<int> free;
-  for (int track : pin.stubTracks) {
-    bool blocked = false;
-    for (const auto *list : {&segments, &fixedSegments})
-      for (const auto &segment : *list)
-        if (segment.net != pin.net && segment.track == track && segment.first - 1 <= pin.halfSlot &&
-            pin.halfSlot <= segment.last + 1)
-          blocked = true;
-    for (const auto &mcon : mcons)
-      if (mcon.net != pin.net && std::abs(mcon.track - track) == 1 && std::abs(mcon.halfSlot - pin.halfSlot) <= 1)
-        blocked = true;
-    if (!blocked) free.push_back(track);
-  }
-  return free;
-}
-
-}  // namespace
 
 Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &options) {
   auto started = std::chrono::steady_clock::now();

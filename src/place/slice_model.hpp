@@ -106,4 +106,8 @@ public:
 
 Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &options);
 
+// chain orders, best first by estimated net span; chainRegions[k] lists chain k's regions in layout.regions
+std::vector<std::vector<int>> rankChainOrders(const Layout &layout, const std::vector<std::vector<int>> &chainRegions,
+                                              unsigned keep);
+
 }  // namespace gorvel

@@ -11,6 +11,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "place/pin_access.hpp"
 #include "place/sky130_rules.hpp"
 
 namespace gorvel {
@@ -52,16 +53,6 @@ int deviceWidthNm(const Subckt &cell, int device) {
   return static_cast<int>(cell.devices[device].width_um * 1000.0 + 0.5);
 }
 
-int trackBottom(int track) { return trackY(track) - mconSize / 2; }
-int trackTop(int track) { return trackY(track) + mconSize / 2; }
-
-// pad levels: licon and poly pad spans
-constexpr int nLiconTop = nPadLiconBottom + liconSize;
-constexpr int pLiconBottom = pPadLiconTop - liconSize;
-constexpr int nPadBottom = nPadLiconBottom - polyPadEnclosureY;
-constexpr int nPadTop = nLiconTop + polyPadEnclosureY;
-constexpr int pPadBottom = pLiconBottom - polyPadEnclosureY;
-constexpr int pPadTop = pPadLiconTop + polyPadEnclosureY;
 constexpr int halfLicon = liconSize / 2;
 constexpr int halfPoly = polyWidth / 2;
 constexpr int padHalfX = halfLicon + polyPadEnclosureX;
@@ -202,15 +193,10 @@ Drawing draw(const Subckt &cell, const Layout &layout) {
     bool nLevel = pad.level == Level::n;
     int padBottom = nLevel ? nPadBottom : pPadBottom;
     int padTop = nLevel ? nPadTop : pPadTop;
-    int liconBottom = nLevel ? nPadLiconBottom : pLiconBottom;
+    int liconBottom = nLevel ? nPadLiconBottom : pPadLiconBottom;
     drawing.add("poly", {std::min(lineX - halfPoly, x - padHalfX), padBottom, std::max(lineX + halfPoly, x + padHalfX), padTop});
     drawing.add("polycont", {x - halfLicon, liconBottom, x + halfLicon, liconBottom + liconSize});
-    int liBottom = std::min(padBottom, trackBottom(pad.track));
-    int liTop = std::max(padTop, trackTop(pad.track));
-    if (pinNets.count(pad.net)) {
-      liBottom = std::min(liBottom, trackBottom(2));
-      liTop = std::max(liTop, trackTop(5));
-    }
+    auto [liBottom, liTop] = padStubSpan(pad, pinNets.count(pad.net) > 0);
     drawing.add("locali", {x - halfLicon, liBottom, x + halfLicon, liTop});
   }
 
@@ -230,7 +216,7 @@ Drawing draw(const Subckt &cell, const Layout &layout) {
   // ports
   for (const auto &pin : layout.pins) {
     int x = pin.halfSlot * sitePitch / 2;
-    int track = pin.stripe ? firstTrack : 2;
+    int track = pin.stripe ? firstTrack : firstPinTrack;
     std::string direction = pin.direction == PinDirection::input ? "input" : pin.direction == PinDirection::output ? "output" : "inout";
     drawing.labels.push_back({"locali", {x - halfLicon, trackBottom(track), x + halfLicon, trackTop(track)},
                               pin.net, portIndex(cell, pin.net), "signal", direction});
@@ -331,10 +317,12 @@ std::string placeJson(const Subckt &cell, const Layout &layout, const PlaceOptio
     std::snprintf(number, sizeof number, "%.3f", pin.halfSlot * sitePitch / 2000.0);
     out << "    {\"name\": " << quote(pin.net) << ", \"direction\": "
         << quote(pin.direction == PinDirection::input ? "input" : "output") << ", \"x_um\": " << number
-        << ", \"access_points\": " << pin.accessTracks.size() << ", \"access_y_um\": [";
-    for (size_t t = 0; t < pin.accessTracks.size(); ++t) {
-      std::snprintf(number, sizeof number, "%.2f", trackY(pin.accessTracks[t]) / 1000.0);
-      out << (t ? ", " : "") << number;
+        << ", \"access_points\": " << pin.predicted.size() << ", \"access_um\": [";
+    for (size_t a = 0; a < pin.predicted.size(); ++a) {
+      const auto &point = pin.predicted[a];
+      std::snprintf(number, sizeof number, "[%.3f, %.3f, \"%s\"]", halfSlotX(point.halfSlot) / 1000.0,
+                    trackY(point.track) / 1000.0, point.met1 ? "met1" : "li1");
+      out << (a ? ", " : "") << number;
     }
     out << "]}" << (p + 1 < layout.pins.size() ? "," : "") << "\n";
   }

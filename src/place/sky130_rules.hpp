@@ -44,7 +44,21 @@ constexpr int lastTrack      = 6;
 constexpr int nwellBottom    = 1305;
 constexpr int nwellOverhang  = 190;
 
+// gate pads: licon and poly pad spans on the N and P levels
+constexpr int nPadLiconTop   = nPadLiconBottom + liconSize;
+constexpr int pPadLiconBottom = pPadLiconTop - liconSize;
+constexpr int nPadBottom     = nPadLiconBottom - polyPadEnclosureY;
+constexpr int nPadTop        = nPadLiconTop + polyPadEnclosureY;
+constexpr int pPadBottom     = pPadLiconBottom - polyPadEnclosureY;
+constexpr int pPadTop        = pPadLiconTop + polyPadEnclosureY;
+
+// pin stubs cover these met1 tracks
+constexpr int firstPinTrack = 2;
+constexpr int lastPinTrack  = 5;
+
 constexpr int trackY(int track) { return trackOffset + trackPitch * track; }
+constexpr int trackBottom(int track) { return trackY(track) - mconSize / 2; }
+constexpr int trackTop(int track) { return trackY(track) + mconSize / 2; }
 constexpr int halfSlotX(int halfSlot) { return halfSlot * sitePitch / 2; }
 
 }  // namespace gorvel::rules

@@ -13,6 +13,7 @@
 #include <cstdlib>
 #include <set>
 
+#include "place/pin_access.hpp"
 #include "place/sky130_rules.hpp"
 
 namespace gorvel {
@@ -71,18 +72,10 @@ bool isInputPin(const Subckt &cell, const std::string &net) {
 std::vector<int> freeTracks(const PinPlan &pin, const std::vector<SegmentPlan> &segments,
                             const std::vector<SegmentPlan> &fixedSegments, const std::vector<McontPlan> &mcons) {
   std::vector<int> free;
-  for (int track : pin.stubTracks) {
-    bool blocked = false;
-    for (const auto *list : {&segments, &fixedSegments})
-      for (const auto &segment : *list)
-        if (segment.net != pin.net && segment.track == track && segment.first - 1 <= pin.halfSlot &&
-            pin.halfSlot <= segment.last + 1)
-          blocked = true;
-    for (const auto &mcon : mcons)
-      if (mcon.net != pin.net && std::abs(mcon.track - track) == 1 && std::abs(mcon.halfSlot - pin.halfSlot) <= 1)
-        blocked = true;
-    if (!blocked) free.push_back(track);
-  }
+  for (int track : pin.stubTracks)
+    if (!met1Blocked(pin.net, pin.halfSlot, track, segments, mcons) &&
+        !met1Blocked(pin.net, pin.halfSlot, track, fixedSegments, {}))
+      free.push_back(track);
   return free;
 }
 
@@ -607,6 +600,7 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
     plan.accessTracks = freeTracks(plan, layout.segments, fixedSegments, layout.mcons);
     if (isInputPin(cell, pin.net) && int(plan.accessTracks.size()) < options.access)
       throw std::logic_error("pin " + pin.net + " lost access points after the spans shrank");
+    plan.predicted = predictAccess(layout, plan, fixedSegments);
     layout.pins.push_back(plan);
   }
   return layout;

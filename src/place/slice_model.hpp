@@ -57,13 +57,20 @@ struct McontPlan {
   int track = 0;
 };
 
+struct AccessPoint {
+  int halfSlot = 0;
+  int track = 0;
+  bool met1 = false;  // on the pin's own met1, else an mcon on its li1
+};
+
 struct PinPlan {
   std::string net;
   PinDirection direction = PinDirection::unknown;
   int halfSlot = 0;
   bool stripe = false;
   std::vector<int> stubTracks;
-  std::vector<int> accessTracks;
+  std::vector<int> accessTracks;         // free tracks on the stub, which z3 counts
+  std::vector<AccessPoint> predicted;    // every point on the pin, as reported
 };
 
 struct SliceStats {

@@ -5,6 +5,8 @@ CELLS      := gorvel__dfxtp_1
 PYTHON311  ?= python3.11
 Z3_VERSION := 4.13.3.0
 JOBS       ?= $(shell nproc)
+FLOW_HOME  ?= /opt/orfs/flow
+export FLOW_HOME
 
 BUILD  := build
 VENV   := $(BUILD)/venv
@@ -12,11 +14,15 @@ Z3_DIR := $(VENV)/lib/python3.11/site-packages/z3
 CMAKE  := $(BUILD)/cmake
 PLACE  := $(CMAKE)/gorvel_place
 
+PLATFORM := $(FLOW_HOME)/platforms/sky130hd
+KIT_LEF  := $(PLATFORM)/lef/sky130_fd_sc_hd_merged.lef
+KIT_FLOP := sky130_fd_sc_hd__dfxtp_1
+
 MAGS := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all tools layouts views check test signoff pending clean
+.PHONY: all tools layouts views access recount check test signoff pending clean
 .DELETE_ON_ERROR:
 
 all: layouts
@@ -50,6 +56,20 @@ views: layouts
 	cp $(MAGS) views/mag/
 	cp $(LEFS) views/lef/
 
+# pin access in OpenROAD; the kit flop's counts alone in R0 are the outside reference
+COUNT_ACCESS = tclsh scripts/access/count.tcl --platform $(PLATFORM) --kit-lef $(KIT_LEF) --jobs $(JOBS) \
+  $(foreach cell,$(CELLS),--cell $(cell) --lef $(BUILD)/lef/$(cell).lef --json $(BUILD)/place/$(cell).json --func cells/$(cell).func) \
+  --cell $(KIT_FLOP) --lef $(KIT_LEF) --pins "CLK D Q" \
+  --expect $(KIT_FLOP)/CLK/alone/R0=7 --expect $(KIT_FLOP)/D/alone/R0=5 --expect $(KIT_FLOP)/Q/alone/R0=3
+
+access: layouts
+	$(COUNT_ACCESS) --work $(BUILD)/access/table --table reports/access.csv
+
+recount: layouts
+	@start=$$(date +%s); \
+	$(COUNT_ACCESS) --work $(BUILD)/access/recount --check reports/access.csv --pending signoff/pending; \
+	status=$$?; echo "recount: $$(( $$(date +%s) - start )) s"; exit $$status
+
 test: tools
 	cd $(CMAKE) && ctest --output-on-failure -j $(JOBS)
 
@@ -62,6 +82,7 @@ pending:
 check: layouts
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory pending
+	$(MAKE) --no-print-directory recount
 	$(MAKE) --no-print-directory signoff
 
 clean:

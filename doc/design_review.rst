@@ -42,7 +42,7 @@ The findings, their fixes and the tests that cover them are listed below.
        27.6 um apart, which keeps the stock tap count and a tap distance of
        13.8 um. The specification's cell width limit is 20 um. DR11 later
        sets the pitch from the bank width.
-     - Not built yet. Step 3 places the widest bank in the tour block, which
+     - Not built yet. Step 4 places the widest bank in the tour block, which
        must pass check_placement clean.
    * - DR2
      - Magic extracts an nFET narrower than 0.42 um as
@@ -67,7 +67,7 @@ The findings, their fixes and the tests that cover them are listed below.
        pwell under each NMOS row, with the port indices used in the kit. Double-height
        cells list their split VGND and VNB under ``joined``.
      - signoff lvs on gorvel__dfxtp_1. The ``joined`` list for the
-       double-height cells is not built yet (step 2).
+       double-height cells is not built yet (step 3).
    * - DR4
      - Loading the PDK models takes 6 to 7 s per ngspice process, and the
        tables and constraint searches need about 27,500 transients over the
@@ -78,7 +78,7 @@ The findings, their fixes and the tests that cover them are listed below.
        points with alter and alterparam. All bits of a bank share one
        transient, and a constraint search takes its bracket from one
        multi-cycle transient before secant steps to 1 ps.
-     - Not built yet. Step 4 runs a timed pilot on the extracted
+     - Not built yet. Step 5 runs a timed pilot on the extracted
        gorvel__mbdfxtp4_1 and records it in reports/char_time.csv. CI prints
        the wall time of each stage now.
    * - DR5
@@ -90,7 +90,7 @@ The findings, their fixes and the tests that cover them are listed below.
      - The hand figure is VDD\ :sup:`2` (Cclk/2 + Cdata/4) from the
        extracted netlist, CLK pin included. The bench must lie within 0.8 to
        1.5 times it.
-     - Not built yet. Step 6 adds a capacitor-only netlist, on which a bench
+     - Not built yet. Step 7 adds a capacitor-only netlist, on which a bench
        result off by a factor of 2 in either direction must fail.
    * - DR6
      - The signoff arcs check does not simulate setup and hold for a cell with
@@ -100,7 +100,7 @@ The findings, their fixes and the tests that cover them are listed below.
      - A project bench places D at the Liberty setup and hold of each bit
        and each clock edge at both corners. It expects a capture at the
        value and a disturbance 30% short of it.
-     - Not built yet. Step 7 adds the bench and the wrong-edge fault, which
+     - Not built yet. Step 8 adds the bench and the wrong-edge fault, which
        must fail the dual-edge setup and hold rows.
    * - DR7
      - Asked for three access points on a pin, z3 moves the pin stub to a
@@ -121,7 +121,7 @@ The findings, their fixes and the tests that cover them are listed below.
      - signoff/gorvel.toml sets rshunt=1e12 in the [spice] options now. This
        gives every net a defined DC level and moves no figure by a
        measurable amount.
-     - Not built yet. Step 4 adds the bit 3 fault, which must fail the bit 3
+     - Not built yet. Step 5 adds the bit 3 fault, which must fail the bit 3
        capture row while the bits 0 to 2 rows pass. If it does not, the miss
        is listed.
    * - DR9
@@ -134,7 +134,7 @@ The findings, their fixes and the tests that cover them are listed below.
      - Storage is specified static, with a clocked keeper on every master
        and slave node of gorvel__mbdfxtp4c_1. A hold row stores 0 and 1 with
        CLK stopped at each level for 2 ms at ss_100C_1v80 without rshunt.
-     - Not built yet (step 5). Listed in signoff/pending.
+     - Not built yet (step 6). Listed in signoff/pending.
    * - DR10
      - Access points are counted in the study and the misses are kept in
        signoff/pending, but no landing counts them again. A change to
@@ -143,9 +143,15 @@ The findings, their fixes and the tests that cover them are listed below.
        for the plan as written.
      - medium
      - ``make check`` counts OpenROAD access points on the freshly built LEF
-       of every central cell and prints each miss. It fails when the result
-       disagrees with signoff/pending or reports/access.csv.
-     - Not built yet (step 2). Listed in signoff/pending.
+       of every central cell and of sky130_fd_sc_hd__dfxtp_1, and prints each
+       miss. It fails when a count differs from reports/access.csv, when an
+       input pin under two points has no row in signoff/pending, or when a
+       row stands for a pin that has two.
+     - The ctest case access_recount counts a test cell whose inputs have
+       two, one and no access points. The recount must fail with no pending
+       row for the one-point pin, with a row for the two-point pin, and with
+       one count changed in the table. ``make check`` runs the recount on
+       every landing.
    * - DR11
      - With aligned taps 27.6 um apart the gap between taps is 27.14 um and
        holds one 14.72 um bank. Banks then cover at most about 53% of a
@@ -157,4 +163,4 @@ The findings, their fixes and the tests that cover them are listed below.
        between taps within the specification's 15 um tap-distance limit
        (about 29.9 um for 14.72 um banks). The study reports placement
        failures apart from routing failures.
-     - Not built yet (steps 3 and 8). Listed in signoff/pending.
+     - Not built yet (steps 4 and 9). Listed in signoff/pending.

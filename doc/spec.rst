@@ -126,18 +126,48 @@ gorvel__mbdfrtp4_1 is shared by its four bits.
 --------------
 
 Every input pin of every central cell must have two OpenROAD access points,
-both with the cell alone and with it abutted on each side (by itself and by
-sky130_fd_sc_hd__dfxtp_1, in R0 and MX). Counts are taken one pin at a time
-on a copy of the LEF in which only that pin remains a PIN, because OpenROAD
-keeps only the chosen access point of each pin after ``pin_access``.
+both with the cell alone and with it abutted on each side in one row (by
+itself and by sky130_fd_sc_hd__dfxtp_1), in R0 and MX. Output pins are
+counted and reported but carry no limit.
 
-The counts are measured again on every landing, on the freshly built LEF.
-``make check`` prints each miss and fails when the result disagrees with
-signoff/pending or reports/access.csv. A pin with fewer than two access
-points is a row in signoff/pending. Neither the count nor the recount is
-built in this release, and both are listed in signoff/pending. Until then
-the only figure is the count that gorvel_place predicts, recorded in
-build/place/CELL.json.
+Each count is one OpenROAD ``pin_access`` run on the sky130hd technology
+LEF and tracks. The cell's LEF is copied at run time with the counted pin
+kept as a PIN and every other signal pin turned into OBS on the same layers,
+and only the counted pin is connected to a net. OpenROAD keeps only the
+chosen access point of each pin after ``pin_access``, so pins are counted
+one at a time. The log gives a via count and a planar count. One point can
+take both routes and is then counted under both, so a pin's access points
+are the larger of the two. A pin with no access point stops OpenROAD with
+DRT-0073, and that run is reported as a zero.
+
+sky130_fd_sc_hd__dfxtp_1 alone in R0 must give CLK 7, D 5 and Q 3, which
+checks the counter against the kit. The table below gives the fewest access
+points over the six contexts, from ``make access`` at the commit that
+added the counter (reports/access.csv holds every context).
+
+========================  ===  ===  ====================
+Cell                      CLK  D    Q (via, planar)
+========================  ===  ===  ====================
+gorvel__dfxtp_1           2    2    6 (6, 2)
+sky130_fd_sc_hd__dfxtp_1  7    5    3 (3, 0)
+========================  ===  ===  ====================
+
+The counts do not change with the neighbours or the flip in this table.
+
+``make check`` counts every pin again on the LEF that it has just built and
+fails when a count differs from reports/access.csv. An input pin with fewer
+than two points must have a row ``access:CELL:PIN`` in signoff/pending, and
+a row for a pin that has two or more fails the recount too. Misses are
+printed.
+
+gorvel_place predicts each pin's access points in build/place/CELL.json.
+It places a point wherever a met1 track crosses the pin's li1 at a
+site-column centre and the mcon's met1 landing keeps met1 and mcon spacing
+to other nets, and at every site-column centre of the pin's own met1.
+OpenROAD also tries points between tracks and off the site-column centres
+on a pin with few points on the grid, and the predictor does not. Every
+disagreement between the two point sets is noted in reports/access.csv. For
+gorvel__dfxtp_1 the sets are equal in every context.
 
 ------------------------
 6. Taps and placement
@@ -197,16 +227,16 @@ spacing fault is in this release.
 | li1_spacing group dropped from     | drc                                 | yes         |
 | gorvel_place                       |                                     |             |
 +------------------------------------+-------------------------------------+-------------+
-| Inverted-clock node cut to bit 3   | The bit 3 capture row, while the    | no (step 4) |
+| Inverted-clock node cut to bit 3   | The bit 3 capture row, while the    | no (step 5) |
 | of gorvel__mbdfxtp4_1              | bits 0 to 2 rows still pass         |             |
 +------------------------------------+-------------------------------------+-------------+
-| Falling-edge setup of              | The dual-edge setup and hold rows   | no (step 7) |
+| Falling-edge setup of              | The dual-edge setup and hold rows   | no (step 8) |
 | gorvel__dedfxtp2_1 measured from   |                                     |             |
 | the rising edge                    |                                     |             |
 +------------------------------------+-------------------------------------+-------------+
-| Second latch of gorvel__dedfxtp2_1 | logic                               | no (step 7) |
+| Second latch of gorvel__dedfxtp2_1 | logic                               | no (step 8) |
 | capturing on the rising phase      |                                     |             |
 +------------------------------------+-------------------------------------+-------------+
-| D0 and D3 exchanged in the CDL of  | logic                               | no (step 4) |
+| D0 and D3 exchanged in the CDL of  | logic                               | no (step 5) |
 | gorvel__mbdfxtp4_1                 |                                     |             |
 +------------------------------------+-------------------------------------+-------------+

@@ -4,7 +4,7 @@ Gorvel is a library of multi-bit flip-flops for SKY130 and the study that ranks 
 
 ## 1. Status
 
-The first cell, the single-height reference flop gorvel__dfxtp_1, is drawn and passes signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks. The double-height banks, the Liberty and Verilog views, the routed block and the study are not built yet. signoff/pending lists every open item with its reason, and `make check` prints it.
+The first cell, the single-height reference flop gorvel__dfxtp_1, is drawn and passes signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks. Its pin access is counted in OpenROAD beside the kit's flop (section 5). The double-height banks, the Liberty and Verilog views, the routed block and the study are not built yet. signoff/pending lists every open item with its reason, and `make check` prints it.
 
 The table below compares the reference flop with the kit's flop. The Gorvel figures come from `make` at this commit (build/place/gorvel__dfxtp_1.json and signoff's lvs area figure).
 
@@ -18,13 +18,15 @@ The table below compares the reference flop with the kit's flop. The Gorvel figu
 Two commands do everything on a fresh machine:
 
     make          # z3 venv, gorvel_place, and every cell's .mag, GDS and LEF under build/
-    make check    # unit tests (ctest), the pending list, then signoff run signoff/gorvel.toml
+    make check    # unit tests (ctest), the pending list, the access recount, then signoff run signoff/gorvel.toml
 
-The tools needed are CMake, a C++17 compiler, the Boost Graph Library headers, Python 3.11 (for a venv that holds the pinned z3-solver wheel, whose z3++.h and libz3.so the build links), Magic with the sky130A PDK under $PDK_ROOT, and `signoff`. .ci/run installs the Debian packages and runs `make check`.
+The tools needed are CMake, a C++17 compiler, the Boost Graph Library headers, Python 3.11 (for a venv that holds the pinned z3-solver wheel, whose z3++.h and libz3.so the build links), Magic with the sky130A PDK under $PDK_ROOT, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (its sky130hd platform), tclsh with tcllib, and `signoff`. .ci/run installs the Debian packages and runs `make check`.
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-`make views` copies the built .mag and LEF files into views/, whose committed copies signoff's rebuilt check holds equal to a fresh build.
+`make views` copies the built .mag and LEF files into views/, whose committed copies signoff's rebuilt check holds equal to a fresh build. `make access` counts pin access again and rewrites reports/access.csv.
+
+signoff/gorvel.limits.toml is the specification's part of the sign-off configuration (kind, kit and corners). It is an equal copy of the locked file, which signoff/gorvel.toml includes and nobody edits. signoff's lock check compares the two on every run.
 
 ## 3. Cell sources
 
@@ -32,7 +34,7 @@ Each cell has a hand-written schematic, cells/CELL.cdl, in the kit's port order,
 
 ## 4. Layout generator
 
-gorvel_place reads one CDL subcircuit and writes a Magic .mag file and build/place/CELL.json, which records the column plan, the met1 segments and the predicted access points of every pin.
+gorvel_place reads one CDL subcircuit and writes a Magic .mag file and build/place/CELL.json, which records the column plan, the met1 segments and the predicted access points of every pin. A point is predicted wherever a met1 track crosses the pin's li1 at a site-column centre and the mcon's met1 landing keeps its spacing to other nets, and at every site-column centre of the pin's own met1. OpenROAD also tries points between tracks on a pin with few points on the grid, and the predictor does not, so any difference is noted in reports/access.csv.
 
     gorvel_place --cdl cells/CELL.cdl --cell CELL --mag OUT.mag --json OUT.json
                  [--fixed FILE] [--access N] [--rlimit N] [--seed N]
@@ -48,3 +50,16 @@ The optional fixed-geometry file bounds a placement, one item a line:
 | `width_columns N`        | the cell is at most N sites wide                 |
 | `met1 TRACK FIRST LAST`  | a locked met1 segment on a track, over columns   |
 | `pin NAME COLUMN`        | the pin's li1 stub stays in this site column     |
+
+## 5. Pin access
+
+scripts/access/count.tcl counts each signal pin's OpenROAD access points one pin at a time. Every run has its own folder under build/access/, with a copy of the cell's LEF in which only the counted pin stays a PIN and the other signal pins are OBS on the same layers. The cell is placed alone and between two neighbours (itself, then the kit's dfxtp_1), in R0 and MX, on the sky130hd technology LEF and tracks, and `pin_access` runs with met1 to met5 as routing layers. The via and planar counts are read from the log. A point can be counted under both, so a pin's access points are the larger of the two. A pin with none stops OpenROAD with DRT-0073 and is reported as a zero.
+
+The fewest access points of each pin over the six contexts are given below, from `make access` at the commit that added the counter. reports/access.csv holds every context, with gorvel_place's prediction beside each count.
+
+| Cell                     | CLK | D | Q                   |
+|--------------------------|----:|--:|---------------------|
+| gorvel__dfxtp_1          |   2 | 2 | 6 (6 via, 2 planar) |
+| sky130_fd_sc_hd__dfxtp_1 |   7 | 5 | 3 (3 via)           |
+
+The kit's counts alone in R0 (CLK 7, D 5, Q 3) are checked on every run as an outside reference. `make check` counts every pin of the central cells and of the kit's flop again on the LEF it has just built. It fails when a count differs from reports/access.csv, when an input pin under two points has no `access:CELL:PIN` row in signoff/pending, or when such a row stands for a pin that has two.

@@ -9,6 +9,25 @@ namespace eval access {
 }
 
 # ============================================================================
+# files
+# ============================================================================
+
+proc access::slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# written through a temporary name, so a failed run leaves no half file
+proc access::spill {path text} {
+    set handle [open $path.partial w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force -- $path.partial $path
+}
+
+# ============================================================================
 # LEF macros
 # ============================================================================
 

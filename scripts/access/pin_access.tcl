@@ -4,23 +4,10 @@
 # Sourced by a run folder's run.tcl, which sets the array run().
 source [file join [file dirname [info script]] access.tcl]
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spill {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 set_thread_count 1
 set platform $run(platform)
 set counted  $run(cell)__$run(pin)
-set cell     [access::read_macro [slurp $run(lef)] $run(cell) $run(lef)]
+set cell     [access::read_macro [access::slurp $run(lef)] $run(cell) $run(lef)]
 set copy     [access::pin_copy $cell $run(pin) $counted]
 
 # neighbours, each with its own pins unconnected
@@ -28,14 +15,14 @@ switch -- $run(context) {
     alone        { set neighbours {} }
     abut_self    { set neighbours [list $cell $cell] }
     abut_dfxtp_1 {
-        set kit [access::read_macro [slurp $run(kit_lef)] sky130_fd_sc_hd__dfxtp_1 $run(kit_lef)]
+        set kit [access::read_macro [access::slurp $run(kit_lef)] sky130_fd_sc_hd__dfxtp_1 $run(kit_lef)]
         set neighbours [list $kit $kit]
     }
     default { error "unknown context $run(context)" }
 }
 set masters [dict create $counted $copy]
 foreach neighbour $neighbours { dict set masters [dict get $neighbour name] $neighbour }
-dict for {name macro} $masters { spill $name.lef [access::write_macro $macro] }
+dict for {name macro} $masters { access::spill $name.lef [access::write_macro $macro] }
 
 # netlist with only the counted pin on a net
 set verilog "module access_run ();\n  wire counted;\n  $counted dut (.$run(pin)(counted));\n"
@@ -45,7 +32,7 @@ foreach neighbour $neighbours {
     incr index
 }
 append verilog "endmodule\n"
-spill run.v $verilog
+access::spill run.v $verilog
 
 read_lef [file join $platform lef sky130_fd_sc_hd.tlef]
 foreach extra $run(site_lefs) { read_lef $extra }

@@ -26,13 +26,6 @@ proc refused {script pattern what} {
     }
 }
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc row {cell pin direction context orientation via planar} {
     return [dict create cell $cell pin $pin direction $direction context $context orientation $orientation \
                 via $via planar $planar predicted "" note ""]
@@ -42,12 +35,12 @@ proc row {cell pin direction context orientation via planar} {
 # log reader
 # ============================================================================
 
-set counts [slurp [file join $root tests fixtures access pin_access_counts.log]]
+set counts [access::slurp [file join $root tests fixtures access pin_access_counts.log]]
 set result [access::read_log $counts]
 expect {[dict get $result via] == 6 && [dict get $result planar] == 2} "fixture counts: $result"
 expect {[access::points $result] == 6} "points of 6 via and 2 planar"
 
-set none [slurp [file join $root tests fixtures access pin_access_no_point.log]]
+set none [access::slurp [file join $root tests fixtures access pin_access_no_point.log]]
 set result [access::read_log $none]
 expect {[dict get $result via] == 0 && [dict get $result planar] == 0} "no-point log is a zero: $result"
 expect {[dict get $result term] eq "dut/C"} "no-point log names its pin"
@@ -98,7 +91,7 @@ refused {access::fewest {}} "*no rows*" "fewest of nothing"
 # ============================================================================
 
 set lefPath [file join $root tests cases access two_layer.lef]
-set lef [slurp $lefPath]
+set lef [access::slurp $lefPath]
 set macro [access::read_macro $lef two_layer $lefPath]
 expect {[dict get $macro size] eq {2.300 2.720} && [dict get $macro site] eq "unithd"} "size and site"
 expect {[access::signal_pins $macro] eq {{A INPUT} {Y OUTPUT} {CLK INPUT}}} "signal pins: [access::signal_pins $macro]"

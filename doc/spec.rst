@@ -142,8 +142,8 @@ DRT-0073, and that run is reported as a zero.
 
 sky130_fd_sc_hd__dfxtp_1 alone in R0 must give CLK 7, D 5 and Q 3, which
 checks the counter against the kit. The table below gives the fewest access
-points over the six contexts, from ``make access`` at the commit that
-added the counter (reports/access.csv holds every context).
+points over the six contexts, from ``make access`` at commit 4be492b with
+OpenROAD 26Q2 (reports/access.csv holds every context).
 
 ========================  ===  ===  ====================
 Cell                      CLK  D    Q (via, planar)

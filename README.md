@@ -55,7 +55,7 @@ The optional fixed-geometry file bounds a placement, one item a line:
 
 scripts/access/count.tcl counts each signal pin's OpenROAD access points one pin at a time. Every run has its own folder under build/access/, with a copy of the cell's LEF in which only the counted pin stays a PIN and the other signal pins are OBS on the same layers. The cell is placed alone and between two neighbours (itself, then the kit's dfxtp_1), in R0 and MX, on the sky130hd technology LEF and tracks, and `pin_access` runs with met1 to met5 as routing layers. The via and planar counts are read from the log. A point can be counted under both, so a pin's access points are the larger of the two. A pin with none stops OpenROAD with DRT-0073 and is reported as a zero.
 
-The fewest access points of each pin over the six contexts are given below, from `make access` at the commit that added the counter. reports/access.csv holds every context, with gorvel_place's prediction beside each count.
+The fewest access points of each pin over the six contexts are given below, from `make access` at commit 4be492b (OpenROAD 26Q2). `make check` reproduced every count at commit 4ed0914. reports/access.csv holds every context, with gorvel_place's prediction beside each count.
 
 | Cell                     | CLK | D | Q                   |
 |--------------------------|----:|--:|---------------------|

@@ -32,9 +32,7 @@ XP_SINV s2 s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN_SFTG Q clkn s1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XP_SFTG Q clkp s1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
-* output, two fingers
-XN_Q1 Q s2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP_Q1 Q s2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XN_Q2 Q s2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP_Q2 Q s2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* output, at the kit's output widths
+XN_Q Q s2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP_Q Q s2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
 .ENDS

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -125,6 +126,12 @@ void checkModel(Device &device, const std::string &file) {
       throw CdlError(file, device.line, device.name + ": pfet_01v8_hvt narrower than 0.42 um");
   } else {
     throw CdlError(file, device.line, device.name + ": unknown model '" + device.model + "'");
+  }
+  double widest = device.kind == DeviceKind::nmos ? maxNfetWidthUm : maxPfetWidthUm;
+  if (device.width_um > widest + tolerance) {
+    char limit[32];
+    std::snprintf(limit, sizeof limit, "%.2f", widest);
+    throw CdlError(file, device.line, device.name + ": wider than the row's " + limit + " um");
   }
   if (std::fabs(device.length_um - gateLengthUm) > tolerance)
     throw CdlError(file, device.line, device.name + ": l must be 0.15 um in this template");

@@ -52,6 +52,8 @@ Subckt parseCdl(const std::string &text, const std::string &file, const std::str
 constexpr double minNfetWidthUm = 0.42;
 constexpr double minSpecialNfetWidthUm = 0.36;
 constexpr double minPfetWidthUm = 0.42;
+constexpr double maxNfetWidthUm = 0.65;  // nFET row, 0.235 to 0.885 um
+constexpr double maxPfetWidthUm = 1.00;  // pFET row, 1.485 to 2.485 um
 constexpr double gateLengthUm = 0.15;
 
 bool isPowerNet(const std::string &net);

@@ -61,9 +61,10 @@ constexpr int met1PadHalfX = mconHalf + met1McEnclosureEnd;
 constexpr int met1PadHalfY = mconHalf + met1McEnclosure;
 constexpr int endEnclosure = 60;
 constexpr int stripeShift = 110;
+constexpr int fullWidthRun = 250;
 constexpr int pwellInset = 415;
 constexpr int pwellBottom = 170;
-constexpr int pwellTop = 850;
+constexpr int pwellTop = 1015;
 
 int portIndex(const Subckt &cell, const std::string &net) {
   auto found = std::find(cell.ports.begin(), cell.ports.end(), net);
@@ -126,17 +127,18 @@ Drawing draw(const Subckt &cell, const Layout &layout) {
       int wide = std::max(leftWidth, rightWidth);
       auto span = [&](int w) { return nRow ? std::pair{nDiffBottom, nDiffBottom + w} : std::pair{pDiffTop - w, pDiffTop}; };
       std::string layer = nRow ? "ndiff" : "pdiff";
-      // a narrower neighbour keeps its own width for one poly spacing, so the step stays off the gate
+      // The wide part keeps 0.25 um of full width beside the wider gate and no more,
+      // so that pads of the narrower gate stay clear of it.
       int stepLeft = left, stepRight = right;
       if (leftWidth < wide) {
         auto [bottom, top] = span(leftWidth);
-        drawing.add(layer, {left, bottom, left + 75, top});
-        stepLeft = left + 75;
+        stepLeft = right - fullWidthRun;
+        drawing.add(layer, {left, bottom, stepLeft, top});
       }
       if (rightWidth < wide) {
         auto [bottom, top] = span(rightWidth);
-        drawing.add(layer, {right - 75, bottom, right, top});
-        stepRight = right - 75;
+        stepRight = left + fullWidthRun;
+        drawing.add(layer, {stepRight, bottom, right, top});
       }
       auto [bottom, top] = span(wide);
       drawing.add(layer, {stepLeft, bottom, stepRight, top});
@@ -178,8 +180,8 @@ Drawing draw(const Subckt &cell, const Layout &layout) {
     if (gate.common) {
       drawing.add("poly", {x - halfPoly, nDiffBottom + nWidth, x + halfPoly, pDiffTop - pWidth});
     } else {
-      drawing.add("poly", {x - halfPoly, nDiffBottom + nWidth, x + halfPoly, nPadTop});
-      drawing.add("poly", {x - halfPoly, pPadBottom, x + halfPoly, pDiffTop - pWidth});
+      drawing.add("poly", {x - halfPoly, nDiffBottom + nWidth, x + halfPoly, nPadLiconBottom(nWidth) + liconSize + polyPadEnclosureY});
+      drawing.add("poly", {x - halfPoly, pPadLiconBottom(pWidth) - polyPadEnclosureY, x + halfPoly, pDiffTop - pWidth});
     }
   }
 
@@ -190,12 +192,10 @@ Drawing draw(const Subckt &cell, const Layout &layout) {
   for (const auto &pad : layout.pads) {
     int lineX = layout.boundary[pad.gate] * sitePitch;
     int x = pad.halfSlot * sitePitch / 2;
-    bool nLevel = pad.level == Level::n;
-    int padBottom = nLevel ? nPadBottom : pPadBottom;
-    int padTop = nLevel ? nPadTop : pPadTop;
-    int liconBottom = nLevel ? nPadLiconBottom : pPadLiconBottom;
+    int padBottom = pad.liconBottom - polyPadEnclosureY;
+    int padTop = pad.liconBottom + liconSize + polyPadEnclosureY;
     drawing.add("poly", {std::min(lineX - halfPoly, x - padHalfX), padBottom, std::max(lineX + halfPoly, x + padHalfX), padTop});
-    drawing.add("polycont", {x - halfLicon, liconBottom, x + halfLicon, liconBottom + liconSize});
+    drawing.add("polycont", {x - halfLicon, pad.liconBottom, x + halfLicon, pad.liconBottom + liconSize});
     auto [liBottom, liTop] = padStubSpan(pad, pinNets.count(pad.net) > 0);
     drawing.add("locali", {x - halfLicon, liBottom, x + halfLicon, liTop});
   }
@@ -271,7 +271,7 @@ std::string magText(const Subckt &cell, const Layout &layout) {
   out << "string LEFsymmetry X Y\n";
   // implants and hvtp span the whole cell, so that any neighbour abuts them cleanly
   out << "string MASKHINTS_NSDM 0 -38 " << width / 5 << " 203\n";
-  out << "string MASKHINTS_PSDM 0 271 " << width / 5 << " 582\n";
+  out << "string MASKHINTS_PSDM 0 272 " << width / 5 << " 582\n";
   out << "string MASKHINTS_HVTP 0 261 " << width / 5 << " 544\n";
   out << "<< end >>\n";
   return out.str();

@@ -15,9 +15,8 @@ namespace gorvel {
 using namespace rules;
 
 std::pair<int, int> padStubSpan(const PadPlan &pad, bool pinStub) {
-  bool nLevel = pad.level == Level::n;
-  int bottom = std::min(nLevel ? nPadBottom : pPadBottom, trackBottom(pad.track));
-  int top = std::max(nLevel ? nPadTop : pPadTop, trackTop(pad.track));
+  int bottom = std::min(pad.liconBottom - li1LiconEnclosure, trackBottom(pad.track));
+  int top = std::max(pad.liconBottom + liconSize + li1LiconEnclosure, trackTop(pad.track));
   if (pinStub) {
     bottom = std::min(bottom, trackBottom(firstPinTrack));
     top = std::max(top, trackTop(lastPinTrack));

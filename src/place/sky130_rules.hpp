@@ -12,9 +12,10 @@ constexpr int liconDiffEnclosure  = 40;   // licon.5a
 constexpr int polyWidth           = 150;  // poly.1a
 constexpr int polySpacing         = 210;  // poly.2
 constexpr int polyEndcap          = 130;  // poly.8
-constexpr int polyPadEnclosureX   = 50;   // licon.8
-constexpr int polyPadEnclosureY   = 80;   // licon.8a
+constexpr int polyPadEnclosureX   = 80;   // licon.8a
+constexpr int polyPadEnclosureY   = 50;   // licon.8
 constexpr int polyLiconDiff       = 190;  // licon.14
+constexpr int polyLiconPsdm       = 235;  // licon.9 with psdm.5a
 constexpr int li1Width            = 170;  // li.1
 constexpr int li1Spacing          = 170;  // li.3
 constexpr int li1LiconEnclosure   = 80;   // li.5
@@ -29,14 +30,12 @@ constexpr int sitePitch      = 460;
 constexpr int rowHeight      = 2720;
 constexpr int railHalf       = 240;   // met1 rail, 0.48 um
 constexpr int li1RailHalf    = 85;
-constexpr int nDiffBottom    = 300;
-constexpr int pDiffTop       = 2420;
-constexpr int maxNWidth      = 420;
-constexpr int maxPWidth      = 420;
-constexpr int nContactBottom = 340;
+constexpr int nDiffBottom    = 235;
+constexpr int pDiffTop       = 2485;
+constexpr int maxNWidth      = 650;
+constexpr int maxPWidth      = 1000;
+constexpr int nContactBottom = 335;
 constexpr int pContactTop    = 2380;
-constexpr int nPadLiconBottom = 910;   // nDiffBottom + maxNWidth + polyLiconDiff
-constexpr int pPadLiconTop    = 1765;  // pDiffTop - maxPWidth - 0.235 um (licon.9 with psdm.5a)
 constexpr int trackPitch     = 340;
 constexpr int trackOffset    = 170;
 constexpr int firstTrack     = 1;
@@ -44,13 +43,16 @@ constexpr int lastTrack      = 6;
 constexpr int nwellBottom    = 1305;
 constexpr int nwellOverhang  = 190;
 
-// gate pads: licon and poly pad spans on the N and P levels
-constexpr int nPadLiconTop   = nPadLiconBottom + liconSize;
-constexpr int pPadLiconBottom = pPadLiconTop - liconSize;
-constexpr int nPadBottom     = nPadLiconBottom - polyPadEnclosureY;
-constexpr int nPadTop        = nPadLiconTop + polyPadEnclosureY;
-constexpr int pPadBottom     = pPadLiconBottom - polyPadEnclosureY;
-constexpr int pPadTop        = pPadLiconTop + polyPadEnclosureY;
+// gate pads sit on the N level, just above the nFET, or on the P level, just below the pFET
+constexpr int nPadLiconBottom(int nWidth) { return nDiffBottom + nWidth + polyLiconDiff; }
+constexpr int pPadLiconBottom(int pWidth) { return pDiffTop - pWidth - polyLiconPsdm - liconSize; }
+
+// channel between the rows: one gate contact, or two stacked where the poly is cut
+constexpr int channelHeight(int nWidth, int pWidth) { return pDiffTop - pWidth - nDiffBottom - nWidth; }
+constexpr int contactChannel = polyLiconDiff + liconSize + polyLiconPsdm;
+constexpr int cutChannel     = polyLiconDiff + 2 * liconSize + 2 * polyPadEnclosureY + polySpacing + polyLiconPsdm;
+static_assert(contactChannel == 595 && cutChannel == 1075);
+static_assert(channelHeight(maxNWidth, maxPWidth) >= contactChannel);
 
 // pin stubs cover these met1 tracks
 constexpr int firstPinTrack = 2;

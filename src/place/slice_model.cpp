@@ -31,6 +31,7 @@ struct PadVars {
   z3::expr halfSlot;
   z3::expr column;  // column of a side pad
   z3::expr track;
+  z3::expr liconBottom;
 };
 
 struct Terminal {
@@ -56,8 +57,8 @@ struct Segment {
 
 // the rule families; each is one assumption so that an unsat core names them
 const std::vector<std::string> groupNames = {
-    "diffusion",   "chain_order",  "gate_alignment", "poly_spacing", "li1_short",     "li1_spacing",
-    "track_reach", "met1_connect", "met1_spacing",   "pin_access",   "fixed_geometry"};
+    "diffusion",   "chain_order",  "gate_alignment", "channel",    "poly_spacing", "li1_short",
+    "li1_spacing", "track_reach",  "met1_connect",   "met1_spacing", "pin_access",   "fixed_geometry"};
 
 bool isInputPin(const Subckt &cell, const std::string &net) {
   if (!cell.isPort(net) || isPowerNet(net) || isGroundNet(net) || net == "VPB" || net == "VNB") return false;
@@ -273,10 +274,19 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
       require("diffusion", start[k] + total[k] + 1 <= start[l] || start[l] + total[l] + 1 <= start[k] ||
                                joined(k, l) || joined(l, k));
 
+  // channel: one gate contact between the rows, or two where the poly is cut
+  auto widthNm = [&](int device) { return int(cell.devices[device].width_um * 1000 + 0.5); };
+  for (const auto &gate : layout.gates) {
+    int channel = rules::channelHeight(widthNm(gate.nDevice), widthNm(gate.pDevice));
+    require("channel", ctx.bool_val(channel >= (gate.common ? rules::contactChannel : rules::cutChannel)));
+  }
+
   // pads
   std::vector<PadVars> pads;
   for (size_t g = 0; g < layout.gates.size(); ++g) {
     const auto &gate = layout.gates[g];
+    int nLicon = rules::nPadLiconBottom(widthNm(gate.nDevice));
+    int pLicon = rules::pPadLiconBottom(widthNm(gate.pDevice));
     auto addPad = [&](const std::string &net, bool fixedLevel, Level level) {
       std::string tag = "gate" + std::to_string(g) + (fixedLevel ? (level == Level::n ? "_n" : "_p") : "");
       z3::expr mode = ctx.int_const((tag + "_mode").c_str());
@@ -284,9 +294,10 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
       z3::expr halfSlot = 2 * boundary[g] + z3::ite(mode == 1, ctx.int_val(-1), z3::ite(mode == 2, ctx.int_val(1), ctx.int_val(0)));
       z3::expr column = z3::ite(mode == 1, boundary[g] - 1, boundary[g]);
       z3::expr track = ctx.int_const((tag + "_track").c_str());
+      z3::expr liconBottom = z3::ite(isN, ctx.int_val(nLicon), ctx.int_val(pLicon));
       require("diffusion", mode >= 0 && mode <= 2);
       require("track_reach", z3::ite(isN, track >= 1 && track <= 3, track >= 4 && track <= 6));
-      pads.push_back({int(g), net, fixedLevel, level, isN, mode, halfSlot, column, track});
+      pads.push_back({int(g), net, fixedLevel, level, isN, mode, halfSlot, column, track, liconBottom});
     };
     if (gate.common) {
       addPad(gate.nNet, false, Level::n);
@@ -309,11 +320,30 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
       require("poly_spacing", z3::implies(pad.mode == 2, boundary[h] != boundary[pad.gate] + 1));
     }
   }
+
+  // pad against pad: poly within two half-slots, li1 within one, kept apart in height
+  std::set<std::string> pinNets;
+  for (const auto &port : cell.ports)
+    if (!isPowerNet(port) && !isGroundNet(port) && port != "VPB" && port != "VNB") pinNets.insert(port);
+  for (const auto &region : layout.regions) pinNets.erase(region.net);  // a stripe carries its own pin
+  auto trackEdge = [&](const z3::expr &track, int side) { return rules::trackOffset + rules::trackPitch * track + side * rules::mconSize / 2; };
+  auto li1Bottom = [&](const PadVars &pad) {
+    z3::expr bottom = z3::min(pad.liconBottom - rules::li1LiconEnclosure, trackEdge(pad.track, -1));
+    return pinNets.count(pad.net) ? z3::min(bottom, ctx.int_val(rules::trackBottom(rules::firstPinTrack))) : bottom;
+  };
+  auto li1Top = [&](const PadVars &pad) {
+    z3::expr top = z3::max(pad.liconBottom + rules::liconSize + rules::li1LiconEnclosure, trackEdge(pad.track, 1));
+    return pinNets.count(pad.net) ? z3::max(top, ctx.int_val(rules::trackTop(rules::lastPinTrack))) : top;
+  };
   for (size_t a = 0; a < pads.size(); ++a)
     for (size_t b = a + 1; b < pads.size(); ++b) {
-      z3::expr sameLevel = pads[a].isN == pads[b].isN;
-      require("poly_spacing", z3::implies(sameLevel, !absLe(pads[a].halfSlot, pads[b].halfSlot, 0)));
-      require("poly_spacing", z3::implies(sameLevel, !absEq(pads[a].halfSlot, pads[b].halfSlot, 2)));
+      const auto &first = pads[a];
+      const auto &second = pads[b];
+      z3::expr polyApart = first.liconBottom + rules::liconSize + 2 * rules::polyPadEnclosureY + rules::polySpacing <= second.liconBottom ||
+                           second.liconBottom + rules::liconSize + 2 * rules::polyPadEnclosureY + rules::polySpacing <= first.liconBottom;
+      z3::expr li1Apart = li1Top(first) + rules::li1Spacing <= li1Bottom(second) || li1Top(second) + rules::li1Spacing <= li1Bottom(first);
+      require("poly_spacing", z3::implies(absLe(first.halfSlot, second.halfSlot, 2), polyApart));
+      require("li1_spacing", z3::implies(absLe(first.halfSlot, second.halfSlot, 1), li1Apart));
     }
 
   // A stripe may run 0.11 um off its column between the contacts, so that a pad on the next
@@ -565,7 +595,7 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
   for (auto &b : boundary) layout.boundary.push_back(value(b));
   for (auto &pad : pads)
     layout.pads.push_back({pad.gate, pad.net, truth(pad.isN) ? Level::n : Level::p, value(pad.halfSlot),
-                           value(pad.track), value(pad.mode) == 0});
+                           value(pad.track), value(pad.mode) == 0, value(pad.liconBottom)});
   // met1 spans shrink to the terminals they serve, which can only widen every gap the model kept
   std::vector<SegmentPlan> fixedSegments;
   for (const auto &locked : options.fixed.met1)

@@ -43,6 +43,7 @@ struct PadPlan {
   int halfSlot = 0;  // x = halfSlot * 0.23 um; even on a gate line, odd on a column centre
   int track = 0;
   bool online = true;
+  int liconBottom = 0;  // nm
 };
 
 struct SegmentPlan {

@@ -111,6 +111,11 @@ void rejectedNetlists() {
     CHECK_CDL_ERROR(gorvel::readCdl(path), path, 2, "port EN is used by no device");
   });
 
+  check::run("device wider than its row", [] {
+    auto path = casePath("too_wide.cdl");
+    CHECK_CDL_ERROR(gorvel::readCdl(path), path, 4, "wider than the row's 1.00 um");
+  });
+
   check::run("narrow plain nfet", [] {
     auto path = casePath("narrow_nfet.cdl");
     CHECK_CDL_ERROR(gorvel::readCdl(path), path, 3, "special_nfet_01v8");
@@ -166,6 +171,11 @@ const Limit limits[] = {
     {'n', "sky130_fd_pr__nfet_01v8         w=0.42  l=0.14", 0.42,  "l must be 0.15"},
     {'p', "sky130_fd_pr__pfet_01v8_hvt     w=0.42  l=0.16", 0.42,  "l must be 0.15"},
     {'n', "sky130_fd_pr__nfet_01v8         w=420n  l=150n", 0.42,  ""},
+    {'n', "sky130_fd_pr__nfet_01v8         w=0.65  l=0.15", 0.65,  ""},
+    {'n', "sky130_fd_pr__nfet_01v8         w=0.655 l=0.15", 0.655, "wider than the row's 0.65 um"},
+    {'n', "sky130_fd_pr__special_nfet_01v8 w=0.655 l=0.15", 0.655, "wider than the row's 0.65 um"},
+    {'p', "sky130_fd_pr__pfet_01v8_hvt     w=1.00  l=0.15", 1.00,  ""},
+    {'p', "sky130_fd_pr__pfet_01v8_hvt     w=1.005 l=0.15", 1.005, "wider than the row's 1.00 um"},
 };
 
 void widthLimits() {
@@ -286,7 +296,7 @@ void referenceFlop() {
   check::run("gorvel__dfxtp_1", [] {
     auto cell = gorvel::readCdl(casesFolder + "/../../cells/gorvel__dfxtp_1.cdl");
     CHECK_EQ(cell.name, "gorvel__dfxtp_1");
-    CHECK_EQ(cell.devices.size(), 24u);
+    CHECK_EQ(cell.devices.size(), 22u);
 
     const std::vector<std::string> ports{"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"};
     CHECK(cell.ports == ports);
@@ -298,7 +308,7 @@ void referenceFlop() {
       if (device.kind == DeviceKind::nmos) ++nCount;
       if (device.model == "sky130_fd_pr__special_nfet_01v8") ++specialCount;
     }
-    CHECK_EQ(nCount, 12);
+    CHECK_EQ(nCount, 11);
     CHECK_EQ(specialCount, 4);
   });
 }

@@ -175,8 +175,8 @@ void referenceRows() {
       DiffusionEdge edge{devices[i].drain, devices[i].source, static_cast<int>(i)};
       (devices[i].kind == gorvel::DeviceKind::nmos ? nEdges : pEdges).push_back(edge);
     }
-    CHECK_EQ(nEdges.size(), 12u);
-    CHECK_EQ(pEdges.size(), 12u);
+    CHECK_EQ(nEdges.size(), 11u);
+    CHECK_EQ(pEdges.size(), 11u);
 
     // partners on mirrored diffusion
     std::set<int> partners;

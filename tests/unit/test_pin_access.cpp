@@ -8,8 +8,13 @@
 
 #include "check.hpp"
 #include "place/pin_access.hpp"
+#include "place/sky130_rules.hpp"
 
 namespace {
+
+// pad licons of 0.42 um devices on the N and P levels
+const int nLicon = gorvel::rules::nPadLiconBottom(420);
+const int pLicon = gorvel::rules::pPadLiconBottom(420);
 
 using Point = std::tuple<int, int, bool>;  // half-slot, track, met1
 
@@ -81,35 +86,39 @@ int main() {
 
   check::run("a pin stub covers tracks 2 to 5 and its pad's track", [] {
     gorvel::Layout layout;
-    layout.pads.push_back({0, "D", gorvel::Level::n, 5, 2, false});
+    layout.pads.push_back({0, "D", gorvel::Level::n, 5, 2, false, nLicon});
     CHECK((predicted(layout, "D", false) ==
            std::set<Point>{{5, 2, false}, {5, 3, false}, {5, 4, false}, {5, 5, false}}));
     layout.pads[0].track = 1;
     CHECK_EQ(predicted(layout, "D", false).size(), 5u);
     layout.pads[0].level = gorvel::Level::p;
+    layout.pads[0].liconBottom = pLicon;
     layout.pads[0].track = 6;
     CHECK_EQ(predicted(layout, "D", false).size(), 5u);
   });
 
   check::run("a pad on a gate line is off the li1 track grid", [] {
     gorvel::Layout layout;
-    layout.pads.push_back({0, "D", gorvel::Level::n, 4, 2, true});
+    layout.pads.push_back({0, "D", gorvel::Level::n, 4, 2, true, nLicon});
     CHECK(predicted(layout, "D", false).empty());
   });
 
   check::run("an input stub is no pin stub on a stripe pin", [] {
     gorvel::Layout layout = stripeLayout(1);
-    layout.pads.push_back({0, "Q", gorvel::Level::n, 11, 2, false});
+    layout.pads.push_back({0, "Q", gorvel::Level::n, 11, 2, false, nLicon});
     auto points = predicted(layout, "Q", true);
     CHECK(points.count({11, 2, false}));
     CHECK(!points.count({11, 4, false}));
   });
 
   check::run("pad stub spans", [] {
-    gorvel::PadPlan pad{0, "A", gorvel::Level::n, 5, 3, false};
+    gorvel::PadPlan pad{0, "A", gorvel::Level::n, 5, 3, false, nLicon};
     auto [bottom, top] = gorvel::padStubSpan(pad, false);
-    CHECK_EQ(bottom, 830);   // poly pad bottom, under track 2's mcon
+    CHECK_EQ(bottom, 765);   // li1 0.08 um under the licon at 0.845 um
     CHECK_EQ(top, 1275);     // track 3's mcon top
+    pad.liconBottom = gorvel::rules::nPadLiconBottom(650);
+    CHECK_EQ(gorvel::padStubSpan(pad, false).first, 995);
+    CHECK_EQ(gorvel::padStubSpan(pad, false).second, 1325);
     auto [pinBottom, pinTop] = gorvel::padStubSpan(pad, true);
     CHECK_EQ(pinBottom, 765);
     CHECK_EQ(pinTop, 1955);

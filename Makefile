@@ -14,6 +14,10 @@ Z3_DIR := $(VENV)/lib/python3.11/site-packages/z3
 CMAKE  := $(BUILD)/cmake
 PLACE  := $(CMAKE)/gorvel_place
 
+# z3's budget for one cell, the count that 30 s buys on one core (make pilot)
+PLACE_RLIMIT := 25500000
+PILOTS := cells/gorvel__dfxtp_1.cdl:gorvel__dfxtp_1 tests/cases/pilot/bit_slice.cdl:bit_slice
+
 PLATFORM := $(FLOW_HOME)/platforms/sky130hd
 KIT_LEF  := $(PLATFORM)/lef/sky130_fd_sc_hd_merged.lef
 KIT_FLOP := sky130_fd_sc_hd__dfxtp_1
@@ -22,7 +26,7 @@ MAGS := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all tools layouts views access recount check test signoff pending clean
+.PHONY: all tools layouts views pilot place_time access recount check test signoff pending clean
 .DELETE_ON_ERROR:
 
 all: layouts
@@ -45,7 +49,7 @@ layouts: tools
 
 $(BUILD)/mag/%.mag: cells/%.cdl $(PLACE)
 	@mkdir -p $(BUILD)/mag $(BUILD)/place
-	$(PLACE) --cdl $< --cell $* --mag $@ --json $(BUILD)/place/$*.json
+	$(PLACE) --cdl $< --cell $* --mag $@ --json $(BUILD)/place/$*.json --rlimit $(PLACE_RLIMIT)
 
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: $(BUILD)/mag/%.mag scripts/stream.tcl
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef
@@ -55,6 +59,13 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: $(BUILD)/mag/%.mag scripts/stream.tcl
 views: layouts
 	cp $(MAGS) views/mag/
 	cp $(LEFS) views/lef/
+
+# placement cost: the pilot prices 30 s in rlimit counts, place_time keeps every cell's
+pilot: tools
+	scripts/place_pilot.sh $(PLACE) $(BUILD)/pilot $(PILOTS)
+
+place_time: layouts
+	scripts/place_time.sh reports/place_time.csv $(CELLS:%=$(BUILD)/place/%.json)
 
 # pin access in OpenROAD; the kit flop's counts alone in R0 are the outside reference
 COUNT_ACCESS = tclsh scripts/access/count.tcl --platform $(PLATFORM) --kit-lef $(KIT_LEF) --jobs $(JOBS) \

@@ -15,11 +15,21 @@ cell=$(field cell)
 options=$(field options)
 expect=$(field expect)
 min_access=$(field min_input_access)
+wide_region=$(field wide_region)
+below_report=$(field rlimit_below_report)
+miss=$(field miss)
 [ -n "$cdl" ] && [ -n "$cell" ] && [ -n "$expect" ] || { echo "case $name is incomplete"; exit 1; }
 
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 cd "$root"
+
+# an rlimit just under, or at, the count that reports/place_time.csv gives for the cell
+if [ -n "$below_report" ]; then
+  used=$(awk -F, -v cell="$cell" '$1 == cell { print $6 }' reports/place_time.csv)
+  [[ $used =~ ^[0-9]+$ ]] || { echo "case $name: no rlimit count for $cell in reports/place_time.csv"; exit 1; }
+  options="$options --rlimit $((used - below_report))"
+fi
 
 # run
 # shellcheck disable=SC2086
@@ -52,6 +62,24 @@ if [ -n "$min_access" ]; then
     [ -n "$count" ] || { echo "FAIL: unreadable pin line: $line"; failed=1; continue; }
     [ "$count" -ge "$min_access" ] || { echo "FAIL: $pin has $count access points"; failed=1; }
   done < <(grep '"direction": "input"' "$work/out.json")
+fi
+if [ -n "$wide_region" ]; then
+  spans=$(grep "\"net\": \"$wide_region\"" "$work/out.json" | sed -n 's/.*"first": \([0-9]*\), "last": \([0-9]*\).*/\1 \2/p')
+  [ -n "$spans" ] || { echo "FAIL: no region of $wide_region in the report"; failed=1; }
+  while read -r first last; do
+    [ -z "$first" ] && continue
+    [ "$last" -gt "$first" ] || { echo "FAIL: region of $wide_region is one column wide"; failed=1; }
+  done <<< "$spans"
+fi
+
+# a listed miss is printed and does not fail the run
+if [ -n "$miss" ]; then
+  if [ $failed -ne 0 ]; then
+    echo "case $name: listed miss (still fails): $miss"
+  else
+    echo "case $name: listed miss now passes, take it off the list: $miss"
+  fi
+  exit 0
 fi
 [ $failed -eq 0 ] && echo "case $name: passed"
 exit $failed

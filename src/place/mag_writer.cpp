@@ -285,9 +285,11 @@ std::string placeJson(const Subckt &cell, const Layout &layout, const PlaceOptio
   out << "{\n  \"cell\": " << quote(cell.name) << ",\n";
   out << "  \"generator\": \"gorvel_place\",\n";
   out << "  \"columns\": " << layout.columns << ",\n  \"width_um\": " << number << ",\n";
+  std::snprintf(number, sizeof number, "%.1f", layout.stats.seconds);
   out << "  \"z3\": {\"random_seed\": " << options.seed << ", \"rlimit\": " << options.rlimit
       << ", \"rlimit_used\": " << layout.stats.rlimitUsed << ", \"chain_orders\": " << layout.stats.orders
-      << ", \"checks\": " << layout.stats.checks << "},\n";
+      << ", \"checks\": " << layout.stats.checks << ", \"seconds\": " << number << "},\n";
+  out << "  \"lower_bound_columns\": " << layout.stats.lowerBound << ",\n";
   out << "  \"access_required\": " << options.access << ",\n";
 
   out << "  \"regions\": [\n";

@@ -79,6 +79,7 @@ struct SliceStats {
   double seconds = 0;
   size_t orders = 0;
   unsigned checks = 0;
+  int lowerBound = 0;
 };
 
 struct Layout {
@@ -99,7 +100,7 @@ struct Layout {
 
 struct PlaceOptions {
   int access = 2;
-  unsigned rlimit = 200000000;  // per z3 check
+  unsigned long long rlimit = 200000000;  // for the whole slice
   unsigned orderCandidates = 3;
   unsigned seed = 1;
   FixedGeometry fixed;

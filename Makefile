@@ -14,9 +14,12 @@ Z3_DIR := $(VENV)/lib/python3.11/site-packages/z3
 CMAKE  := $(BUILD)/cmake
 PLACE  := $(CMAKE)/gorvel_place
 
-# z3's budget for one cell, the count that 30 s buys on one core (make pilot)
+# z3's budget for one cell, the count that 30 s buys on one core (make pilot),
+# and three access points on every input, the library's aim
 PLACE_RLIMIT := 25500000
-PILOTS := cells/gorvel__dfxtp_1.cdl:gorvel__dfxtp_1 tests/cases/pilot/bit_slice.cdl:bit_slice
+PLACE_ACCESS := 3
+# a bank's bit slice takes its clocks as inputs, which a bank drives on met1, so two will do
+PILOTS := cells/gorvel__dfxtp_1.cdl:gorvel__dfxtp_1:$(PLACE_ACCESS) tests/cases/pilot/bit_slice.cdl:bit_slice:2
 
 PLATFORM := $(FLOW_HOME)/platforms/sky130hd
 KIT_LEF  := $(PLATFORM)/lef/sky130_fd_sc_hd_merged.lef
@@ -47,9 +50,10 @@ tools: $(Z3_DIR)/include/z3++.h
 layouts: tools
 	$(MAKE) --no-print-directory $(MAGS) $(GDS) $(LEFS)
 
-$(BUILD)/mag/%.mag: cells/%.cdl $(PLACE)
+$(BUILD)/mag/%.mag: cells/%.cdl $(PLACE) Makefile
 	@mkdir -p $(BUILD)/mag $(BUILD)/place
-	$(PLACE) --cdl $< --cell $* --mag $@ --json $(BUILD)/place/$*.json --rlimit $(PLACE_RLIMIT)
+	$(PLACE) --cdl $< --cell $* --mag $@ --json $(BUILD)/place/$*.json \
+	  --rlimit $(PLACE_RLIMIT) --access $(PLACE_ACCESS)
 
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: $(BUILD)/mag/%.mag scripts/stream.tcl
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef

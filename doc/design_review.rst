@@ -11,7 +11,9 @@ Gorvel design review
 The Gorvel plan (Gorvel architecture) went through one design review before
 any design work, and findings DR1 to DR8 come from it (Design review of the
 plan). DR9, DR10 and DR11 came later from a reading of the plan and the
-specification, in which nothing was simulated. Each finding keys one row of
+specification, in which nothing was simulated. DR12 to DR15 come from the
+review of the revised plan for gorvel_place (Design review of the plan,
+DR12 to DR15). Each finding keys one row of
 the table below, and the table is kept up to date as the steps in the order
 of work (Gorvel architecture, section 14) land. Only gorvel__dfxtp_1 is
 drawn so far, and it passes signoff's drc, abutment, lvs, pex, lef and
@@ -164,3 +166,62 @@ The findings, their fixes and the tests that cover them are listed below.
        (about 29.9 um for 14.72 um banks). The study reports placement
        failures apart from routing failures.
      - Not built yet (steps 4 and 9). Listed in signoff/pending.
+   * - DR12
+     - A gate contact needs 0.595 um of channel and a column with its poly
+       cut needs 1.075 um. With the first generator's row extents (nFET from
+       0.30 um, pFET to 2.42 um) a 0.65 um nFET and a 1.00 um pFET leave
+       0.47 um, and the n-well has no legal edge.
+     - high
+     - The kit's row extents: nFET diffusion from 0.235 um, pFET diffusion
+       to 2.485 um, n-well edge at 1.305 um. A channel constraint group
+       refuses a shared-gate column with under 0.595 um of channel and a cut
+       column with under 1.075 um, so a cut column's widths sum to 1.175 um
+       or less. Pads sit at heights set by their own devices, and pads are
+       kept apart by their real poly and li1 spans.
+     - Placer cases full_width_contact (0.65 and 1.00 um, places),
+       cut_column_fits (0.65 plus 0.42 um, places) and cut_column_refused
+       (0.65 plus 0.75 um, unsat naming channel). signoff drc passes on the
+       reference, whose output column is 0.65 and 1.00 um. The two cases
+       that place are not run through drc.
+   * - DR13
+     - Every net with drains in both rows crosses the channel on li1. A
+       stub at a site-column centre is 0.06 um from a gate contact 0.23 um
+       away, against li.3's 0.17 um, and the plan gave crossings no place
+       to go.
+     - high
+     - Partly built. The P row still mirrors the N row, so every such net
+       crosses on the li1 stripe of its own diffusion column, and a pad on
+       the gate line beside a stripe moves the stripe 0.11 um aside
+       (li1_spacing group). Crossings as placement variables, with
+       independent rows, are not built, and signoff/pending holds the
+       width they cost.
+     - Placer case crossing_beside_gate (an inverter's output crossing
+       beside the next inverter's contacted 0.65/1.00 um gate) places.
+       signoff drc passes on the reference, and the li1 fault still fails
+       drc.
+   * - DR14
+     - With gates on site boundaries the first boundaries cannot hold a
+       gate, a diffusion break costs two boundaries and a width step one,
+       so the reference needs 17 sites at least and the kit's 16 are out
+       of reach.
+     - high
+     - Partly built. The width search starts at a counting lower bound per
+       row (gorvel_place, lower_bound.cpp). Gates on the 5 nm grid at the
+       rules' minimum pitches are not built, and the reference is drawn in
+       24 sites. signoff/pending holds the width.
+     - Unit test lower_bound: hand counts, rows given in both orders, and
+       the reference's rows (bound 20). Placer case reference_16_sites
+       (the reference held to 16 sites) is a listed miss.
+   * - DR15
+     - The first generator took 51 to 70 s on the reference in 46 checks,
+       and nothing enforced the 30 s budget because the rlimit is a count.
+     - high
+     - The rlimit is one budget for the whole cell. ``make pilot`` times
+       the reference and one bit slice on one core, and the Makefile's
+       rlimit of 25.5 million is under the count that 30 s bought. A cell
+       over it stops the build as unknown. ``make place_time`` writes each
+       cell's time and count to reports/place_time.csv. The pilot met the
+       budget, so the solve is not staged.
+     - Placer cases reference_rlimit_under (one count under the report's,
+       must fail as unknown) and reference_rlimit_at (the report's count,
+       must place), and tiny_rlimit_unknown.

@@ -45,11 +45,20 @@ Rails              met1, 0.48 um wide, full width, over li1 rails. VGND at
 Wells              One n-well around the VPWR rail covering both PMOS rows,
                    labelled VPB. A pwell under each NMOS row, labelled VNB.
 Device rows        nFETs near VGND and pFETs near VPWR in the bottom half,
-                   mirrored about VPWR in the top half
+                   mirrored about VPWR in the top half. nFET diffusion
+                   starts at y = 0.235 um and pFET diffusion ends at
+                   2.485 um, with the n-well edge at 1.305 um.
 nFET               sky130_fd_pr__special_nfet_01v8 for W from 0.36 um to
-                   below 0.42 um, sky130_fd_pr__nfet_01v8 from 0.42 um,
-                   L = 0.15 um, under areaid.standardc
-pFET               sky130_fd_pr__pfet_01v8_hvt, W >= 0.42 um, L = 0.15 um
+                   below 0.42 um, sky130_fd_pr__nfet_01v8 from 0.42 um to
+                   0.65 um, L = 0.15 um, under areaid.standardc
+pFET               sky130_fd_pr__pfet_01v8_hvt, W from 0.42 um to 1.00 um,
+                   L = 0.15 um
+Channel            The space between the rows holds the gate contacts. A
+                   gate column whose nFET and pFET share a gate net needs
+                   0.595 um of channel for its one contact, which a 0.65 um
+                   nFET beside a 1.00 um pFET leaves. A column with its poly
+                   cut needs 1.075 um for two contacts, so its nFET and
+                   pFET widths must sum to 1.175 um or less.
 Gate pitch         0.46 um, with gates on site boundaries and diffusion
                    contacts on site-column centres
 Pins               li1 vertical stubs at site-column centres
@@ -142,13 +151,14 @@ DRT-0073, and that run is reported as a zero.
 
 sky130_fd_sc_hd__dfxtp_1 alone in R0 must give CLK 7, D 5 and Q 3, which
 checks the counter against the kit. The table below gives the fewest access
-points over the six contexts, from ``make access`` at commit 4be492b with
-OpenROAD 26Q2 (reports/access.csv holds every context).
+points over the six contexts, from ``make access`` on the layout that
+gorvel_place draws with ``--access 3`` (OpenROAD 26Q2). reports/access.csv
+holds every context.
 
 ========================  ===  ===  ====================
 Cell                      CLK  D    Q (via, planar)
 ========================  ===  ===  ====================
-gorvel__dfxtp_1           2    2    6 (6, 2)
+gorvel__dfxtp_1           4    3    3 (3, 0)
 sky130_fd_sc_hd__dfxtp_1  7    5    3 (3, 0)
 ========================  ===  ===  ====================
 
@@ -168,6 +178,9 @@ OpenROAD also tries points between tracks and off the site-column centres
 on a pin with few points on the grid, and the predictor does not. Every
 disagreement between the two point sets is noted in reports/access.csv. For
 gorvel__dfxtp_1 the sets are equal in every context.
+
+Two points are the limit. The library's aim is three, and gorvel_place draws
+every cell with ``--access 3``.
 
 ------------------------
 6. Taps and placement

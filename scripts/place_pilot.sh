@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # place_pilot.sh  timed gorvel_place runs that price 30 s in rlimit counts
 # ----------------------------------------------------------------------------
-# usage: place_pilot.sh PLACE WORK CDL:CELL...
+# usage: place_pilot.sh PLACE WORK CDL:CELL:ACCESS...
 set -euo pipefail
 place=$1
 work=$2
@@ -13,11 +13,11 @@ mkdir -p "$work"
 printf '%-16s %8s %12s %14s\n' cell seconds rlimit_used counts_per_30s
 cheapest=
 for pilot in "$@"; do
-  cdl=${pilot%%:*}
-  cell=${pilot##*:}
+  IFS=: read -r cdl cell access <<< "$pilot"
+  [ -n "$cdl" ] && [ -n "$cell" ] && [ -n "$access" ] || { echo "place_pilot: expected CDL:CELL:ACCESS, got $pilot" >&2; exit 2; }
   # one core, and a limit far above any cell, so that the run shows its real cost
   taskset -c 0 "$place" --cdl "$cdl" --cell "$cell" --mag "$work/$cell.mag" --json "$work/$cell.json" \
-    --rlimit 3000000000 > "$work/$cell.log"
+    --access "$access" --rlimit 3000000000 > "$work/$cell.log"
   seconds=$(sed -n 's/.*"seconds": \([0-9.]*\).*/\1/p' "$work/$cell.json")
   used=$(sed -n 's/.*"rlimit_used": \([0-9]*\).*/\1/p' "$work/$cell.json")
   [ -n "$seconds" ] && [ -n "$used" ] || { echo "place_pilot: no z3 figures in $work/$cell.json" >&2; exit 1; }

@@ -41,7 +41,6 @@ void buildRouting(SliceModel &model) {
       require("track_reach", z3::implies(shift[list[i]] != 0, track == rules::firstTrack || track == rules::lastTrack));
       netTerminals[net].push_back({net, contactHalfSlot(list[i]), track});
     }
-  for (auto &pad : pads) netTerminals[pad.net].push_back({pad.net, pad.halfSlot, pad.track});
 
   // Each net's met1 meets at a hub: its first stripe, or for an input with no stripe the
   // pin pad, whose li1 stub covers the pin tracks and so joins pads on both levels.
@@ -50,19 +49,23 @@ void buildRouting(SliceModel &model) {
     model.hubs.emplace(net, contactHalfSlot(list[0]));
     hubTracks[net] = {rules::firstTrack, rules::lastTrack};
   }
+  std::set<const PadVars *> hubPads;
   for (const auto &port : cell.ports) {
     if (netStripes.count(port) || !isInputPin(cell, port)) continue;
     for (auto &pad : pads)
       if (pad.net == port) {
         model.hubs.emplace(port, pad.halfSlot);
         hubTracks[port] = {rules::firstPinTrack, rules::lastPinTrack};
+        hubPads.insert(&pad);
         break;
       }
   }
+  for (auto &pad : pads)
+    if (!hubPads.count(&pad)) netTerminals[pad.net].push_back({pad.net, pad.halfSlot, pad.track});
 
   std::map<std::string, int> netLevels;  // bit 1: a pad on the N level only, bit 2: on the P level only
   for (auto &pad : pads)
-    if (pad.fixedLevel) netLevels[pad.net] |= pad.level == Level::n ? 1 : 2;
+    if (pad.fixedLevel && !hubPads.count(&pad)) netLevels[pad.net] |= pad.level == Level::n ? 1 : 2;
   for (auto &[net, terminals] : netTerminals) {
     bool hasHub = model.hubs.count(net) > 0;
     if (terminals.size() + (hasHub ? 1 : 0) < 2) continue;

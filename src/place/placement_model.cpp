@@ -9,28 +9,7 @@
 
 namespace gorvel {
 
-void buildPlacement(SliceModel &model) {
-  auto &ctx = model.ctx;
-  auto &layout = model.layout;
-  const auto &cell = model.cell;
-  const auto &rows = model.rows;
-  const auto &chainRegions = model.chainRegions;
-  const auto &chainGates = model.chainGates;
-  auto &columns = model.columns;
-  auto &start = model.start;
-  auto &flip = model.flip;
-  auto &total = model.total;
-  auto &regionFirst = model.regionFirst;
-  auto &regionLast = model.regionLast;
-  auto &contact = model.contact;
-  auto &shift = model.shift;
-  auto &boundary = model.boundary;
-  auto &pads = model.pads;
-  auto &stripes = model.stripes;
-  auto require = [&](const std::string &group, const z3::expr &rule) { model.require(group, rule); };
-  auto absLe = SliceModel::absLe;
-  auto contactHalfSlot = [&](int r) { return model.contactHalfSlot(r); };
-
+void SliceModel::buildPlacement() {
   // diffusion: chain start, flip and region widths
   require("diffusion", columns >= 3);
   for (size_t k = 0; k < rows.nChains.size(); ++k) {

@@ -10,28 +10,7 @@
 
 namespace gorvel {
 
-void buildRouting(SliceModel &model) {
-  auto &ctx = model.ctx;
-  auto &layout = model.layout;
-  const auto &cell = model.cell;
-  const auto &options = model.options;
-  auto &columns = model.columns;
-  auto &shift = model.shift;
-  auto &pads = model.pads;
-  auto &stripes = model.stripes;
-  auto &groups = model.groups;
-  auto &netStripes = model.netStripes;
-  auto &netTerminals = model.netTerminals;
-  auto &segments = model.segments;
-  auto &mcons = model.mcons;
-  auto &routedNets = model.routedNets;
-  auto &segmentFloor = model.segmentFloor;
-  auto &pins = model.pins;
-  auto require = [&](const std::string &group, const z3::expr &rule) { model.require(group, rule); };
-  auto absLe = SliceModel::absLe;
-  auto absEq = SliceModel::absEq;
-  auto contactHalfSlot = [&](int r) { return model.contactHalfSlot(r); };
-
+void SliceModel::buildRouting() {
   // met1 terminals per net: the first stripe is the hub, every other stripe and pad a terminal
   for (int r : stripes) netStripes[layout.regions[r].net].push_back(r);
   for (const auto &[net, list] : netStripes)
@@ -46,7 +25,7 @@ void buildRouting(SliceModel &model) {
   // pin pad, whose li1 stub covers the pin tracks and so joins pads on both levels.
   std::map<std::string, std::pair<int, int>> hubTracks;
   for (const auto &[net, list] : netStripes) {
-    model.hubs.emplace(net, contactHalfSlot(list[0]));
+    hubs.emplace(net, contactHalfSlot(list[0]));
     hubTracks[net] = {rules::firstTrack, rules::lastTrack};
   }
   std::set<const PadVars *> hubPads;
@@ -54,7 +33,7 @@ void buildRouting(SliceModel &model) {
     if (netStripes.count(port) || !isInputPin(cell, port)) continue;
     for (auto &pad : pads)
       if (pad.net == port) {
-        model.hubs.emplace(port, pad.halfSlot);
+        hubs.emplace(port, pad.halfSlot);
         hubTracks[port] = {rules::firstPinTrack, rules::lastPinTrack};
         hubPads.insert(&pad);
         break;
@@ -67,7 +46,7 @@ void buildRouting(SliceModel &model) {
   for (auto &pad : pads)
     if (pad.fixedLevel && !hubPads.count(&pad)) netLevels[pad.net] |= pad.level == Level::n ? 1 : 2;
   for (auto &[net, terminals] : netTerminals) {
-    bool hasHub = model.hubs.count(net) > 0;
+    bool hasHub = hubs.count(net) > 0;
     if (terminals.size() + (hasHub ? 1 : 0) < 2) continue;
     routedNets.insert(net);
     if (!hasHub)
@@ -89,7 +68,7 @@ void buildRouting(SliceModel &model) {
       }
       active = active.simplify();
       if (hasHub) {
-        z3::expr hub = model.hubs.at(net);
+        z3::expr hub = hubs.at(net);
         require("met1_connect", z3::implies(active, firstVar <= hub && hub <= lastVar));
         if (track < hubTracks[net].first || track > hubTracks[net].second) require("track_reach", !active);
       }
@@ -98,7 +77,7 @@ void buildRouting(SliceModel &model) {
       netSegments = netSegments + z3::ite(active, ctx.int_val(1), ctx.int_val(0));
       if (netStripes.count(net) && track != rules::firstTrack && track != rules::lastTrack)
         require("track_reach", z3::implies(shift[netStripes[net][0]] != 0, !active));
-      if (hasHub) mcons.push_back({net, model.hubs.at(net), ctx.int_val(track), active});
+      if (hasHub) mcons.push_back({net, hubs.at(net), ctx.int_val(track), active});
     }
     // implied by track_reach; stated so that z3 proves the segment floor at once
     require("met1_connect", netSegments >= floor);

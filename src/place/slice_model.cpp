@@ -65,10 +65,9 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
   z3::set_param("smt.random_seed", int(options.seed));
   z3::set_param("sat.random_seed", int(options.seed));
   SliceModel model(cell, rows, options);
-  buildPlacement(model);
-  buildRouting(model);
-  z3::model solution = searchSlice(model);
-  readLayout(model, solution);
+  model.buildPlacement();
+  model.buildRouting();
+  model.readLayout(model.search());
   model.layout.stats.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   return model.layout;
 }

@@ -62,6 +62,12 @@ struct PinVars {
 struct SliceModel {
   SliceModel(const Subckt &cell, const RowPlan &rows, const PlaceOptions &options);
 
+  // stages, in order
+  void buildPlacement();
+  void buildRouting();
+  z3::model search();
+  void readLayout(const z3::model &solution);
+
   void require(const std::string &group, const z3::expr &rule);
   z3::expr contactHalfSlot(int region) { return 2 * contact[region] + 1; }
   static z3::expr absLe(const z3::expr &a, const z3::expr &b, int limit) { return a - b <= limit && b - a <= limit; }
@@ -101,10 +107,5 @@ extern const std::vector<std::string> groupNames;
 
 bool isInputPin(const Subckt &cell, const std::string &net);
 
-// stages, in order
-void buildPlacement(SliceModel &model);
-void buildRouting(SliceModel &model);
-z3::model searchSlice(SliceModel &model);
-void readLayout(SliceModel &model, const z3::model &solution);
 
 }  // namespace gorvel

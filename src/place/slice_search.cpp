@@ -104,26 +104,19 @@ std::vector<std::vector<int>> rankChainOrders(const Layout &layout, const std::v
 // Each chain order is searched on its own. The width climbs from the counting lower bound
 // to the first that places, and a later order is kept only if it is narrower. Met1 segments
 // and li1 reach then descend one bound at a time. The rlimit is the slice's whole budget.
-z3::model searchSlice(SliceModel &model) {
-  auto &ctx = model.ctx;
-  auto &solver = model.solver;
-  auto &layout = model.layout;
-  const auto &cell = model.cell;
-  const auto &options = model.options;
-  auto &columns = model.columns;
-
+z3::model SliceModel::search() {
   // objective: width, then met1 segments, then li1 stubs reaching the outer tracks
   z3::expr segmentCount = ctx.int_val(0);
-  for (auto &segment : model.segments)
+  for (auto &segment : segments)
     if (segment.net.rfind("fixed", 0) != 0)
       segmentCount = segmentCount + z3::ite(segment.active, ctx.int_val(1), ctx.int_val(0));
   z3::expr li1Cost = ctx.int_val(0);
-  for (auto &pad : model.pads) li1Cost = li1Cost + z3::ite(pad.track == 1 || pad.track == 6, ctx.int_val(1), ctx.int_val(0));
+  for (auto &pad : pads) li1Cost = li1Cost + z3::ite(pad.track == 1 || pad.track == 6, ctx.int_val(1), ctx.int_val(0));
 
-  auto orders = rankChainOrders(layout, model.chainRegions, options.orderCandidates);
-  int lower = columnLowerBound({countRow(cell, model.rows.nChains), countRow(cell, model.rows.pChains)});
+  auto orders = rankChainOrders(layout, chainRegions, options.orderCandidates);
+  int lower = columnLowerBound({countRow(cell, rows.nChains), countRow(cell, rows.pChains)});
   int upper = options.fixed.maxColumns > 0 ? options.fixed.maxColumns
-                                           : int(4 * layout.regions.size() + 2 * model.start.size() + 4);
+                                           : int(4 * layout.regions.size() + 2 * start.size() + 4);
   layout.stats.lowerBound = lower;
   std::optional<z3::model> best;
   int bestColumns = 0;
@@ -132,7 +125,7 @@ z3::model searchSlice(SliceModel &model) {
 
   auto bounded = [&](const std::vector<z3::expr> &bounds) {
     z3::expr_vector literals(ctx);
-    for (unsigned i = 0; i < model.assumptions.size(); ++i) literals.push_back(model.assumptions[i]);
+    for (unsigned i = 0; i < assumptions.size(); ++i) literals.push_back(assumptions[i]);
     for (size_t i = 0; i < bounds.size(); ++i) {
       z3::expr literal = ctx.bool_const(("bound" + std::to_string(checks) + "_" + std::to_string(i)).c_str());
       solver.add(z3::implies(literal, bounds[i]));
@@ -164,7 +157,7 @@ z3::model searchSlice(SliceModel &model) {
   for (const auto &order : orders) {
     solver.push();
     for (size_t i = 0; i + 1 < order.size(); ++i)
-      model.require("chain_order", model.start[order[i]] < model.start[order[i + 1]]);
+      require("chain_order", start[order[i]] < start[order[i + 1]]);
 
     int limit = best ? bestColumns - 1 : std::min(lower, upper);
     bool placed = bounded({columns <= limit});
@@ -180,7 +173,7 @@ z3::model searchSlice(SliceModel &model) {
       width = solution.eval(columns, true).get_numeral_int();
     }
     int segmentsUsed = solution.eval(segmentCount, true).get_numeral_int();
-    while (segmentsUsed > model.segmentFloor && bounded({columns <= width, segmentCount <= segmentsUsed - 1})) {
+    while (segmentsUsed > segmentFloor && bounded({columns <= width, segmentCount <= segmentsUsed - 1})) {
       solution = solver.get_model();
       segmentsUsed = solution.eval(segmentCount, true).get_numeral_int();
     }
@@ -200,22 +193,7 @@ z3::model searchSlice(SliceModel &model) {
   return *best;
 }
 
-void readLayout(SliceModel &model, const z3::model &solution) {
-  auto &layout = model.layout;
-  const auto &cell = model.cell;
-  const auto &options = model.options;
-  auto &columns = model.columns;
-  auto &flip = model.flip;
-  auto &regionFirst = model.regionFirst;
-  auto &regionLast = model.regionLast;
-  auto &contact = model.contact;
-  auto &shift = model.shift;
-  auto &boundary = model.boundary;
-  auto &pads = model.pads;
-  auto &netStripes = model.netStripes;
-  auto &netTerminals = model.netTerminals;
-  auto &routedNets = model.routedNets;
-  auto &pins = model.pins;
+void SliceModel::readLayout(const z3::model &solution) {
   auto value = [&](const z3::expr &e) { return solution.eval(e, true).get_numeral_int(); };
   auto truth = [&](const z3::expr &e) { return solution.eval(e, true).is_true(); };
   layout.columns = value(columns);
@@ -239,8 +217,8 @@ void readLayout(SliceModel &model, const z3::model &solution) {
       layout.mcons.push_back({net, halfSlot, track});
     }
     for (auto &[track, places] : onTrack) {
-      if (model.hubs.count(net)) {
-        int hub = value(model.hubs.at(net));
+      if (hubs.count(net)) {
+        int hub = value(hubs.at(net));
         places.push_back(hub);
         layout.mcons.push_back({net, hub, track});
       }

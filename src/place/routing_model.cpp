@@ -49,9 +49,14 @@ void SliceModel::buildRouting() {
     bool hasHub = hubs.count(net) > 0;
     if (terminals.size() + (hasHub ? 1 : 0) < 2) continue;
     routedNets.insert(net);
+    z3::expr netLiteral = ctx.bool_const(("net:" + net).c_str());
+    if (namingNets) netLiterals.push_back(netLiteral);
+    auto connect = [&](const z3::expr &rule) {
+      require("met1_connect", namingNets ? z3::implies(netLiteral, rule) : rule);
+    };
     if (!hasHub)
       for (size_t j = 1; j < terminals.size(); ++j)
-        require("met1_connect", terminals[j].track == terminals[0].track);
+        connect(terminals[j].track == terminals[0].track);
     for (auto &terminal : terminals) mcons.push_back({net, terminal.halfSlot, terminal.track, ctx.bool_val(true)});
     int floor = netLevels[net] == 3 ? 2 : 1;
     segmentFloor += floor;
@@ -64,15 +69,15 @@ void SliceModel::buildRouting() {
       for (auto &terminal : terminals) {
         z3::expr here = terminal.track == track;
         active = active || here;
-        require("met1_connect", z3::implies(here, firstVar <= terminal.halfSlot && terminal.halfSlot <= lastVar));
+        connect(z3::implies(here, firstVar <= terminal.halfSlot && terminal.halfSlot <= lastVar));
       }
       active = active.simplify();
       if (hasHub) {
         z3::expr hub = hubs.at(net);
-        require("met1_connect", z3::implies(active, firstVar <= hub && hub <= lastVar));
+        connect(z3::implies(active, firstVar <= hub && hub <= lastVar));
         if (track < hubTracks[net].first || track > hubTracks[net].second) require("track_reach", !active);
       }
-      require("met1_connect", z3::implies(active, lastVar >= firstVar + 1));
+      connect(z3::implies(active, lastVar >= firstVar + 1));
       segments.push_back({net, track, active, firstVar, lastVar});
       netSegments = netSegments + z3::ite(active, ctx.int_val(1), ctx.int_val(0));
       if (netStripes.count(net) && track != rules::firstTrack && track != rules::lastTrack)
@@ -80,7 +85,7 @@ void SliceModel::buildRouting() {
       if (hasHub) mcons.push_back({net, hubs.at(net), ctx.int_val(track), active});
     }
     // implied by track_reach; stated so that z3 proves the segment floor at once
-    require("met1_connect", netSegments >= floor);
+    connect(netSegments >= floor);
   }
 
   // fixed met1 shapes belong to no net of the cell

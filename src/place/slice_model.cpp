@@ -22,8 +22,9 @@ bool isInputPin(const Subckt &cell, const std::string &net) {
   return true;
 }
 
-SliceModel::SliceModel(const Subckt &cell, const RowPlan &rows, const PlaceOptions &options)
-    : cell(cell), rows(rows), options(options), solver(ctx), assumptions(ctx), columns(ctx.int_const("columns")) {
+SliceModel::SliceModel(const Subckt &cell, const RowPlan &rows, const PlaceOptions &options, bool namingNets)
+    : cell(cell), rows(rows), options(options), namingNets(namingNets), solver(ctx), assumptions(ctx),
+      columns(ctx.int_const("columns")) {
   layout.cell = cell.name;
   layout.rows = rows;
 
@@ -67,7 +68,17 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
   SliceModel model(cell, rows, options);
   model.buildPlacement();
   model.buildRouting();
-  model.readLayout(model.search());
+  try {
+    model.readLayout(model.search());
+  } catch (const UnsatError &error) {
+    // A second model, with one literal a net, names the nets that the routing cannot join.
+    SliceModel naming(cell, rows, options, true);
+    naming.buildPlacement();
+    naming.buildRouting();
+    std::string nets = naming.conflictingNets(naming.widestColumns());
+    if (nets.empty()) throw;
+    throw PlaceError(cell.name, error.reason() + "; nets in the conflict: " + nets);
+  }
   model.layout.stats.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   return model.layout;
 }

@@ -110,7 +110,11 @@ struct PlaceOptions {
 class PlaceError : public std::runtime_error {
 public:
   PlaceError(const std::string &slice, const std::string &reason)
-      : std::runtime_error("slice " + slice + ": " + reason) {}
+      : std::runtime_error("slice " + slice + ": " + reason), reason_(reason) {}
+  const std::string &reason() const { return reason_; }
+
+private:
+  std::string reason_;
 };
 
 Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &options);

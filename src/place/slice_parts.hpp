@@ -60,13 +60,15 @@ struct PinVars {
 // One slice's solver and variables. Each rule family is one assumption literal,
 // so that an unsat core names the families in conflict.
 struct SliceModel {
-  SliceModel(const Subckt &cell, const RowPlan &rows, const PlaceOptions &options);
+  SliceModel(const Subckt &cell, const RowPlan &rows, const PlaceOptions &options, bool namingNets = false);
 
   // stages, in order
   void buildPlacement();
   void buildRouting();
   z3::model search();
   void readLayout(const z3::model &solution);
+  std::string conflictingNets(int maxColumns);
+  int widestColumns() const;
 
   void require(const std::string &group, const z3::expr &rule);
   z3::expr contactHalfSlot(int region) { return 2 * contact[region] + 1; }
@@ -76,6 +78,7 @@ struct SliceModel {
   const Subckt &cell;
   const RowPlan &rows;
   const PlaceOptions &options;
+  bool namingNets;  // routing rules carry one literal a net, to name nets in an unsat core
   Layout layout;
   std::vector<std::vector<int>> chainRegions, chainGates;
 
@@ -101,9 +104,16 @@ struct SliceModel {
   std::set<std::string> routedNets;
   int segmentFloor = 0;
   std::vector<PinVars> pins;
+  std::vector<z3::expr> netLiterals;
 };
 
 extern const std::vector<std::string> groupNames;
+
+// no placement within the width bound
+class UnsatError : public PlaceError {
+public:
+  using PlaceError::PlaceError;
+};
 
 bool isInputPin(const Subckt &cell, const std::string &net);
 

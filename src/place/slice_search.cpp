@@ -115,16 +115,14 @@ z3::model SliceModel::search() {
 
   auto orders = rankChainOrders(layout, chainRegions, options.orderCandidates);
   int lower = columnLowerBound({countRow(cell, rows.nChains), countRow(cell, rows.pChains)});
-  int upper = options.fixed.maxColumns > 0 ? options.fixed.maxColumns
-                                           : int(4 * layout.regions.size() + 2 * start.size() + 4);
+  int upper = widestColumns();
   layout.stats.lowerBound = lower;
   std::optional<z3::model> best;
   int bestColumns = 0;
   std::string lastCore;
   unsigned checks = 0;
 
-  auto bounded = [&](const std::vector<z3::expr> &bounds) {
-    z3::expr_vector literals(ctx);
+  auto bounded = [&](z3::expr_vector literals, const std::vector<z3::expr> &bounds) {
     for (unsigned i = 0; i < assumptions.size(); ++i) literals.push_back(assumptions[i]);
     for (size_t i = 0; i < bounds.size(); ++i) {
       z3::expr literal = ctx.bool_const(("bound" + std::to_string(checks) + "_" + std::to_string(i)).c_str());
@@ -144,12 +142,14 @@ z3::model SliceModel::search() {
       throw PlaceError(cell.name, "z3 returned unknown (" + solver.reason_unknown() + ") within an rlimit of " +
                                       std::to_string(options.rlimit) + " for the slice");
     if (result == z3::unsat) {
-      lastCore.clear();
+      std::string groupNames, netNames;
       for (auto literal : solver.unsat_core()) {
-        std::string name = literal.to_string();
+        std::string name = literal.decl().name().str();
         if (name.rfind("bound", 0) == 0) continue;
-        lastCore += (lastCore.empty() ? "" : " ") + name;
+        std::string &list = name.rfind("net:", 0) == 0 ? netNames : groupNames;
+        list += (list.empty() ? "" : " ") + (name.rfind("net:", 0) == 0 ? name.substr(4) : name);
       }
+      lastCore = groupNames + (netNames.empty() ? "" : "; nets in the conflict: " + netNames);
     }
     return result == z3::sat;
   };
@@ -160,25 +160,25 @@ z3::model SliceModel::search() {
       require("chain_order", start[order[i]] < start[order[i + 1]]);
 
     int limit = best ? bestColumns - 1 : std::min(lower, upper);
-    bool placed = bounded({columns <= limit});
-    while (!placed && !best && limit < upper) placed = bounded({columns <= ++limit});
+    bool placed = bounded(z3::expr_vector(ctx), {columns <= limit});
+    while (!placed && !best && limit < upper) placed = bounded(z3::expr_vector(ctx), {columns <= ++limit});
     if (!placed) {
       solver.pop();
       continue;
     }
     z3::model solution = solver.get_model();
     int width = solution.eval(columns, true).get_numeral_int();
-    while (width > lower && bounded({columns <= width - 1})) {
+    while (width > lower && bounded(z3::expr_vector(ctx), {columns <= width - 1})) {
       solution = solver.get_model();
       width = solution.eval(columns, true).get_numeral_int();
     }
     int segmentsUsed = solution.eval(segmentCount, true).get_numeral_int();
-    while (segmentsUsed > segmentFloor && bounded({columns <= width, segmentCount <= segmentsUsed - 1})) {
+    while (segmentsUsed > segmentFloor && bounded(z3::expr_vector(ctx), {columns <= width, segmentCount <= segmentsUsed - 1})) {
       solution = solver.get_model();
       segmentsUsed = solution.eval(segmentCount, true).get_numeral_int();
     }
     int li1Used = solution.eval(li1Cost, true).get_numeral_int();
-    while (li1Used > 0 && bounded({columns <= width, segmentCount <= segmentsUsed, li1Cost <= li1Used - 1})) {
+    while (li1Used > 0 && bounded(z3::expr_vector(ctx), {columns <= width, segmentCount <= segmentsUsed, li1Cost <= li1Used - 1})) {
       solution = solver.get_model();
       li1Used = solution.eval(li1Cost, true).get_numeral_int();
     }
@@ -189,8 +189,32 @@ z3::model SliceModel::search() {
   layout.stats.rlimitUsed = rlimitCount(solver);
   layout.stats.orders = orders.size();
   layout.stats.checks = checks;
-  if (!best) throw PlaceError(cell.name, "unsat; conflicting groups: " + lastCore);
+  if (!best) throw UnsatError(cell.name, "unsat; conflicting groups: " + lastCore);
   return *best;
+}
+
+int SliceModel::widestColumns() const {
+  return options.fixed.maxColumns > 0 ? options.fixed.maxColumns : int(4 * layout.regions.size() + 2 * start.size() + 4);
+}
+
+// Run on a model built with net literals, after the search found nothing: the nets in the core
+std::string SliceModel::conflictingNets(int maxColumns) {
+  z3::expr_vector literals(ctx);
+  for (unsigned i = 0; i < assumptions.size(); ++i) literals.push_back(assumptions[i]);
+  for (auto &literal : netLiterals) literals.push_back(literal);
+  z3::expr bound = ctx.bool_const("bound_nets");
+  solver.add(z3::implies(bound, columns <= maxColumns));
+  literals.push_back(bound);
+  z3::params params(ctx);
+  params.set("rlimit", unsigned(options.rlimit));
+  solver.set(params);
+  if (solver.check(literals) != z3::unsat) return "";
+  std::string names;
+  for (auto literal : solver.unsat_core()) {
+    std::string name = literal.decl().name().str();
+    if (name.rfind("net:", 0) == 0) names += (names.empty() ? "" : " ") + name.substr(4);
+  }
+  return names;
 }
 
 void SliceModel::readLayout(const z3::model &solution) {

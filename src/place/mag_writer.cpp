@@ -59,12 +59,6 @@ constexpr int padHalfX = halfLicon + polyPadEnclosureX;
 constexpr int mconHalf = mconSize / 2;
 constexpr int met1PadHalfX = mconHalf + met1McEnclosureEnd;
 constexpr int met1PadHalfY = mconHalf + met1McEnclosure;
-constexpr int endEnclosure = 60;
-constexpr int stripeShift = 110;
-constexpr int fullWidthRun = 250;
-constexpr int pwellInset = 415;
-constexpr int pwellBottom = 170;
-constexpr int pwellTop = 1015;
 
 int portIndex(const Subckt &cell, const std::string &net) {
   auto found = std::find(cell.ports.begin(), cell.ports.end(), net);
@@ -270,9 +264,9 @@ std::string magText(const Subckt &cell, const Layout &layout) {
   out << "string LEFsite unithd\n";
   out << "string LEFsymmetry X Y\n";
   // implants and hvtp span the whole cell, so that any neighbour abuts them cleanly
-  out << "string MASKHINTS_NSDM 0 -38 " << width / 5 << " 203\n";
-  out << "string MASKHINTS_PSDM 0 272 " << width / 5 << " 582\n";
-  out << "string MASKHINTS_HVTP 0 261 " << width / 5 << " 544\n";
+  out << "string MASKHINTS_NSDM 0 " << nsdmBottom / 5 << " " << width / 5 << " " << nsdmTop / 5 << "\n";
+  out << "string MASKHINTS_PSDM 0 " << psdmBottom / 5 << " " << width / 5 << " " << psdmTop / 5 << "\n";
+  out << "string MASKHINTS_HVTP 0 " << hvtpBottom / 5 << " " << width / 5 << " " << rowHeight / 5 << "\n";
   out << "<< end >>\n";
   return out.str();
 }

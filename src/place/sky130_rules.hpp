@@ -43,6 +43,21 @@ constexpr int lastTrack      = 6;
 constexpr int nwellBottom    = 1305;
 constexpr int nwellOverhang  = 190;
 
+// diffusion ends, steps and moved stripes
+constexpr int endEnclosure = 60;   // licon.5c, beyond an end contact
+constexpr int fullWidthRun = 250;  // full width kept beside the wider gate of a step
+constexpr int stripeShift  = 110;  // a stripe moved aside for a pad on the next gate line
+
+// wells and implants, full width so that any neighbour abuts cleanly
+constexpr int pwellInset  = 415;
+constexpr int pwellBottom = 170;
+constexpr int pwellTop    = 1015;
+constexpr int nsdmBottom  = -190;
+constexpr int nsdmTop     = 1015;  // 0.13 um over a 0.65 um nFET
+constexpr int psdmBottom  = 1360;  // psdm.5a over a 1.00 um pFET
+constexpr int psdmTop     = 2910;
+constexpr int hvtpBottom  = 1305;
+
 // gate pads sit on the N level, just above the nFET, or on the P level, just below the pFET
 constexpr int nPadLiconBottom(int nWidth) { return nDiffBottom + nWidth + polyLiconDiff; }
 constexpr int pPadLiconBottom(int pWidth) { return pDiffTop - pWidth - polyLiconPsdm - liconSize; }

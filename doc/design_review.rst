@@ -218,8 +218,8 @@ The findings, their fixes and the tests that cover them are listed below.
      - high
      - The rlimit is one budget for the whole cell. ``make pilot`` times
        the reference and one bit slice on one core, and the Makefile's
-       rlimit of 25.5 million is under the count that 30 s bought. A cell
-       over it stops the build as unknown. ``make place_time`` writes each
+       rlimit of 20.7 million is under the count that 30 s bought in the
+       slowest pilot run. A cell over it stops the build as unknown. ``make place_time`` writes each
        cell's time and count to reports/place_time.csv. The pilot met the
        budget, so the solve is not staged.
      - Placer cases reference_rlimit_under (one count under the report's,

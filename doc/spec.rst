@@ -151,8 +151,8 @@ DRT-0073, and that run is reported as a zero.
 
 sky130_fd_sc_hd__dfxtp_1 alone in R0 must give CLK 7, D 5 and Q 3, which
 checks the counter against the kit. The table below gives the fewest access
-points over the six contexts, from ``make access`` on the layout that
-gorvel_place draws with ``--access 3`` (OpenROAD 26Q2). reports/access.csv
+points over the six contexts, from ``make access`` on the layout of commit
+2cdad22, which gorvel_place draws with ``--access 3`` (OpenROAD 26Q2). reports/access.csv
 holds every context.
 
 ========================  ===  ===  ====================

@@ -122,7 +122,8 @@ z3::model SliceModel::search() {
   std::string lastCore;
   unsigned checks = 0;
 
-  auto bounded = [&](z3::expr_vector literals, const std::vector<z3::expr> &bounds) {
+  auto bounded = [&](const std::vector<z3::expr> &bounds) {
+    z3::expr_vector literals(ctx);
     for (unsigned i = 0; i < assumptions.size(); ++i) literals.push_back(assumptions[i]);
     for (size_t i = 0; i < bounds.size(); ++i) {
       z3::expr literal = ctx.bool_const(("bound" + std::to_string(checks) + "_" + std::to_string(i)).c_str());
@@ -142,14 +143,11 @@ z3::model SliceModel::search() {
       throw PlaceError(cell.name, "z3 returned unknown (" + solver.reason_unknown() + ") within an rlimit of " +
                                       std::to_string(options.rlimit) + " for the slice");
     if (result == z3::unsat) {
-      std::string groupNames, netNames;
+      lastCore.clear();
       for (auto literal : solver.unsat_core()) {
         std::string name = literal.decl().name().str();
-        if (name.rfind("bound", 0) == 0) continue;
-        std::string &list = name.rfind("net:", 0) == 0 ? netNames : groupNames;
-        list += (list.empty() ? "" : " ") + (name.rfind("net:", 0) == 0 ? name.substr(4) : name);
+        if (name.rfind("bound", 0) != 0) lastCore += (lastCore.empty() ? "" : " ") + name;
       }
-      lastCore = groupNames + (netNames.empty() ? "" : "; nets in the conflict: " + netNames);
     }
     return result == z3::sat;
   };
@@ -160,25 +158,25 @@ z3::model SliceModel::search() {
       require("chain_order", start[order[i]] < start[order[i + 1]]);
 
     int limit = best ? bestColumns - 1 : std::min(lower, upper);
-    bool placed = bounded(z3::expr_vector(ctx), {columns <= limit});
-    while (!placed && !best && limit < upper) placed = bounded(z3::expr_vector(ctx), {columns <= ++limit});
+    bool placed = bounded({columns <= limit});
+    while (!placed && !best && limit < upper) placed = bounded({columns <= ++limit});
     if (!placed) {
       solver.pop();
       continue;
     }
     z3::model solution = solver.get_model();
     int width = solution.eval(columns, true).get_numeral_int();
-    while (width > lower && bounded(z3::expr_vector(ctx), {columns <= width - 1})) {
+    while (width > lower && bounded({columns <= width - 1})) {
       solution = solver.get_model();
       width = solution.eval(columns, true).get_numeral_int();
     }
     int segmentsUsed = solution.eval(segmentCount, true).get_numeral_int();
-    while (segmentsUsed > segmentFloor && bounded(z3::expr_vector(ctx), {columns <= width, segmentCount <= segmentsUsed - 1})) {
+    while (segmentsUsed > segmentFloor && bounded({columns <= width, segmentCount <= segmentsUsed - 1})) {
       solution = solver.get_model();
       segmentsUsed = solution.eval(segmentCount, true).get_numeral_int();
     }
     int li1Used = solution.eval(li1Cost, true).get_numeral_int();
-    while (li1Used > 0 && bounded(z3::expr_vector(ctx), {columns <= width, segmentCount <= segmentsUsed, li1Cost <= li1Used - 1})) {
+    while (li1Used > 0 && bounded({columns <= width, segmentCount <= segmentsUsed, li1Cost <= li1Used - 1})) {
       solution = solver.get_model();
       li1Used = solution.eval(li1Cost, true).get_numeral_int();
     }

@@ -120,7 +120,7 @@ void SliceModel::buildPlacement() {
   for (size_t r = 0; r < layout.regions.size(); ++r)
     if (!layout.regions[r].power) stripes.push_back(r);
 
-  // poly: side pads need a gate-free far boundary; same-level pads keep a site apart
+  // poly: a side pad needs the boundary beyond it free of gates
   for (auto &pad : pads) {
     for (size_t h = 0; h < boundary.size(); ++h) {
       if (int(h) == pad.gate) continue;

@@ -85,8 +85,11 @@ recount: layouts
 	$(COUNT_ACCESS) --work $(BUILD)/access/recount --check reports/access.csv --pending signoff/pending; \
 	status=$$?; echo "recount: $$(( $$(date +%s) - start )) s"; exit $$status
 
+# ctest hides the output of cases that pass, so their listed misses are printed here
 test: tools
 	cd $(CMAKE) && ctest --output-on-failure -j $(JOBS)
+	@log=$(CMAKE)/Testing/Temporary/LastTest.log; test -f $$log || { echo "no ctest log at $$log"; exit 1; }; \
+	grep -h "listed miss" $$log | grep -v " 0 listed misses" || true
 
 signoff: layouts
 	signoff run signoff/gorvel.toml

@@ -45,7 +45,7 @@ The N row is split into Euler trails (Hierholzer's walk on a Boost multigraph), 
 
 The solve runs in three stages, each in its own file: the placement model (chains, gates, pads and their rules), the routing model (met1 tracks, mcons and pin access) and the search. Each rule family is a named constraint group (diffusion, chain_order, gate_alignment, channel, poly_spacing, li1_short, li1_spacing, track_reach, met1_connect, met1_spacing, pin_access, fixed_geometry), and an unsat result names the groups in conflict. The channel group refuses a gate column whose widths leave too little channel for its contacts (0.595 um for one, 1.075 um where the poly is cut). The three best chain orders by net span are each solved. The width climbs from a counting lower bound per row (the devices, two gate positions for every diffusion break that no shared rail can close, one for every width step, and three boundaries that can never hold a gate) to the first width that places. The number of met1 segments and the pad stubs on tracks 1 and 6 are then lowered one bound at a time.
 
-Every check runs with a fixed random seed. --rlimit is z3's resource count for the whole cell, so a cell over budget stops as unknown with the slice's name. `make pilot` times the reference and one bit slice of a bank (tests/cases/pilot/bit_slice.cdl) on one core, and the Makefile sets the budget to 20.7 million, under the 20.76 million that 30 s bought in the slowest of four runs at commit 7731a11. The same count took from 19 s to 29 s from run to run on this machine, so the budget is taken from the slowest. The reference uses 20.0 million of it. `make place_time` writes each cell's width, lower bound, seconds and rlimit count to reports/place_time.csv. A failed run writes nothing.
+Every check runs with a fixed random seed. --rlimit is z3's resource count for the whole cell, so a cell over budget stops as unknown with the slice's name. `make pilot` times the reference and one bit slice of a bank (tests/cases/pilot/bit_slice.cdl) on one core, and the Makefile sets the budget to 20.7 million, under the 20.76 million that 30 s bought in the slowest of three runs at commit 7731a11. The same count took from 22 s to 29 s from run to run on this machine, so the budget is taken from the slowest. The reference uses 20.0 million of it. `make place_time` writes each cell's width, lower bound, seconds and rlimit count to reports/place_time.csv. A failed run writes nothing.
 
 The optional fixed-geometry file bounds a placement, one item a line:
 

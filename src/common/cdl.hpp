@@ -21,6 +21,8 @@ struct Device {
   double length_um = 0;
   int multiplier = 1;
   int line = 0;
+
+  int widthNm() const { return static_cast<int>(width_um * 1000.0 + 0.5); }
 };
 
 enum class PinDirection { input, output, inout, power, ground, unknown };

@@ -4,7 +4,6 @@
 #include "place/lower_bound.hpp"
 
 #include <algorithm>
-#include <cmath>
 
 namespace gorvel {
 
@@ -17,7 +16,7 @@ RowCount countRow(const Subckt &cell, const std::vector<Chain> &chains) {
     for (const auto &end : {chain.nets.front(), chain.nets.back()})
       if (isPowerNet(end) || isGroundNet(end)) ++row.powerEnds;
     for (size_t i = 1; i < chain.devices.size(); ++i)
-      if (std::fabs(cell.devices[chain.devices[i]].width_um - cell.devices[chain.devices[i - 1]].width_um) > 1e-6)
+      if (cell.devices[chain.devices[i]].widthNm() != cell.devices[chain.devices[i - 1]].widthNm())
         ++row.widthSteps;
   }
   return row;

@@ -49,10 +49,6 @@ public:
   std::vector<Label> labels;
 };
 
-int deviceWidthNm(const Subckt &cell, int device) {
-  return static_cast<int>(cell.devices[device].width_um * 1000.0 + 0.5);
-}
-
 constexpr int halfLicon = liconSize / 2;
 constexpr int halfPoly = polyWidth / 2;
 constexpr int padHalfX = halfLicon + polyPadEnclosureX;
@@ -110,11 +106,11 @@ Drawing draw(const Subckt &cell, const Layout &layout) {
       int leftWidth = 0, rightWidth = 0;
       if (hasLeft) {
         const auto &gate = layout.gates[leftGate->second];
-        leftWidth = deviceWidthNm(cell, nRow ? gate.nDevice : gate.pDevice);
+        leftWidth = cell.devices[nRow ? gate.nDevice : gate.pDevice].widthNm();
       }
       if (hasRight) {
         const auto &gate = layout.gates[rightGate->second];
-        rightWidth = deviceWidthNm(cell, nRow ? gate.nDevice : gate.pDevice);
+        rightWidth = cell.devices[nRow ? gate.nDevice : gate.pDevice].widthNm();
       }
       if (!hasLeft) leftWidth = rightWidth;
       if (!hasRight) rightWidth = leftWidth;
@@ -165,8 +161,8 @@ Drawing draw(const Subckt &cell, const Layout &layout) {
   for (size_t g = 0; g < layout.gates.size(); ++g) {
     const auto &gate = layout.gates[g];
     int x = layout.boundary[g] * sitePitch;
-    int nWidth = deviceWidthNm(cell, gate.nDevice);
-    int pWidth = deviceWidthNm(cell, gate.pDevice);
+    int nWidth = cell.devices[gate.nDevice].widthNm();
+    int pWidth = cell.devices[gate.pDevice].widthNm();
     drawing.add("scnmos", {x - halfPoly, nDiffBottom, x + halfPoly, nDiffBottom + nWidth});
     drawing.add("scpmoshvt", {x - halfPoly, pDiffTop - pWidth, x + halfPoly, pDiffTop});
     drawing.add("poly", {x - halfPoly, nDiffBottom - polyEndcap, x + halfPoly, nDiffBottom});

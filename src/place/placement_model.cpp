@@ -28,7 +28,7 @@ void SliceModel::buildPlacement() {
         const auto &right = cell.devices[chain.devices[r]];
         const auto &leftP = cell.devices[rows.partner[chain.devices[r - 1]]];
         const auto &rightP = cell.devices[rows.partner[chain.devices[r]]];
-        if (left.width_um != right.width_um || leftP.width_um != rightP.width_um)
+        if (left.widthNm() != right.widthNm() || leftP.widthNm() != rightP.widthNm())
           require("diffusion", width.back() >= 2);
       }
       offset.push_back(sum);
@@ -69,7 +69,7 @@ void SliceModel::buildPlacement() {
     auto code = [&](int device) {
       const auto &n = cell.devices[device];
       const auto &p = cell.devices[rows.partner[device]];
-      return ctx.int_val(int(n.width_um * 1000 + 0.5) * 10000 + int(p.width_um * 1000 + 0.5));
+      return ctx.int_val(n.widthNm() * 10000 + p.widthNm());
     };
     const auto &chain = rows.nChains[k];
     leftDevice.push_back(z3::ite(flip[k], code(chain.devices.back()), code(chain.devices.front())));
@@ -86,17 +86,16 @@ void SliceModel::buildPlacement() {
                                joined(k, l) || joined(l, k));
 
   // channel: one gate contact between the rows, or two where the poly is cut
-  auto widthNm = [&](int device) { return int(cell.devices[device].width_um * 1000 + 0.5); };
   for (const auto &gate : layout.gates) {
-    int channel = rules::channelHeight(widthNm(gate.nDevice), widthNm(gate.pDevice));
+    int channel = rules::channelHeight(cell.devices[gate.nDevice].widthNm(), cell.devices[gate.pDevice].widthNm());
     require("channel", ctx.bool_val(channel >= (gate.common ? rules::contactChannel : rules::cutChannel)));
   }
 
   // pads
   for (size_t g = 0; g < layout.gates.size(); ++g) {
     const auto &gate = layout.gates[g];
-    int nLicon = rules::nPadLiconBottom(widthNm(gate.nDevice));
-    int pLicon = rules::pPadLiconBottom(widthNm(gate.pDevice));
+    int nLicon = rules::nPadLiconBottom(cell.devices[gate.nDevice].widthNm());
+    int pLicon = rules::pPadLiconBottom(cell.devices[gate.pDevice].widthNm());
     auto addPad = [&](const std::string &net, bool fixedLevel, Level level) {
       std::string tag = "gate" + std::to_string(g) + (fixedLevel ? (level == Level::n ? "_n" : "_p") : "");
       z3::expr mode = ctx.int_const((tag + "_mode").c_str());

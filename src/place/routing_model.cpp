@@ -28,16 +28,16 @@ void SliceModel::buildRouting() {
     hubs.emplace(net, contactHalfSlot(list[0]));
     hubTracks[net] = {rules::firstTrack, rules::lastTrack};
   }
+  // a pin without a stripe is its net's first pad
+  std::map<std::string, const PadVars *> pinPads;
+  for (const auto &pad : pads)
+    if (cell.isPort(pad.net) && !netStripes.count(pad.net)) pinPads.emplace(pad.net, &pad);
   std::set<const PadVars *> hubPads;
-  for (const auto &port : cell.ports) {
-    if (netStripes.count(port) || !isInputPin(cell, port)) continue;
-    for (auto &pad : pads)
-      if (pad.net == port) {
-        hubs.emplace(port, pad.halfSlot);
-        hubTracks[port] = {rules::firstPinTrack, rules::lastPinTrack};
-        hubPads.insert(&pad);
-        break;
-      }
+  for (const auto &[port, pad] : pinPads) {
+    if (!isInputPin(cell, port)) continue;
+    hubs.emplace(port, pad->halfSlot);
+    hubTracks[port] = {rules::firstPinTrack, rules::lastPinTrack};
+    hubPads.insert(pad);
   }
   for (auto &pad : pads)
     if (!hubPads.count(&pad)) netTerminals[pad.net].push_back({pad.net, pad.halfSlot, pad.track});
@@ -124,12 +124,7 @@ void SliceModel::buildRouting() {
   for (const auto &port : cell.ports) {
     if (isPowerNet(port) || isGroundNet(port) || port == "VPB" || port == "VNB") continue;
     bool input = isInputPin(cell, port);
-    const PadVars *pinPad = nullptr;
-    for (auto &pad : pads)
-      if (pad.net == port) {
-        pinPad = &pad;
-        break;
-      }
+    const PadVars *pinPad = pinPads.count(port) ? pinPads.at(port) : nullptr;
     PinVars pin{port, ctx.int_val(0), false, {}, {}};
     if (netStripes.count(port)) {
       pin.halfSlot = contactHalfSlot(netStripes[port][0]);
@@ -138,7 +133,7 @@ void SliceModel::buildRouting() {
     } else if (pinPad) {
       pin.halfSlot = pinPad->halfSlot;
       require("pin_access", pinPad->mode != 0);
-      for (int track = 2; track <= 5; ++track) pin.tracks.push_back(track);
+      for (int track = rules::firstPinTrack; track <= rules::lastPinTrack; ++track) pin.tracks.push_back(track);
     } else {
       throw PlaceError(cell.name, "pin " + port + " reaches neither a stripe nor a gate");
     }

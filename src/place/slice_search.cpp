@@ -5,6 +5,7 @@
 #include <map>
 #include <numeric>
 #include <optional>
+#include <stdexcept>
 #include <string>
 
 #include "place/lower_bound.hpp"
@@ -31,7 +32,7 @@ unsigned long long rlimitCount(z3::solver &solver) {
   z3::stats statistics = solver.statistics();
   for (unsigned i = 0; i < statistics.size(); ++i)
     if (statistics.key(i) == "rlimit count") return statistics.uint_value(i);
-  return 0;
+  throw std::runtime_error("z3 reports no rlimit count, so the budget cannot be kept");
 }
 
 }  // namespace

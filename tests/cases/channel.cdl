@@ -44,3 +44,20 @@ XP_TG Y GB A VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN_PD Y GB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP_PD Y G VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ENDS
+
+* cut columns at the limit, 0.65 plus 0.525 um (1.075 um of channel), and just past it, 0.65 plus 0.53 um
+.SUBCKT cut_at_limit A G GB VGND VNB VPB VPWR Y
+*.PININFO A:I G:I GB:I VGND:I VNB:I VPB:I VPWR:I Y:O
+XN_TG A G m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP_TG A GB m VPB sky130_fd_pr__pfet_01v8_hvt w=0.525 l=0.15
+XN_INV Y m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP_INV Y m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ENDS
+
+.SUBCKT cut_past_limit A G GB VGND VNB VPB VPWR Y
+*.PININFO A:I G:I GB:I VGND:I VNB:I VPB:I VPWR:I Y:O
+XN_TG A G m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP_TG A GB m VPB sky130_fd_pr__pfet_01v8_hvt w=0.53 l=0.15
+XN_INV Y m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP_INV Y m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ENDS

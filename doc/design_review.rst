@@ -173,55 +173,68 @@ The findings, their fixes and the tests that cover them are listed below.
        0.47 um, and the n-well has no legal edge.
      - high
      - The kit's row extents: nFET diffusion from 0.235 um, pFET diffusion
-       to 2.485 um, n-well edge at 1.305 um. A channel constraint group
-       refuses a shared-gate column with under 0.595 um of channel and a cut
-       column with under 1.075 um, so a cut column's widths sum to 1.175 um
-       or less. Pads sit at heights set by their own devices, and pads are
-       kept apart by their real poly and li1 spans.
+       to 2.485 um, n-well edge at 1.305 um. The channel constraint group
+       holds a shared line's pad between the diffusions (0.595 um) and the
+       two pads of a cut column, poly and li1, one above the other. A pad
+       in a column too tight for the tall pad (under 1.135 um) is drawn
+       wide, 0.33 x 0.27 um of poly with its li1 overlapping the licon to
+       the sides, so that two stack in 1.075 um and a cut column's widths
+       sum to 1.175 um or less.
      - Placer cases full_width_contact (0.65 and 1.00 um, places),
-       cut_column_fits (0.65 plus 0.42 um, places) and cut_column_refused
-       (0.65 plus 0.75 um, unsat naming channel). signoff drc passes on the
-       reference, whose output column is 0.65 and 1.00 um. The two cases
-       that place are not run through drc.
+       cut_column_fits (0.65 plus 0.42 um, places), cut_at_limit (1.175 um,
+       places), cut_past_limit (1.18 um, unsat naming channel) and
+       cut_column_refused (0.65 plus 0.75 um, unsat naming channel). The
+       layouts of the cases that place were checked with Magic's DRC
+       outside signoff, clean, and signoff drc passes on the reference.
    * - DR13
      - Every net with drains in both rows crosses the channel on li1. A
        stub at a site-column centre is 0.06 um from a gate contact 0.23 um
        away, against li.3's 0.17 um, and the plan gave crossings no place
        to go.
      - high
-     - Partly built. The P row still mirrors the N row, so every such net
-       crosses on the li1 stripe of its own diffusion column, and a pad on
-       the gate line beside a stripe moves the stripe 0.11 um aside
-       (li1_spacing group). Crossings as placement variables, with
-       independent rows, are not built, and signoff/pending holds the
-       width they cost.
+     - Built. A net with drains in both rows crosses once, on an N and a P
+       contact in line (crossing group), chosen by z3 where the net has
+       more than one. Every li1 shape, crossings, stubs, pads and their
+       jogs, keeps li.3 to every other, of its own net too unless the two
+       touch, because Magic sees a notch between them. A pad joins its
+       net on li1 along its own height or on a met1 track through an mcon.
+       Where the P row mirrors the N row it stands under it element for
+       element, so that every net can cross in line; a P row of its own is
+       placed freely, with its own chains.
      - Placer case crossing_beside_gate (an inverter's output crossing
-       beside the next inverter's contacted 0.65/1.00 um gate) places.
-       signoff drc passes on the reference, and the li1 fault still fails
-       drc.
+       beside the next inverter's contacted 0.65/1.00 um gate) places and
+       is clean in Magic's DRC. signoff drc passes on the reference, and
+       the li1 fault still fails drc.
    * - DR14
      - With gates on site boundaries the first boundaries cannot hold a
        gate, a diffusion break costs two boundaries and a width step one,
        so the reference needs 17 sites at least and the kit's 16 are out
        of reach.
      - high
-     - Partly built. The width search starts at a counting lower bound per
-       row (gorvel_place, lower_bound.cpp). Gates on the 5 nm grid at the
-       rules' minimum pitches are not built, and the reference is drawn in
-       24 sites. signoff/pending holds the width.
-     - Unit test lower_bound: hand counts, rows given in both orders, and
-       the reference's rows (bound 20). Placer case reference_16_sites
-       (the reference held to 16 sites) is a listed miss.
+     - Built. Gates and contacts sit on the 5 nm grid at the rules'
+       minimum distances (0.21 um gate to contact, 0.475 um across a width
+       step, 0.56 um between chains), pins and crossings on site-column
+       centres. The width search starts at a counting lower bound per row
+       in these distances (13 sites for the reference). The reference is
+       drawn in 19 sites, and signoff/pending holds the width.
+     - Unit test lower_bound: hand counts, a case at a column boundary and
+       one a width step past it, rows given in both orders, and the
+       reference's rows (bound 13). Placer case reference_16_sites (the
+       reference held to 16 sites) is a listed miss.
    * - DR15
      - The first generator took 51 to 70 s on the reference in 46 checks,
        and nothing enforced the 30 s budget because the rlimit is a count.
      - high
      - The rlimit is one budget for the whole cell. ``make pilot`` times
        the reference and one bit slice on one core, and the Makefile's
-       rlimit of 20.7 million is under the count that 30 s bought in the
-       slowest pilot run. A cell over it stops the build as unknown. ``make place_time`` writes each
-       cell's time and count to reports/place_time.csv. The pilot met the
-       budget, so the solve is not staged.
+       rlimit is under the count that 30 s bought in the slowest of three
+       pilot runs. A cell over it stops the build as unknown. ``make
+       place_time`` writes each cell's time and count to
+       reports/place_time.csv. The solve is not staged by blocking clauses.
+       Each width is tried first without the routing groups, and the full
+       model then starts from that placement. The bit slice, which has
+       three input pins, took 38 to 50 s in the pilots, over the budget
+       that its own cells will be held to.
      - Placer cases reference_rlimit_under (one count under the report's,
        must fail as unknown) and reference_rlimit_at (the report's count,
        must place), and tiny_rlimit_unknown.

@@ -59,8 +59,11 @@ Channel            The space between the rows holds the gate contacts. A
                    nFET beside a 1.00 um pFET leaves. A column with its poly
                    cut needs 1.075 um for two contacts, so its nFET and
                    pFET widths must sum to 1.175 um or less.
-Gate pitch         0.46 um, with gates on site boundaries and diffusion
-                   contacts on site-column centres
+Gate pitch         Gates and diffusion contacts on the 5 nm grid, at least
+                   0.21 um from gate to contact (licon.11), 0.475 um between
+                   gates of unequal width (poly.7, poly.4) and 0.56 um
+                   between the end contacts of two chains (difftap.3).
+                   Pins and crossings stay on site-column centres
 Pins               li1 vertical stubs at site-column centres
                    (x = 0.23 + 0.46k um), each crossing at least two met1
                    tracks (y = 0.17 + 0.34k um) that no in-cell met1 blocks

@@ -15,7 +15,7 @@ cell=$(field cell)
 options=$(field options)
 expect=$(field expect)
 min_access=$(field min_input_access)
-wide_region=$(field wide_region)
+gate_pitch=$(field gate_pitch)
 below_report=$(field rlimit_below_report)
 miss=$(field miss)
 [ -n "$cdl" ] && [ -n "$cell" ] && [ -n "$expect" ] || { echo "case $name is incomplete"; exit 1; }
@@ -63,13 +63,16 @@ if [ -n "$min_access" ]; then
     [ "$count" -ge "$min_access" ] || { echo "FAIL: $pin has $count access points"; failed=1; }
   done < <(grep '"direction": "input"' "$work/out.json")
 fi
-if [ -n "$wide_region" ]; then
-  spans=$(grep "\"net\": \"$wide_region\"" "$work/out.json" | sed -n 's/.*"first": \([0-9]*\), "last": \([0-9]*\).*/\1 \2/p')
-  [ -n "$spans" ] || { echo "FAIL: no region of $wide_region in the report"; failed=1; }
-  while read -r first last; do
-    [ -z "$first" ] && continue
-    [ "$last" -gt "$first" ] || { echo "FAIL: region of $wide_region is one column wide"; failed=1; }
-  done <<< "$spans"
+if [ -n "$gate_pitch" ]; then
+  read -r first second least <<< "$gate_pitch"
+  gate_x() { sed -n "s/.*\"device\": \"$1\".*\"x_um\": \([0-9.]*\).*/\1/p" "$work/out.json"; }
+  x1=$(gate_x "$first")
+  x2=$(gate_x "$second")
+  if [ -z "$x1" ] || [ -z "$x2" ] || [ -z "$least" ]; then
+    echo "FAIL: no gate x for $first or $second in the report"; failed=1
+  elif ! awk -v a="$x1" -v b="$x2" -v least="$least" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d >= least - 0.0005) }'; then
+    echo "FAIL: $first and $second stand $x1 and $x2 um, closer than $least um"; failed=1
+  fi
 fi
 
 # a listed miss is printed and does not fail the run

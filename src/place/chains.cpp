@@ -135,79 +135,85 @@ bool isValidTrail(const Chain &chain, const std::vector<DiffusionEdge> &edges) {
 
 namespace {
 
-// the P row mirrors the N row, with VGND standing for VPWR
-std::string mirrored(const std::string &net) { return isGroundNet(net) ? "VPWR" : net; }
-
-}  // namespace
-
-RowPlan planRows(const Subckt &cell) {
-  RowPlan plan;
-  std::vector<DiffusionEdge> nEdges, pEdges;
-  std::vector<int> nDevices, pDevices;
-  for (size_t i = 0; i < cell.devices.size(); ++i) {
-    const auto &device = cell.devices[i];
-    DiffusionEdge edge{device.drain, device.source, static_cast<int>(i)};
-    if (device.kind == DeviceKind::nmos) {
-      nEdges.push_back(edge);
-      nDevices.push_back(i);
-    } else {
-      pEdges.push_back(edge);
-      pDevices.push_back(i);
-    }
-  }
-  if (nDevices.size() != pDevices.size())
-    throw std::runtime_error(cell.name + ": " + std::to_string(nDevices.size()) + " nFETs and " +
-                             std::to_string(pDevices.size()) +
-                             " pFETs; rows that do not mirror each other are not supported yet");
-
-  // pair each nFET with a pFET on the same diffusion nets, same gate first
-  plan.partner.assign(cell.devices.size(), -1);
-  std::vector<bool> taken(cell.devices.size(), false);
-  for (int pass = 0; pass < 2; ++pass) {
-    for (int n : nDevices) {
-      if (plan.partner[n] >= 0) continue;
-      const auto &nDevice = cell.devices[n];
-      for (int p : pDevices) {
-        if (taken[p]) continue;
-        const auto &pDevice = cell.devices[p];
-        bool sameNets = (mirrored(nDevice.drain) == pDevice.drain && mirrored(nDevice.source) == pDevice.source) ||
-                        (mirrored(nDevice.drain) == pDevice.source && mirrored(nDevice.source) == pDevice.drain);
-        if (!sameNets) continue;
-        if (pass == 0 && nDevice.gate != pDevice.gate) continue;
-        plan.partner[n] = p;
-        taken[p] = true;
-        break;
-      }
-    }
-  }
-  for (int n : nDevices)
-    if (plan.partner[n] < 0)
-      throw std::runtime_error(cell.name + ": " + cell.devices[n].name +
-                               " has no pFET on the mirrored diffusion nets; such rows are not supported yet");
-
-  // trails split at every inner power region, so the placer may reorder and re-join them
-  for (const auto &trail : eulerChains(nEdges)) {
+// trails split at every inner rail region, so that the placer may reorder and re-join them
+std::vector<Chain> splitAtRail(const std::vector<Chain> &trails, const std::string &rail) {
+  std::vector<Chain> chains;
+  for (const auto &trail : trails) {
     Chain piece;
     piece.nets.push_back(trail.nets[0]);
     for (size_t i = 0; i < trail.devices.size(); ++i) {
       piece.devices.push_back(trail.devices[i]);
       piece.nets.push_back(trail.nets[i + 1]);
       bool inner = i + 1 < trail.devices.size();
-      if (inner && isGroundNet(trail.nets[i + 1])) {
-        plan.nChains.push_back(piece);
+      if (inner && trail.nets[i + 1] == rail) {
+        chains.push_back(piece);
         piece = Chain{};
         piece.nets.push_back(trail.nets[i + 1]);
       }
     }
-    plan.nChains.push_back(piece);
+    chains.push_back(piece);
   }
-  for (const auto &chain : plan.nChains) {
+  return chains;
+}
+
+// the P chain of each N chain, device for device on the same nets; none if the rows differ
+std::vector<Chain> mirroredChains(const Subckt &cell, const std::vector<Chain> &nChains, const std::string &ground,
+                                  const std::string &power) {
+  auto mirrored = [&](const std::string &net) { return net == ground ? power : net; };
+  std::vector<bool> taken(cell.devices.size(), false);
+  std::vector<Chain> pChains;
+  for (const auto &chain : nChains) {
     Chain pChain;
     for (const auto &net : chain.nets) pChain.nets.push_back(mirrored(net));
-    for (int device : chain.devices) pChain.devices.push_back(plan.partner[device]);
-    if (!isValidTrail(pChain, pEdges)) throw std::logic_error("mirrored P chain is no trail");
-    plan.pChains.push_back(pChain);
+    for (size_t i = 0; i < chain.devices.size(); ++i) {
+      const auto &n = cell.devices[chain.devices[i]];
+      int best = -1;
+      for (size_t p = 0; p < cell.devices.size(); ++p) {
+        const auto &device = cell.devices[p];
+        if (taken[p] || device.kind != DeviceKind::pmos) continue;
+        bool sameNets = (device.drain == pChain.nets[i] && device.source == pChain.nets[i + 1]) ||
+                        (device.source == pChain.nets[i] && device.drain == pChain.nets[i + 1]);
+        if (!sameNets) continue;
+        if (best < 0 || (device.gate == n.gate && cell.devices[best].gate != n.gate)) best = p;
+      }
+      if (best < 0) return {};
+      taken[best] = true;
+      pChain.devices.push_back(best);
+    }
+    pChains.push_back(pChain);
   }
+  for (size_t p = 0; p < cell.devices.size(); ++p)
+    if (cell.devices[p].kind == DeviceKind::pmos && !taken[p]) return {};
+  return pChains;
+}
+
+}  // namespace
+
+RowPlan planRows(const Subckt &cell) {
+  RowPlan plan;
+  std::vector<DiffusionEdge> nEdges, pEdges;
+  std::string ground = "VGND", power = "VPWR";
+  for (size_t i = 0; i < cell.devices.size(); ++i) {
+    const auto &device = cell.devices[i];
+    DiffusionEdge edge{device.drain, device.source, static_cast<int>(i)};
+    (device.kind == DeviceKind::nmos ? nEdges : pEdges).push_back(edge);
+    for (const auto &net : {device.drain, device.source}) {
+      if (isGroundNet(net)) ground = net;
+      if (isPowerNet(net)) power = net;
+    }
+  }
+  if (nEdges.empty() || pEdges.empty())
+    throw std::runtime_error(cell.name + ": a cell needs devices in both rows");
+  plan.nChains = splitAtRail(eulerChains(nEdges), ground);
+  // Where the P row mirrors the N row, its chains follow the N chains, so that the nets
+  // meet in one order in both rows and each can cross on contacts in line.
+  plan.pChains = mirroredChains(cell, plan.nChains, ground, power);
+  plan.mirrored = !plan.pChains.empty();
+  if (!plan.mirrored) plan.pChains = splitAtRail(eulerChains(pEdges), power);
+  for (const auto &chain : plan.nChains)
+    if (!isValidTrail(chain, nEdges)) throw std::logic_error("N chain is no trail");
+  for (const auto &chain : plan.pChains)
+    if (!isValidTrail(chain, pEdges)) throw std::logic_error("P chain is no trail");
   return plan;
 }
 

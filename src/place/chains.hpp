@@ -26,11 +26,11 @@ struct Chain {
 // the fewest trails that cover every edge once, by Hierholzer's walk
 std::vector<Chain> eulerChains(const std::vector<DiffusionEdge> &edges);
 
-// N row and P row of a cell, P devices paired with the N device in the same column
+// N row and P row of a cell, each found on its own and split at inner rail regions
 struct RowPlan {
   std::vector<Chain> nChains;
   std::vector<Chain> pChains;
-  std::vector<int> partner;  // partner[n device] = p device
+  bool mirrored = false;  // pChains[k] holds the P devices of nChains[k], on the same nets
 };
 
 RowPlan planRows(const Subckt &cell);

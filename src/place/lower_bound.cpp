@@ -5,6 +5,8 @@
 
 #include <algorithm>
 
+#include "place/sky130_rules.hpp"
+
 namespace gorvel {
 
 RowCount countRow(const Subckt &cell, const std::vector<Chain> &chains) {
@@ -26,7 +28,10 @@ int rowLowerBound(const RowCount &row) {
   if (row.devices == 0) return 0;
   int joins = std::min(row.chains - 1, row.powerEnds / 2);
   int breaks = row.chains - 1 - joins;
-  return row.devices + 2 * breaks + row.widthSteps + edgeBoundaries;
+  using namespace rules;
+  int length = 2 * edgeContact + 2 * gateToContact * row.devices + (stepPitch - 2 * gateToContact) * row.widthSteps +
+               breakPitch * breaks;
+  return (length + sitePitch - 1) / sitePitch;
 }
 
 int columnLowerBound(const std::vector<RowCount> &rows) {

@@ -17,12 +17,10 @@ struct RowCount {
   int widthSteps = 0;  // neighbours in a chain of unequal width
 };
 
-// Gates sit on site boundaries 2 to columns - 2, so three boundaries can never hold one.
-constexpr int edgeBoundaries = 3;
-
 RowCount countRow(const Subckt &cell, const std::vector<Chain> &chains);
 
-// boundaries a row needs: its devices, two for every break that no shared rail can close, one for every step
+// Site columns a row needs: 0.28 um at each edge, 0.42 um a device, 0.055 um more for
+// every width step and 0.56 um for every break that no shared rail can close.
 int rowLowerBound(const RowCount &row);
 
 // the widest of the rows' bounds, in site columns

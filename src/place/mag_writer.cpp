@@ -51,10 +51,7 @@ public:
 
 constexpr int halfLicon = liconSize / 2;
 constexpr int halfPoly = polyWidth / 2;
-constexpr int padHalfX = halfLicon + polyPadEnclosureX;
 constexpr int mconHalf = mconSize / 2;
-constexpr int met1PadHalfX = mconHalf + met1McEnclosureEnd;
-constexpr int met1PadHalfY = mconHalf + met1McEnclosure;
 
 int portIndex(const Subckt &cell, const std::string &net) {
   auto found = std::find(cell.ports.begin(), cell.ports.end(), net);
@@ -62,9 +59,13 @@ int portIndex(const Subckt &cell, const std::string &net) {
   return static_cast<int>(found - cell.ports.begin()) + 1;
 }
 
+std::pair<int, int> diffusionSpan(Level row, int width) {
+  return row == Level::n ? std::pair{nDiffBottom, nDiffTop(width)} : std::pair{pDiffBottom(width), pDiffTop};
+}
+
 Drawing draw(const Subckt &cell, const Layout &layout) {
   Drawing drawing;
-  const int width = layout.columns * sitePitch;
+  const int width = layout.width();
 
   // rails, with an mcon in every column
   drawing.add("metal1", {0, -railHalf, width, railHalf});
@@ -72,7 +73,7 @@ Drawing draw(const Subckt &cell, const Layout &layout) {
   drawing.add("locali", {0, -li1RailHalf, width, li1RailHalf});
   drawing.add("locali", {0, rowHeight - li1RailHalf, width, rowHeight + li1RailHalf});
   for (int column = 0; column < layout.columns; ++column) {
-    int x = column * sitePitch + sitePitch / 2;
+    int x = columnX(column);
     drawing.add("viali", {x - mconHalf, -mconHalf, x + mconHalf, mconHalf});
     drawing.add("viali", {x - mconHalf, rowHeight - mconHalf, x + mconHalf, rowHeight + mconHalf});
   }
@@ -80,135 +81,129 @@ Drawing draw(const Subckt &cell, const Layout &layout) {
   // wells
   drawing.add("nwell", {-nwellOverhang, nwellBottom, width + nwellOverhang, rowHeight + nwellOverhang});
   // pwell under the N row, with a tongue to the rail where VNB is labelled
-  const int labelX = sitePitch + sitePitch / 2;
+  const int labelX = columnX(1);
   drawing.add("pwell", {pwellInset, pwellBottom, width - pwellInset, pwellTop});
   drawing.add("pwell", {labelX - halfLicon, -halfLicon, labelX + halfLicon, pwellBottom});
 
-  // gate boundaries per chain, to find diffusion ends
-  std::map<int, int> gateAt;  // boundary -> gate
-  for (size_t g = 0; g < layout.gates.size(); ++g) gateAt[layout.boundary[g]] = g;
-
-  // diffusion regions and their contacts
-  for (size_t r = 0; r < layout.regions.size(); ++r) {
-    const auto &region = layout.regions[r];
-    const auto &plan = layout.regionPlans[r];
-    auto leftGate = gateAt.find(plan.first);
-    auto rightGate = gateAt.find(plan.last + 1);
-    bool hasLeft = leftGate != gateAt.end() && layout.gates[leftGate->second].chain == region.chain;
-    bool hasRight = rightGate != gateAt.end() && layout.gates[rightGate->second].chain == region.chain;
-    // an end contact gets 0.06 um of diffusion beyond it, because the 0.04 um side is below it (licon.5c)
-    int left = hasLeft ? plan.first * sitePitch + halfPoly : plan.first * sitePitch + sitePitch / 2 - halfLicon - endEnclosure;
-    int right = hasRight ? (plan.last + 1) * sitePitch - halfPoly
-                         : plan.last * sitePitch + sitePitch / 2 + halfLicon + endEnclosure;
-
-    for (int row = 0; row < 2; ++row) {
-      bool nRow = row == 0;
-      int leftWidth = 0, rightWidth = 0;
-      if (hasLeft) {
-        const auto &gate = layout.gates[leftGate->second];
-        leftWidth = cell.devices[nRow ? gate.nDevice : gate.pDevice].widthNm();
-      }
-      if (hasRight) {
-        const auto &gate = layout.gates[rightGate->second];
-        rightWidth = cell.devices[nRow ? gate.nDevice : gate.pDevice].widthNm();
-      }
-      if (!hasLeft) leftWidth = rightWidth;
-      if (!hasRight) rightWidth = leftWidth;
-      int wide = std::max(leftWidth, rightWidth);
-      auto span = [&](int w) { return nRow ? std::pair{nDiffBottom, nDiffBottom + w} : std::pair{pDiffTop - w, pDiffTop}; };
-      std::string layer = nRow ? "ndiff" : "pdiff";
-      // The wide part keeps 0.25 um of full width beside the wider gate and no more,
-      // so that pads of the narrower gate stay clear of it.
-      int stepLeft = left, stepRight = right;
-      if (leftWidth < wide) {
-        auto [bottom, top] = span(leftWidth);
-        stepLeft = right - fullWidthRun;
-        drawing.add(layer, {left, bottom, stepLeft, top});
-      }
-      if (rightWidth < wide) {
-        auto [bottom, top] = span(rightWidth);
-        stepRight = left + fullWidthRun;
-        drawing.add(layer, {stepRight, bottom, right, top});
-      }
-      auto [bottom, top] = span(wide);
-      drawing.add(layer, {stepLeft, bottom, stepRight, top});
-    }
-
-    int x = plan.contact * sitePitch + sitePitch / 2;
-    drawing.add("ndiffc", {x - halfLicon, nContactBottom, x + halfLicon, nContactBottom + liconSize});
-    drawing.add("pdiffc", {x - halfLicon, pContactTop - liconSize, x + halfLicon, pContactTop});
-    int nLiBottom = nContactBottom - li1LiconEnclosure;
-    int nLiTop = trackTop(firstTrack);
-    int pLiTop = pContactTop + li1LiconEnclosure;
-    if (region.power) {
-      drawing.add("locali", {x - halfLicon, 0, x + halfLicon, nContactBottom + liconSize + li1LiconEnclosure});
-      drawing.add("locali", {x - halfLicon, pContactTop - liconSize - li1LiconEnclosure, x + halfLicon, rowHeight});
-    } else if (plan.shift == 0) {
-      drawing.add("locali", {x - halfLicon, nLiBottom, x + halfLicon, std::max(nLiTop, pLiTop)});
-    } else {
-      // contacts stay on the column, the run between them moves aside
-      int moved = x + plan.shift * stripeShift;
-      int pLiBottom = trackBottom(lastTrack);
-      drawing.add("locali", {x - halfLicon, nLiBottom, x + halfLicon, nLiTop});
-      drawing.add("locali", {x - halfLicon, pLiBottom, x + halfLicon, pLiTop});
-      drawing.add("locali", {std::min(x, moved) - halfLicon, trackBottom(firstTrack), std::max(x, moved) + halfLicon, nLiTop});
-      drawing.add("locali", {std::min(x, moved) - halfLicon, pLiBottom, std::max(x, moved) + halfLicon, trackTop(lastTrack)});
-      drawing.add("locali", {moved - halfLicon, trackBottom(firstTrack), moved + halfLicon, trackTop(lastTrack)});
-    }
-  }
-
-  // gates and their poly
+  // diffusion: each gate at its own width, each region between two gates at the narrower,
+  // the wider keeping its full width for the poly.7 overhang beside it
   for (size_t g = 0; g < layout.gates.size(); ++g) {
     const auto &gate = layout.gates[g];
-    int x = layout.boundary[g] * sitePitch;
-    int nWidth = cell.devices[gate.nDevice].widthNm();
-    int pWidth = cell.devices[gate.pDevice].widthNm();
-    drawing.add("scnmos", {x - halfPoly, nDiffBottom, x + halfPoly, nDiffBottom + nWidth});
-    drawing.add("scpmoshvt", {x - halfPoly, pDiffTop - pWidth, x + halfPoly, pDiffTop});
-    drawing.add("poly", {x - halfPoly, nDiffBottom - polyEndcap, x + halfPoly, nDiffBottom});
-    drawing.add("poly", {x - halfPoly, pDiffTop, x + halfPoly, pDiffTop + polyEndcap});
-    if (gate.common) {
-      drawing.add("poly", {x - halfPoly, nDiffBottom + nWidth, x + halfPoly, pDiffTop - pWidth});
+    int x = layout.gatePlans[g].x;
+    auto [bottom, top] = diffusionSpan(gate.row, gate.width);
+    drawing.add(gate.row == Level::n ? "scnmos" : "scpmoshvt", {x - halfPoly, bottom, x + halfPoly, top});
+  }
+  for (size_t r = 0; r < layout.regions.size(); ++r) {
+    const auto &region = layout.regions[r];
+    const std::string layer = region.row == Level::n ? "ndiff" : "pdiff";
+    int x = layout.regionPlans[r].x;
+    // the chain's gates either side of this region, by index
+    int before = -1, after = -1;
+    for (size_t g = 0; g < layout.gates.size(); ++g) {
+      const auto &gate = layout.gates[g];
+      if (gate.row != region.row || gate.chain != region.chain) continue;
+      if (gate.index == region.index - 1) before = g;
+      if (gate.index == region.index) after = g;
+    }
+    std::vector<int> sides;
+    for (int g : {before, after})
+      if (g >= 0) sides.push_back(g);
+    if (sides.size() == 1) {
+      int g = sides[0];
+      int gx = layout.gatePlans[g].x;
+      auto [bottom, top] = diffusionSpan(region.row, layout.gates[g].width);
+      int left = std::min(x - contactToEnd, gx + halfPoly), right = std::max(x + contactToEnd, gx - halfPoly);
+      if (gx < x) left = gx + halfPoly;
+      else right = gx - halfPoly;
+      drawing.add(layer, {left, bottom, right, top});
+    } else if (sides.size() == 2) {
+      int a = sides[0], b = sides[1];
+      if (layout.gatePlans[a].x > layout.gatePlans[b].x) std::swap(a, b);
+      int ax = layout.gatePlans[a].x, bx = layout.gatePlans[b].x;
+      int aw = layout.gates[a].width, bw = layout.gates[b].width;
+      auto [bottom, top] = diffusionSpan(region.row, std::min(aw, bw));
+      drawing.add(layer, {ax + halfPoly, bottom, bx - halfPoly, top});
+      if (aw > bw) {
+        auto [wideBottom, wideTop] = diffusionSpan(region.row, aw);
+        drawing.add(layer, {ax + halfPoly, wideBottom, ax + stepRun, wideTop});
+      } else if (bw > aw) {
+        auto [wideBottom, wideTop] = diffusionSpan(region.row, bw);
+        drawing.add(layer, {bx - stepRun, wideBottom, bx - halfPoly, wideTop});
+      }
+    }
+    bool nRow = region.row == Level::n;
+    const auto &plan = layout.regionPlans[r];
+    if (nRow) drawing.add("ndiffc", {x - halfLicon, nContactBottom, x + halfLicon, nContactBottom + liconSize});
+    else drawing.add("pdiffc", {x - halfLicon, pContactTop - liconSize, x + halfLicon, pContactTop});
+    if (region.power) {
+      if (nRow) drawing.add("locali", {x - halfLicon, 0, x + halfLicon, nContactLiTop});
+      else drawing.add("locali", {x - halfLicon, pContactLiBottom, x + halfLicon, rowHeight});
+    } else if (nRow) {
+      drawing.add("locali", {x - halfLicon, nContactLiBottom, x + halfLicon, plan.stripe ? pContactLiTop : trackTop(plan.reach)});
     } else {
-      drawing.add("poly", {x - halfPoly, nDiffBottom + nWidth, x + halfPoly, nPadLiconBottom(nWidth) + liconSize + polyPadEnclosureY});
-      drawing.add("poly", {x - halfPoly, pPadLiconBottom(pWidth) - polyPadEnclosureY, x + halfPoly, pDiffTop - pWidth});
+      drawing.add("locali", {x - halfLicon, plan.stripe ? nContactLiBottom : trackBottom(plan.reach), x + halfLicon, pContactLiTop});
     }
   }
 
-  // pads: poly pad, licon and the li1 stub up or down to its track
-  std::set<std::string> pinNets;
-  for (const auto &pin : layout.pins)
-    if (!pin.stripe) pinNets.insert(pin.net);
-  for (const auto &pad : layout.pads) {
-    int lineX = layout.boundary[pad.gate] * sitePitch;
-    int x = pad.halfSlot * sitePitch / 2;
-    int padBottom = pad.liconBottom - polyPadEnclosureY;
-    int padTop = pad.liconBottom + liconSize + polyPadEnclosureY;
-    drawing.add("poly", {std::min(lineX - halfPoly, x - padHalfX), padBottom, std::max(lineX + halfPoly, x + padHalfX), padTop});
-    drawing.add("polycont", {x - halfLicon, pad.liconBottom, x + halfLicon, pad.liconBottom + liconSize});
-    auto [liBottom, liTop] = padStubSpan(pad, pinNets.count(pad.net) > 0);
-    drawing.add("locali", {x - halfLicon, liBottom, x + halfLicon, liTop});
+  // poly lines: below the N diffusion, above the P diffusion, and in the channel to the pad or across
+  std::map<int, const PadPlan *> padOf;
+  for (const auto &pad : layout.pads) padOf[pad.gate] = &pad;
+  auto padPoly = [&](const PadPlan &pad) {
+    int halfX = halfLicon + (pad.wide ? polyPadEnclosureEnd : polyPadEnclosure);
+    int encY = pad.wide ? polyPadEnclosure : polyPadEnclosureEnd;
+    return Rect{pad.x - halfX, pad.liconBottom - encY, pad.x + halfX, pad.liconBottom + liconSize + encY};
+  };
+  for (size_t g = 0; g < layout.gates.size(); ++g) {
+    const auto &gate = layout.gates[g];
+    int x = layout.gatePlans[g].x;
+    int partner = layout.gatePlans[g].partner;
+    auto [bottom, top] = diffusionSpan(gate.row, gate.width);
+    if (gate.row == Level::n) {
+      drawing.add("poly", {x - halfPoly, bottom - polyEndcap, x + halfPoly, bottom});
+      int end = partner >= 0 ? pDiffBottom(layout.gates[partner].width) : padPoly(*padOf.at(g)).top;
+      drawing.add("poly", {x - halfPoly, top, x + halfPoly, end});
+    } else {
+      drawing.add("poly", {x - halfPoly, top, x + halfPoly, top + polyEndcap});
+      if (partner < 0) drawing.add("poly", {x - halfPoly, padPoly(*padOf.at(g)).bottom, x + halfPoly, bottom});
+    }
   }
+
+  // pads: poly pad, licon, li1 out to its mcon's track or along to its net's hub
+  for (const auto &pad : layout.pads) {
+    drawing.add("poly", padPoly(pad));
+    drawing.add("polycont", {pad.x - halfLicon, pad.liconBottom, pad.x + halfLicon, pad.liconBottom + liconSize});
+    int halfX = halfLicon + (pad.wide ? li1LiconEnclosure : 0);
+    int encY = pad.wide ? 0 : li1LiconEnclosure;
+    int bottom = pad.liconBottom - encY, top = pad.liconBottom + liconSize + encY;
+    drawing.add("locali", {pad.x - halfX, bottom, pad.x + halfX, top});
+    if (pad.track > 0)
+      drawing.add("locali", {pad.x - halfLicon, std::min(pad.liconBottom, trackBottom(pad.track)), pad.x + halfLicon,
+                             std::max(pad.liconBottom + liconSize, trackTop(pad.track))});
+    else
+      drawing.add("locali", {std::min(pad.x, pad.jogTo) - halfLicon, bottom, std::max(pad.x, pad.jogTo) + halfLicon, top});
+  }
+
+  // input pins without a crossing: an li1 stub over the pin tracks
+  for (const auto &pin : layout.pins)
+    if (!pin.stripe)
+      drawing.add("locali", {pin.x - halfLicon, trackBottom(firstPinTrack), pin.x + halfLicon, trackTop(lastPinTrack)});
 
   // mcons and their met1 landings
   for (const auto &mcon : layout.mcons) {
-    int x = mcon.halfSlot * sitePitch / 2;
     int y = trackY(mcon.track);
-    drawing.add("viali", {x - mconHalf, y - mconHalf, x + mconHalf, y + mconHalf});
-    drawing.add("metal1", {x - met1PadHalfX, y - met1PadHalfY, x + met1PadHalfX, y + met1PadHalfY});
+    drawing.add("viali", {mcon.x - mconHalf, y - mconHalf, mcon.x + mconHalf, y + mconHalf});
+    drawing.add("metal1", {mcon.x - landingHalfX, y - landingHalfY, mcon.x + landingHalfX, y + landingHalfY});
   }
   for (const auto &segment : layout.segments) {
     int y = trackY(segment.track);
-    drawing.add("metal1", {segment.first * sitePitch / 2 - met1PadHalfX, y - met1Width / 2,
-                           segment.last * sitePitch / 2 + met1PadHalfX, y + met1Width / 2});
+    drawing.add("metal1", {segment.first - landingHalfX, y - met1Width / 2, segment.last + landingHalfX, y + met1Width / 2});
   }
 
   // ports
   for (const auto &pin : layout.pins) {
-    int x = pin.halfSlot * sitePitch / 2;
     int track = pin.stripe ? firstTrack : firstPinTrack;
     std::string direction = pin.direction == PinDirection::input ? "input" : pin.direction == PinDirection::output ? "output" : "inout";
-    drawing.labels.push_back({"locali", {x - halfLicon, trackBottom(track), x + halfLicon, trackTop(track)},
+    drawing.labels.push_back({"locali", {pin.x - halfLicon, trackBottom(track), pin.x + halfLicon, trackTop(track)},
                               pin.net, portIndex(cell, pin.net), "signal", direction});
   }
   Rect bottomSpot{labelX - halfLicon, -halfLicon, labelX + halfLicon, halfLicon};
@@ -252,7 +247,7 @@ std::string magText(const Subckt &cell, const Layout &layout) {
     out << "flabel " << label.layer << " s " << magUnits(label.box) << " 0 FreeSans 200 0 0 0 " << label.text << "\n";
     out << "port " << label.port << " nsew " << label.use << " " << label.direction << "\n";
   }
-  int width = layout.columns * sitePitch;
+  int width = layout.width();
   out << "<< properties >>\n";
   out << "string GORVEL_GENERATED by gorvel_place from cells/" << cell.name << ".cdl\n";
   out << "string FIXED_BBOX 0 0 " << width / 5 << " " << rowHeight / 5 << "\n";
@@ -270,51 +265,64 @@ std::string magText(const Subckt &cell, const Layout &layout) {
 std::string placeJson(const Subckt &cell, const Layout &layout, const PlaceOptions &options) {
   std::ostringstream out;
   auto quote = [](const std::string &text) { return "\"" + text + "\""; };
+  auto um = [](int nm) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.3f", nm / 1000.0);
+    return std::string(text);
+  };
+  auto row = [](Level level) { return level == Level::n ? "\"n\"" : "\"p\""; };
   char number[64];
-  std::snprintf(number, sizeof number, "%.2f", layout.columns * sitePitch / 1000.0);
+  std::snprintf(number, sizeof number, "%.2f", layout.width() / 1000.0);
   out << "{\n  \"cell\": " << quote(cell.name) << ",\n";
   out << "  \"generator\": \"gorvel_place\",\n";
   out << "  \"columns\": " << layout.columns << ",\n  \"width_um\": " << number << ",\n";
   std::snprintf(number, sizeof number, "%.1f", layout.stats.seconds);
   out << "  \"z3\": {\"random_seed\": " << options.seed << ", \"rlimit\": " << options.rlimit
-      << ", \"rlimit_used\": " << layout.stats.rlimitUsed << ", \"chain_orders\": " << layout.stats.orders
-      << ", \"checks\": " << layout.stats.checks << ", \"seconds\": " << number << "},\n";
+      << ", \"rlimit_used\": " << layout.stats.rlimitUsed << ", \"checks\": " << layout.stats.checks
+      << ", \"seconds\": " << number << "},\n";
   out << "  \"lower_bound_columns\": " << layout.stats.lowerBound << ",\n";
   out << "  \"access_required\": " << options.access << ",\n";
 
-  out << "  \"regions\": [\n";
+  out << "  \"gates\": [\n";
+  for (size_t g = 0; g < layout.gates.size(); ++g) {
+    const auto &gate = layout.gates[g];
+    int partner = layout.gatePlans[g].partner;
+    out << "    {\"device\": " << quote(cell.devices[gate.device].name) << ", \"row\": " << row(gate.row)
+        << ", \"chain\": " << gate.chain << ", \"net\": " << quote(gate.net) << ", \"x_um\": " << um(layout.gatePlans[g].x)
+        << ", \"shares_line_with\": " << (partner >= 0 ? quote(cell.devices[layout.gates[partner].device].name) : "null")
+        << "}" << (g + 1 < layout.gates.size() ? "," : "") << "\n";
+  }
+  out << "  ],\n  \"regions\": [\n";
   for (size_t r = 0; r < layout.regions.size(); ++r) {
     const auto &region = layout.regions[r];
     const auto &plan = layout.regionPlans[r];
-    out << "    {\"chain\": " << region.chain << ", \"net\": " << quote(region.net) << ", \"first\": " << plan.first
-        << ", \"last\": " << plan.last << ", \"contact\": " << plan.contact << ", \"shift\": " << plan.shift << ", \"kind\": "
-        << quote(region.power ? "power" : "stripe") << "}" << (r + 1 < layout.regions.size() ? "," : "") << "\n";
+    out << "    {\"row\": " << row(region.row) << ", \"chain\": " << region.chain << ", \"net\": " << quote(region.net)
+        << ", \"x_um\": " << um(plan.x) << ", \"kind\": "
+        << quote(region.power ? "rail" : plan.stripe ? "crossing" : "stub") << ", \"reach_track\": " << plan.reach << "}"
+        << (r + 1 < layout.regions.size() ? "," : "") << "\n";
   }
-  out << "  ],\n  \"gates\": [\n";
-  for (size_t g = 0; g < layout.gates.size(); ++g) {
-    const auto &gate = layout.gates[g];
-    out << "    {\"n\": " << quote(cell.devices[gate.nDevice].name) << ", \"p\": " << quote(cell.devices[gate.pDevice].name)
-        << ", \"boundary\": " << layout.boundary[g] << ", \"n_gate\": " << quote(gate.nNet) << ", \"p_gate\": "
-        << quote(gate.pNet) << "}" << (g + 1 < layout.gates.size() ? "," : "") << "\n";
+  out << "  ],\n  \"pads\": [\n";
+  for (size_t p = 0; p < layout.pads.size(); ++p) {
+    const auto &pad = layout.pads[p];
+    out << "    {\"net\": " << quote(pad.net) << ", \"x_um\": " << um(pad.x) << ", \"level\": " << row(pad.level)
+        << ", \"licon_bottom_um\": " << um(pad.liconBottom) << ", \"track\": " << pad.track << "}"
+        << (p + 1 < layout.pads.size() ? "," : "") << "\n";
   }
   out << "  ],\n  \"met1\": [\n";
   for (size_t s = 0; s < layout.segments.size(); ++s) {
     const auto &segment = layout.segments[s];
-    out << "    {\"net\": " << quote(segment.net) << ", \"track\": " << segment.track << ", \"from_half_slot\": "
-        << segment.first << ", \"to_half_slot\": " << segment.last << "}" << (s + 1 < layout.segments.size() ? "," : "") << "\n";
+    out << "    {\"net\": " << quote(segment.net) << ", \"track\": " << segment.track << ", \"from_um\": "
+        << um(segment.first) << ", \"to_um\": " << um(segment.last) << "}" << (s + 1 < layout.segments.size() ? "," : "") << "\n";
   }
   out << "  ],\n  \"pins\": [\n";
   for (size_t p = 0; p < layout.pins.size(); ++p) {
     const auto &pin = layout.pins[p];
-    std::snprintf(number, sizeof number, "%.3f", pin.halfSlot * sitePitch / 2000.0);
     out << "    {\"name\": " << quote(pin.net) << ", \"direction\": "
-        << quote(pin.direction == PinDirection::input ? "input" : "output") << ", \"x_um\": " << number
+        << quote(pin.direction == PinDirection::input ? "input" : "output") << ", \"x_um\": " << um(pin.x)
         << ", \"access_points\": " << pin.predicted.size() << ", \"access_um\": [";
     for (size_t a = 0; a < pin.predicted.size(); ++a) {
       const auto &point = pin.predicted[a];
-      std::snprintf(number, sizeof number, "[%.3f, %.3f, \"%s\"]", halfSlotX(point.halfSlot) / 1000.0,
-                    trackY(point.track) / 1000.0, point.met1 ? "met1" : "li1");
-      out << (a ? ", " : "") << number;
+      out << (a ? ", " : "") << "[" << um(point.x) << ", " << um(trackY(point.track)) << ", \"" << (point.met1 ? "met1" : "li1") << "\"]";
     }
     out << "]}" << (p + 1 < layout.pins.size() ? "," : "") << "\n";
   }

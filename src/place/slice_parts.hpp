@@ -6,7 +6,6 @@
 #include <z3++.h>
 
 #include <map>
-#include <optional>
 #include <set>
 #include <string>
 #include <vector>
@@ -15,30 +14,40 @@
 
 namespace gorvel {
 
+// A rectangle of one net whose edges may be z3 terms. yLow and yHigh bound its
+// bottom and top over every choice, so that pairs that can never meet are skipped.
+struct Shape {
+  std::string net;
+  z3::expr left, right, bottom, top, present;
+  int yLow, yHigh;
+  int owner;  // gate line or region it belongs to, -1 for none
+};
+
 struct PadVars {
   int gate;
   std::string net;
-  bool fixedLevel;  // split gates have one pad on each level
-  Level level;
-  z3::expr isN;     // level of a common gate's pad
-  z3::expr mode;    // 0 on the gate line, 1 left column, 2 right column
-  z3::expr halfSlot;
-  z3::expr column;  // column of a side pad
-  z3::expr track;
+  z3::expr present;
+  z3::expr isN;  // on the N level, else the P level
   z3::expr liconBottom;
+  z3::expr wide;
+  z3::expr track;  // met1 track of its mcon
+  z3::expr jog;    // joined on li1 to its net's hub instead
 };
 
 struct Terminal {
   std::string net;
-  z3::expr halfSlot;
+  z3::expr x;
   z3::expr track;
+  z3::expr present;  // reaches met1 through an mcon
+  std::pair<int, int> place;
 };
 
 struct Mcon {
   std::string net;
-  z3::expr halfSlot;
+  z3::expr x;
   z3::expr track;
   z3::expr present;
+  std::pair<int, int> place;  // family -1 for a hub's
 };
 
 struct Segment {
@@ -51,10 +60,16 @@ struct Segment {
 
 struct PinVars {
   std::string net;
-  z3::expr halfSlot;
+  z3::expr x;
   bool stripe;
-  std::vector<z3::expr> freeTrack;
   std::vector<int> tracks;
+  std::vector<z3::expr> freeTrack;
+};
+
+// where a net's pieces meet: its crossing stripe, an input's pin stub, or nothing
+struct Hub {
+  z3::expr x;
+  int firstTrack, lastTrack;
 };
 
 // One slice's solver and variables. Each rule family is one assumption literal,
@@ -71,16 +86,23 @@ struct SliceModel {
   int widestColumns() const;
 
   void require(const std::string &group, const z3::expr &rule);
-  z3::expr contactHalfSlot(int region) { return 2 * contact[region] + 1; }
-  static z3::expr absLe(const z3::expr &a, const z3::expr &b, int limit) { return a - b <= limit && b - a <= limit; }
-  static z3::expr absEq(const z3::expr &a, const z3::expr &b, int value) { return a - b == value || b - a == value; }
+  // where a gate or region stands along its row: chain family and position, gates odd and
+  // regions even; a mirrored P chain is one family with its N chain
+  std::pair<int, int> gatePlace(int g) const;
+  std::pair<int, int> regionPlace(int r) const;
+  void placeAlongRow();
+  std::vector<std::pair<int, int>> gatePlaces, regionPlaces;
+  z3::expr nm(const std::string &name);  // an integer on the 5 nm grid
+  z3::expr val(int value) { return ctx.int_val(value); }
+  static z3::expr apart(const Shape &a, const Shape &b, int spacing);
 
   const Subckt &cell;
   const RowPlan &rows;
   const PlaceOptions &options;
   bool namingNets;  // routing rules carry one literal a net, to name nets in an unsat core
   Layout layout;
-  std::vector<std::vector<int>> chainRegions, chainGates;
+  std::vector<std::vector<int>> chainRegions, chainGates;  // N chains, then P chains
+  std::vector<Level> chainRow;
 
   z3::context ctx;
   z3::solver solver;
@@ -89,22 +111,28 @@ struct SliceModel {
 
   // placement
   z3::expr columns;
-  std::vector<z3::expr> start, flip, total;
-  std::vector<z3::expr> regionFirst, regionLast, contact, shift;
-  std::vector<z3::expr> boundary;  // per gate
-  std::vector<PadVars> pads;
-  std::vector<int> stripes;
+  z3::expr cellWidth;  // nm
+  std::vector<z3::expr> flip;
+  std::vector<z3::expr> placementVariables;  // x of gates and contacts, in 5 nm steps
+  std::vector<z3::expr> chainLeft, chainRight;  // x of each chain's end contacts
+  std::vector<z3::expr> gateX, regionX;
+  std::map<std::pair<int, int>, z3::expr> share;  // (N gate, P gate) on one poly line
+  std::vector<z3::expr> shared;                   // per gate
+  std::vector<PadVars> pads;                      // one per gate
+  std::vector<Shape> poly;
 
   // routing
-  std::map<std::string, std::vector<int>> netStripes;
-  std::map<std::string, std::vector<Terminal>> netTerminals;
-  std::map<std::string, z3::expr> hubs;  // half-slot where a net's met1 segments meet
+  std::vector<z3::expr> stripe, reach;  // per region
+  std::map<std::string, Hub> hubs;
+  std::vector<Shape> li1;
+  std::vector<Terminal> terminals;
   std::vector<Segment> segments;
   std::vector<Mcon> mcons;
+  std::vector<bool> hubMcon;  // per mcon: at its net's hub, on a fixed track
   std::set<std::string> routedNets;
-  int segmentFloor = 0;
   std::vector<PinVars> pins;
   std::vector<z3::expr> netLiterals;
+  int segmentFloor = 0;
 };
 
 extern const std::vector<std::string> groupNames;
@@ -116,6 +144,6 @@ public:
 };
 
 bool isInputPin(const Subckt &cell, const std::string &net);
-
+bool isSignal(const std::string &net);
 
 }  // namespace gorvel

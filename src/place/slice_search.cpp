@@ -1,10 +1,11 @@
 // ----------------------------------------------------------------------------
-// slice_search.cpp  chain orders, width search and the layout read back
+// slice_search.cpp  width search and the layout read back
 // ----------------------------------------------------------------------------
 #include <algorithm>
 #include <map>
 #include <numeric>
 #include <optional>
+#include <set>
 #include <stdexcept>
 #include <string>
 
@@ -17,17 +18,6 @@ namespace gorvel {
 
 namespace {
 
-// the same blocking rule as the model, on the final shapes
-std::vector<int> freeTracks(const PinPlan &pin, const std::vector<SegmentPlan> &segments,
-                            const std::vector<SegmentPlan> &fixedSegments, const std::vector<McontPlan> &mcons) {
-  std::vector<int> free;
-  for (int track : pin.stubTracks)
-    if (!met1Blocked(pin.net, pin.halfSlot, track, segments, mcons) &&
-        !met1Blocked(pin.net, pin.halfSlot, track, fixedSegments, {}))
-      free.push_back(track);
-  return free;
-}
-
 unsigned long long rlimitCount(z3::solver &solver) {
   z3::stats statistics = solver.statistics();
   for (unsigned i = 0; i < statistics.size(); ++i)
@@ -38,33 +28,35 @@ unsigned long long rlimitCount(z3::solver &solver) {
 }  // namespace
 
 // Chain orders ranked by the summed span of every signal net, with joins through a shared
-// power column counted and every gap charged as two columns. Units are half columns.
-std::vector<std::vector<int>> rankChainOrders(const Layout &layout, const std::vector<std::vector<int>> &chainRegions,
-                                              unsigned keep) {
-  size_t count = chainRegions.size();
-  if (count > 8) throw std::runtime_error("more than 8 chains in one slice");
+// rail contact counted and every gap charged as two positions. Units are half positions.
+std::vector<ChainOrder> rankChainOrders(const Subckt &cell, const RowPlan &rows, unsigned keep) {
+  const auto &chains = rows.nChains;
+  size_t count = chains.size();
+  if (count > 8) throw std::runtime_error("more than 8 chains in one row");
   std::map<std::string, std::vector<std::pair<int, int>>> netPlaces;  // net -> (chain, position in chain)
-  for (size_t r = 0; r < layout.regions.size(); ++r)
-    if (!layout.regions[r].power) netPlaces[layout.regions[r].net].push_back({layout.regions[r].chain, 2 * layout.regions[r].index});
-  for (size_t g = 0; g < layout.gates.size(); ++g) {
-    const auto &gate = layout.gates[g];
-    netPlaces[gate.nNet].push_back({gate.chain, 2 * gate.index + 1});
-    if (!gate.common) netPlaces[gate.pNet].push_back({gate.chain, 2 * gate.index + 1});
-  }
+  auto addChains = [&](const std::vector<Chain> &list) {
+    for (size_t k = 0; k < list.size(); ++k) {
+      for (size_t r = 0; r < list[k].nets.size(); ++r)
+        if (isSignal(list[k].nets[r])) netPlaces[list[k].nets[r]].push_back({int(k), 2 * int(r)});
+      for (size_t i = 0; i < list[k].devices.size(); ++i)
+        netPlaces[cell.devices[list[k].devices[i]].gate].push_back({int(k), 2 * int(i) + 1});
+    }
+  };
+  addChains(chains);
+  if (rows.mirrored) addChains(rows.pChains);
   std::vector<int> length(count);
   std::vector<bool> firstPower(count), lastPower(count);
   for (size_t k = 0; k < count; ++k) {
-    length[k] = 2 * (int(chainRegions[k].size()) - 1);
-    firstPower[k] = layout.regions[chainRegions[k].front()].power;
-    lastPower[k] = layout.regions[chainRegions[k].back()].power;
+    length[k] = 2 * int(chains[k].devices.size());
+    firstPower[k] = !isSignal(chains[k].nets.front());
+    lastPower[k] = !isSignal(chains[k].nets.back());
   }
   const int gapCost = 4;
 
   std::vector<int> order(count);
   std::iota(order.begin(), order.end(), 0);
-  std::vector<std::pair<long, std::vector<int>>> scored;
+  std::vector<std::pair<long, ChainOrder>> scored;
   do {
-    long best = -1;
     for (unsigned flips = 0; flips < (1u << count); ++flips) {
       std::vector<int> origin(count);
       int cursor = 0;
@@ -92,40 +84,36 @@ std::vector<std::vector<int>> rankChainOrders(const Layout &layout, const std::v
         }
         cost += high - low;
       }
-      if (best < 0 || cost < best) best = cost;
+      ChainOrder candidate{order, {}};
+      for (size_t k = 0; k < count; ++k) candidate.flipped.push_back(flips >> k & 1);
+      scored.push_back({cost, candidate});
     }
-    scored.push_back({best, order});
   } while (std::next_permutation(order.begin(), order.end()));
   std::stable_sort(scored.begin(), scored.end(), [](const auto &a, const auto &b) { return a.first < b.first; });
-  std::vector<std::vector<int>> ranked;
+  std::vector<ChainOrder> ranked;
   for (size_t i = 0; i < scored.size() && ranked.size() < keep; ++i) ranked.push_back(scored[i].second);
   return ranked;
 }
 
-// Each chain order is searched on its own. The width climbs from the counting lower bound
-// to the first that places, and a later order is kept only if it is narrower. Met1 segments
-// and li1 reach then descend one bound at a time. The rlimit is the slice's whole budget.
+// The width climbs from the counting lower bound to the first that places; met1 segments
+// then descend one bound at a time. The rlimit is the slice's whole budget.
 z3::model SliceModel::search() {
-  // objective: width, then met1 segments, then li1 stubs reaching the outer tracks
-  z3::expr segmentCount = ctx.int_val(0);
+  z3::expr segmentCount = val(0);
   for (auto &segment : segments)
-    if (segment.net.rfind("fixed", 0) != 0)
-      segmentCount = segmentCount + z3::ite(segment.active, ctx.int_val(1), ctx.int_val(0));
-  z3::expr li1Cost = ctx.int_val(0);
-  for (auto &pad : pads) li1Cost = li1Cost + z3::ite(pad.track == 1 || pad.track == 6, ctx.int_val(1), ctx.int_val(0));
+    if (segment.net.rfind("fixed", 0) != 0) segmentCount = segmentCount + z3::ite(segment.active, val(1), val(0));
 
-  auto orders = rankChainOrders(layout, chainRegions, options.orderCandidates);
   int lower = columnLowerBound({countRow(cell, rows.nChains), countRow(cell, rows.pChains)});
   int upper = widestColumns();
   layout.stats.lowerBound = lower;
-  std::optional<z3::model> best;
-  int bestColumns = 0;
   std::string lastCore;
   unsigned checks = 0;
 
-  auto bounded = [&](const std::vector<z3::expr> &bounds) {
+  // relaxed: without the routing groups, a cheaper proof that a width cannot hold the placement
+  const std::set<std::string> routingGroups = {"met1_connect", "met1_spacing", "pin_access"};
+  auto bounded = [&](const std::vector<z3::expr> &bounds, bool relaxed = false) {
     z3::expr_vector literals(ctx);
-    for (unsigned i = 0; i < assumptions.size(); ++i) literals.push_back(assumptions[i]);
+    for (unsigned i = 0; i < assumptions.size(); ++i)
+      if (!relaxed || !routingGroups.count(assumptions[i].decl().name().str())) literals.push_back(assumptions[i]);
     for (size_t i = 0; i < bounds.size(); ++i) {
       z3::expr literal = ctx.bool_const(("bound" + std::to_string(checks) + "_" + std::to_string(i)).c_str());
       solver.add(z3::implies(literal, bounds[i]));
@@ -153,47 +141,53 @@ z3::model SliceModel::search() {
     return result == z3::sat;
   };
 
-  for (const auto &order : orders) {
-    solver.push();
-    for (size_t i = 0; i + 1 < order.size(); ++i)
-      require("chain_order", start[order[i]] < start[order[i + 1]]);
-
-    int limit = best ? bestColumns - 1 : std::min(lower, upper);
-    bool placed = bounded({columns <= limit});
-    while (!placed && !best && limit < upper) placed = bounded({columns <= ++limit});
-    if (!placed) {
-      solver.pop();
-      continue;
-    }
-    z3::model solution = solver.get_model();
-    int width = solution.eval(columns, true).get_numeral_int();
-    while (width > lower && bounded({columns <= width - 1})) {
-      solution = solver.get_model();
-      width = solution.eval(columns, true).get_numeral_int();
-    }
-    int segmentsUsed = solution.eval(segmentCount, true).get_numeral_int();
-    while (segmentsUsed > segmentFloor && bounded({columns <= width, segmentCount <= segmentsUsed - 1})) {
-      solution = solver.get_model();
-      segmentsUsed = solution.eval(segmentCount, true).get_numeral_int();
-    }
-    int li1Used = solution.eval(li1Cost, true).get_numeral_int();
-    while (li1Used > 0 && bounded({columns <= width, segmentCount <= segmentsUsed, li1Cost <= li1Used - 1})) {
-      solution = solver.get_model();
-      li1Used = solution.eval(li1Cost, true).get_numeral_int();
-    }
-    best = solution;
-    bestColumns = width;
-    solver.pop();
+  // the chain order of this model, a mirrored P row following the N row
+  size_t nCount = rows.nChains.size();
+  const auto &order = options.order;
+  for (size_t i = 0; i + 1 < order.order.size(); ++i) {
+    int a = order.order[i], b = order.order[i + 1];
+    require("chain_order", chainRight[a] <= chainLeft[b]);
+    if (rows.mirrored) require("chain_order", chainRight[nCount + a] <= chainLeft[nCount + b]);
+  }
+  for (size_t k = 0; k < nCount; ++k) {
+    require("chain_order", flip[k] == ctx.bool_val(order.flipped[k]));
+    if (rows.mirrored) require("chain_order", flip[nCount + k] == ctx.bool_val(order.flipped[k]));
+  }
+  // the first order climbs from the lower bound; a later one only tries to beat the best
+  int limit = options.beat > 0 ? options.beat - 1 : std::min(lower, upper);
+  // Each width is tried without routing first. Where that places, the full check starts from
+  // the relaxed placement, which z3 reaches far sooner than from nothing.
+  auto fits = [&](int width) {
+    if (!bounded({columns <= width}, true)) return false;
+    z3::model relaxed = solver.get_model();
+    for (auto &variable : placementVariables) solver.set_initial_value(variable, relaxed.eval(variable, true));
+    return bounded({columns <= width});
+  };
+  bool placed = limit >= lower && fits(limit);
+  while (!placed && options.beat == 0 && limit < upper) placed = fits(++limit);
+  layout.stats.rlimitUsed = rlimitCount(solver);
+  layout.stats.checks = checks;
+  if (!placed) throw UnsatError(cell.name, "unsat; conflicting groups: " + lastCore);
+  z3::model solution = solver.get_model();
+  int width = solution.eval(columns, true).get_numeral_int();
+  while (width > lower && bounded({columns <= width - 1})) {
+    solution = solver.get_model();
+    width = solution.eval(columns, true).get_numeral_int();
+  }
+  int segmentsUsed = solution.eval(segmentCount, true).get_numeral_int();
+  while (segmentsUsed > segmentFloor && bounded({columns <= width, segmentCount <= segmentsUsed - 1})) {
+    solution = solver.get_model();
+    segmentsUsed = solution.eval(segmentCount, true).get_numeral_int();
   }
   layout.stats.rlimitUsed = rlimitCount(solver);
-  layout.stats.orders = orders.size();
   layout.stats.checks = checks;
-  if (!best) throw UnsatError(cell.name, "unsat; conflicting groups: " + lastCore);
-  return *best;
+  return solution;
 }
 
 int SliceModel::widestColumns() const {
-  return options.fixed.maxColumns > 0 ? options.fixed.maxColumns : int(4 * layout.regions.size() + 2 * start.size() + 4);
+  if (options.fixed.maxColumns > 0) return options.fixed.maxColumns;
+  // every gate and contact a column of its own, and two more for every chain
+  return int(layout.gates.size() + layout.regions.size() + 2 * chainRegions.size() + 4);
 }
 
 // Run on a model built with net literals, after the search found nothing: the nets in the core
@@ -221,44 +215,53 @@ void SliceModel::readLayout(const z3::model &solution) {
   auto truth = [&](const z3::expr &e) { return solution.eval(e, true).is_true(); };
   layout.columns = value(columns);
   for (auto &f : flip) layout.flipped.push_back(truth(f));
-  for (size_t r = 0; r < layout.regions.size(); ++r)
-    layout.regionPlans.push_back({value(regionFirst[r]), value(regionLast[r]), value(contact[r]), value(shift[r])});
-  for (auto &b : boundary) layout.boundary.push_back(value(b));
-  for (auto &pad : pads)
-    layout.pads.push_back({pad.gate, pad.net, truth(pad.isN) ? Level::n : Level::p, value(pad.halfSlot),
-                           value(pad.track), value(pad.mode) == 0, value(pad.liconBottom)});
-  // met1 spans shrink to the terminals they serve, which can only widen every gap the model kept
-  std::vector<SegmentPlan> fixedSegments;
-  for (const auto &locked : options.fixed.met1)
-    fixedSegments.push_back({"fixed", locked.track, 2 * locked.firstColumn + 1, 2 * locked.lastColumn + 1});
-  for (const auto &net : routedNets) {
-    std::map<int, std::vector<int>> onTrack;
-    for (auto &terminal : netTerminals[net]) {
-      int halfSlot = value(terminal.halfSlot);
-      int track = value(terminal.track);
-      onTrack[track].push_back(halfSlot);
-      layout.mcons.push_back({net, halfSlot, track});
+  for (size_t g = 0; g < layout.gates.size(); ++g) layout.gatePlans.push_back({value(gateX[g]), -1});
+  for (const auto &[key, s] : share)
+    if (truth(s)) {
+      layout.gatePlans[key.first].partner = key.second;
+      layout.gatePlans[key.second].partner = key.first;
     }
-    for (auto &[track, places] : onTrack) {
+  for (size_t r = 0; r < layout.regions.size(); ++r)
+    layout.regionPlans.push_back({value(regionX[r]), truth(stripe[r]), value(reach[r])});
+  for (auto &pad : pads) {
+    if (!truth(pad.present)) continue;
+    bool jog = truth(pad.jog);
+    int x = value(gateX[pad.gate]);
+    layout.pads.push_back({pad.gate, pad.net, x, truth(pad.isN) ? Level::n : Level::p, value(pad.liconBottom),
+                           truth(pad.wide), jog ? 0 : value(pad.track), jog ? value(hubs.at(pad.net).x) : x});
+  }
+  // met1 spans shrink to the mcons they join, which can only widen every gap the model kept
+  std::map<std::string, std::map<int, std::vector<int>>> onTrack;
+  for (auto &terminal : terminals) {
+    if (!routedNets.count(terminal.net) || !truth(terminal.present)) continue;
+    int x = value(terminal.x), track = value(terminal.track);
+    onTrack[terminal.net][track].push_back(x);
+    layout.mcons.push_back({terminal.net, x, track});
+  }
+  for (auto &[net, tracks] : onTrack)
+    for (auto &[track, places] : tracks) {
       if (hubs.count(net)) {
-        int hub = value(hubs.at(net));
+        int hub = value(hubs.at(net).x);
         places.push_back(hub);
         layout.mcons.push_back({net, hub, track});
       }
       auto [low, high] = std::minmax_element(places.begin(), places.end());
       layout.segments.push_back({net, track, *low, *high});
     }
-  }
+  std::vector<SegmentPlan> fixedSegments;
+  for (const auto &locked : options.fixed.met1)
+    fixedSegments.push_back({"fixed", locked.track, rules::columnX(locked.firstColumn), rules::columnX(locked.lastColumn)});
   for (auto &pin : pins) {
     PinPlan plan;
     plan.net = pin.net;
     plan.direction = isInputPin(cell, pin.net) ? PinDirection::input : cell.direction(pin.net);
-    plan.halfSlot = value(pin.halfSlot);
+    plan.x = value(pin.x);
     plan.stripe = pin.stripe;
     plan.stubTracks = pin.tracks;
-    // a moved stripe is on its column only at the contacts
-    if (pin.stripe && value(shift[netStripes[pin.net][0]]) != 0) plan.stubTracks = {rules::firstTrack, rules::lastTrack};
-    plan.accessTracks = freeTracks(plan, layout.segments, fixedSegments, layout.mcons);
+    for (int track : pin.tracks)
+      if (!met1Blocked(pin.net, plan.x, track, layout.segments, layout.mcons) &&
+          !met1Blocked(pin.net, plan.x, track, fixedSegments, {}))
+        plan.accessTracks.push_back(track);
     if (isInputPin(cell, pin.net) && int(plan.accessTracks.size()) < options.access)
       throw std::logic_error("pin " + pin.net + " lost access points after the spans shrank");
     plan.predicted = predictAccess(layout, plan, fixedSegments);

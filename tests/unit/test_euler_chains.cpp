@@ -4,7 +4,7 @@
 #include <algorithm>
 #include <map>
 #include <random>
-#include <set>
+#include <stdexcept>
 #include <string>
 #include <utility>
 #include <vector>
@@ -158,61 +158,91 @@ void trailCheck() {
 }
 
 // ----------------------------------------------------------------------------
-// Row plan of the reference flop
+// Row plans
 // ----------------------------------------------------------------------------
 
 std::string mirrored(const std::string &net) { return net == "VGND" ? "VPWR" : net; }
+
+struct RowEdges {
+  Edges n, p;
+};
+
+RowEdges rowEdges(const gorvel::Subckt &cell) {
+  RowEdges rows;
+  for (size_t i = 0; i < cell.devices.size(); ++i) {
+    const auto &device = cell.devices[i];
+    DiffusionEdge edge{device.drain, device.source, static_cast<int>(i)};
+    (device.kind == gorvel::DeviceKind::nmos ? rows.n : rows.p).push_back(edge);
+  }
+  return rows;
+}
+
+// each chain a trail of its row with no inner rail region, each device in exactly one chain
+void checkRow(const std::vector<Chain> &chains, const Edges &edges, const std::string &rail) {
+  std::map<int, int> uses;
+  for (const auto &chain : chains) {
+    CHECK(!chain.devices.empty());
+    CHECK(gorvel::isValidTrail(chain, edges));
+    for (size_t j = 1; j + 1 < chain.nets.size(); ++j) CHECK(chain.nets[j] != rail);
+    for (int device : chain.devices) ++uses[device];
+  }
+  for (const auto &edge : edges) CHECK_EQ(uses[edge.device], 1);
+  CHECK_EQ(uses.size(), edges.size());
+}
 
 void referenceRows() {
   check::run("planRows gorvel__dfxtp_1", [] {
     auto cell = gorvel::readCdl(casesFolder + "/../../cells/gorvel__dfxtp_1.cdl");
     auto plan = gorvel::planRows(cell);
-    const auto &devices = cell.devices;
+    auto edges = rowEdges(cell);
+    CHECK_EQ(edges.n.size(), 11u);
+    CHECK_EQ(edges.p.size(), 11u);
+    checkRow(plan.nChains, edges.n, "VGND");
+    checkRow(plan.pChains, edges.p, "VPWR");
 
-    // row edges
-    Edges nEdges, pEdges;
-    for (size_t i = 0; i < devices.size(); ++i) {
-      DiffusionEdge edge{devices[i].drain, devices[i].source, static_cast<int>(i)};
-      (devices[i].kind == gorvel::DeviceKind::nmos ? nEdges : pEdges).push_back(edge);
-    }
-    CHECK_EQ(nEdges.size(), 11u);
-    CHECK_EQ(pEdges.size(), 11u);
-
-    // partners on mirrored diffusion
-    std::set<int> partners;
-    if (!CHECK_EQ(plan.partner.size(), devices.size())) return;
-    for (const auto &edge : nEdges) {
-      int p = plan.partner[edge.device];
-      if (!CHECK(p >= 0 && p < static_cast<int>(devices.size()))) continue;
-      const auto &nDevice = devices[edge.device];
-      const auto &pDevice = devices[p];
-      CHECK(pDevice.kind == gorvel::DeviceKind::pmos);
-      bool straight = mirrored(nDevice.drain) == pDevice.drain && mirrored(nDevice.source) == pDevice.source;
-      bool crossed = mirrored(nDevice.drain) == pDevice.source && mirrored(nDevice.source) == pDevice.drain;
-      CHECK(straight || crossed);
-      partners.insert(p);
-    }
-    CHECK_EQ(partners.size(), pEdges.size());
-
-    // chains
-    if (!CHECK_EQ(plan.nChains.size(), plan.pChains.size())) return;
-    std::map<int, int> uses;
+    // the P row follows the N row, VPWR for VGND
+    CHECK(plan.mirrored);
+    if (!CHECK_EQ(plan.pChains.size(), plan.nChains.size())) return;
     for (size_t k = 0; k < plan.nChains.size(); ++k) {
-      const auto &nChain = plan.nChains[k];
-      const auto &pChain = plan.pChains[k];
-      CHECK(gorvel::isValidTrail(nChain, nEdges));
-      CHECK(gorvel::isValidTrail(pChain, pEdges));
-      if (!CHECK_EQ(nChain.devices.size(), pChain.devices.size())) continue;
-      CHECK_EQ(nChain.nets.size(), pChain.nets.size());
-
-      for (size_t j = 0; j < nChain.devices.size(); ++j) {
-        CHECK_EQ(pChain.devices[j], plan.partner[nChain.devices[j]]);
-        ++uses[nChain.devices[j]];
-      }
-      for (size_t j = 1; j + 1 < nChain.nets.size(); ++j) CHECK(nChain.nets[j] != "VGND");
-      for (size_t j = 1; j + 1 < pChain.nets.size(); ++j) CHECK(pChain.nets[j] != "VPWR");
+      std::vector<std::string> expected;
+      for (const auto &net : plan.nChains[k].nets) expected.push_back(mirrored(net));
+      CHECK(plan.pChains[k].nets == expected);
     }
-    for (const auto &edge : nEdges) CHECK_EQ(uses[edge.device], 1);
+  });
+}
+
+const std::string nfet = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15";
+const std::string pfet = "sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15";
+
+// Series nFETs and parallel pFETs share no diffusion nets, so the P row is planned on its own.
+void unmirroredRows() {
+  check::run("planRows nand2", [] {
+    auto cell = gorvel::parseCdl(".SUBCKT nand2 A B Y VGND VNB VPB VPWR\n"
+                                 "XN1 Y A x VNB " + nfet + "\n"
+                                 "XN2 x B VGND VNB " + nfet + "\n"
+                                 "XP1 Y A VPWR VPB " + pfet + "\n"
+                                 "XP2 Y B VPWR VPB " + pfet + "\n"
+                                 ".ENDS\n",
+                                 "nand2.cdl");
+    auto plan = gorvel::planRows(cell);
+    auto edges = rowEdges(cell);
+    CHECK(!plan.mirrored);
+    checkRow(plan.nChains, edges.n, "VGND");
+    checkRow(plan.pChains, edges.p, "VPWR");
+  });
+
+  check::run("planRows without a pFET", [] {
+    auto cell = gorvel::parseCdl(".SUBCKT pulldown A Y VGND VNB\n"
+                                 "XN1 Y A VGND VNB " + nfet + "\n"
+                                 ".ENDS\n",
+                                 "pulldown.cdl");
+    bool threw = false;
+    try {
+      gorvel::planRows(cell);
+    } catch (const std::runtime_error &) {
+      threw = true;
+    }
+    CHECK(threw);
   });
 }
 
@@ -230,5 +260,6 @@ int main(int argc, char **argv) {
   randomGraphs();
   trailCheck();
   referenceRows();
+  unmirroredRows();
   return check::finish("test_euler_chains");
 }

@@ -27,26 +27,30 @@ gorvel::RowCount row(int devices, int chains, int powerEnds, int widthSteps) {
 int main(int argc, char **argv) {
   casesFolder = argc > 1 ? argv[1] : "tests/cases";
 
+  // lengths in nm, 460 nm a column
   check::run("one row, counted by hand", [] {
     CHECK_EQ(gorvel::rowLowerBound(row(0, 0, 0, 0)), 0);
-    CHECK_EQ(gorvel::rowLowerBound(row(1, 1, 1, 0)), 4);      // inverter: boundary 2 in 4 columns
-    CHECK_EQ(gorvel::rowLowerBound(row(4, 2, 0, 0)), 9);      // a break costs two boundaries
-    CHECK_EQ(gorvel::rowLowerBound(row(4, 2, 2, 0)), 7);      // closed by a shared rail
-    CHECK_EQ(gorvel::rowLowerBound(row(4, 2, 1, 0)), 9);      // one rail end cannot close it
-    CHECK_EQ(gorvel::rowLowerBound(row(4, 3, 3, 0)), 9);      // three chains, one join at most
-    CHECK_EQ(gorvel::rowLowerBound(row(4, 1, 0, 2)), 9);      // a step costs one
+    CHECK_EQ(gorvel::rowLowerBound(row(1, 1, 1, 0)), 3);  // inverter: 560 + 420 = 980
+    CHECK_EQ(gorvel::rowLowerBound(row(4, 2, 0, 0)), 7);  // 560 + 1680 + 560 break = 2800
+    CHECK_EQ(gorvel::rowLowerBound(row(4, 2, 2, 0)), 5);  // rail ends join: 560 + 1680 = 2240
+    CHECK_EQ(gorvel::rowLowerBound(row(4, 2, 1, 0)), 7);  // one rail end joins nothing: 2800
+    CHECK_EQ(gorvel::rowLowerBound(row(4, 3, 3, 0)), 7);  // one join of two breaks: 2800
+    CHECK_EQ(gorvel::rowLowerBound(row(4, 1, 0, 2)), 6);  // two steps: 560 + 1680 + 110 = 2350
+  });
+
+  check::run("column boundary", [] {
+    CHECK_EQ(gorvel::rowLowerBound(row(5, 2, 0, 0)), 7);  // 560 + 2100 + 560 = 3220, just 7 columns
+    CHECK_EQ(gorvel::rowLowerBound(row(5, 2, 0, 1)), 8);  // one step more: 3275
   });
 
   check::run("the wider row sets the bound, in either order", [] {
-    auto narrow = row(11, 5, 7, 1);
-    auto wide = row(11, 5, 7, 4);
-    CHECK_EQ(gorvel::rowLowerBound(narrow), 17);
-    CHECK_EQ(gorvel::rowLowerBound(wide), 20);
-    CHECK_EQ(gorvel::columnLowerBound({narrow, wide}), 20);
-    CHECK_EQ(gorvel::columnLowerBound({wide, narrow}), 20);
-    auto joinless = row(11, 5, 0, 0);  // wider by its breaks alone
-    CHECK_EQ(gorvel::columnLowerBound({wide, joinless}), 22);
-    CHECK_EQ(gorvel::columnLowerBound({joinless, wide}), 22);
+    auto narrow = row(11, 5, 8, 1);  // four joins: 560 + 4620 + 55 = 5235
+    auto wide = row(11, 5, 2, 0);    // three breaks: 560 + 4620 + 1680 = 6860
+    CHECK_EQ(gorvel::rowLowerBound(narrow), 12);
+    CHECK_EQ(gorvel::rowLowerBound(wide), 15);
+    CHECK_EQ(gorvel::columnLowerBound({narrow, wide}), 15);
+    CHECK_EQ(gorvel::columnLowerBound({wide, narrow}), 15);
+    CHECK_EQ(gorvel::columnLowerBound({}), 0);
   });
 
   check::run("reference rows", [] {
@@ -58,8 +62,16 @@ int main(int argc, char **argv) {
     CHECK_EQ(pRow.devices, 11);
     CHECK_EQ(nRow.widthSteps, 4);  // 0.36 um pass gates beside 0.42 and 0.65 um devices
     CHECK_EQ(pRow.widthSteps, 1);  // the 1.00 um output pFET
-    CHECK_EQ(nRow.chains, pRow.chains);
+    CHECK_EQ(nRow.chains, 5);
+    CHECK_EQ(pRow.chains, 5);
+    CHECK_EQ(nRow.powerEnds, 7);  // three joins, one break
+    CHECK_EQ(pRow.powerEnds, 7);
+
+    // The N row is the longer, 5960 nm against 5795 nm, though both round up to 13 columns.
+    CHECK_EQ(gorvel::rowLowerBound(nRow), 13);  // 560 + 4620 + 220 + 560 = 5960
+    CHECK_EQ(gorvel::rowLowerBound(pRow), 13);  // 560 + 4620 + 55 + 560 = 5795
     CHECK_EQ(gorvel::columnLowerBound({nRow, pRow}), gorvel::rowLowerBound(nRow));
+    CHECK_EQ(gorvel::columnLowerBound({pRow, nRow}), gorvel::rowLowerBound(nRow));
   });
 
   return check::finish("lower_bound");

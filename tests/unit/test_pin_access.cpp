@@ -4,6 +4,7 @@
 #include <set>
 #include <string>
 #include <tuple>
+#include <utility>
 #include <vector>
 
 #include "check.hpp"
@@ -12,116 +13,117 @@
 
 namespace {
 
-// pad licons of 0.42 um devices on the N and P levels
-const int nLicon = gorvel::rules::nPadLiconBottom(420);
-const int pLicon = gorvel::rules::pPadLiconBottom(420);
+using gorvel::rules::columnX;
+using Point = std::tuple<int, int, bool>;  // x, track, met1
+using Segments = std::vector<gorvel::SegmentPlan>;
 
-using Point = std::tuple<int, int, bool>;  // half-slot, track, met1
+const int pinX = columnX(3);  // 1610 nm
 
-std::set<Point> predicted(const gorvel::Layout &layout, const std::string &net, bool stripe,
-                          const std::vector<gorvel::SegmentPlan> &fixed = {}) {
+gorvel::Layout emptyLayout() {
+  gorvel::Layout layout;
+  layout.columns = 8;
+  return layout;
+}
+
+gorvel::PinPlan stub() {
   gorvel::PinPlan pin;
-  pin.net = net;
-  pin.stripe = stripe;
+  pin.net = "A";
+  pin.direction = gorvel::PinDirection::input;
+  pin.x = pinX;
+  pin.stubTracks = {2, 3, 4, 5};
+  return pin;
+}
+
+std::set<Point> reached(const gorvel::Layout &layout, const gorvel::PinPlan &pin, const Segments &fixed = {}) {
+  auto access = gorvel::predictAccess(layout, pin, fixed);
   std::set<Point> points;
-  for (const auto &point : gorvel::predictAccess(layout, pin, fixed)) points.insert({point.halfSlot, point.track, point.met1});
+  for (const auto &point : access) points.insert({point.x, point.track, point.met1});
+  CHECK_EQ(points.size(), access.size());
   return points;
 }
 
-// one diffusion stripe of net Q, its contact in column 3 (half-slot 7)
-gorvel::Layout stripeLayout(int shift) {
-  gorvel::Layout layout;
-  layout.regions.push_back({0, 0, "Q", false});
-  layout.regionPlans.push_back({3, 3, 3, shift});
-  layout.regions.push_back({0, 1, "VGND", true});
-  layout.regionPlans.push_back({5, 5, 5, 0});
-  return layout;
+std::set<Point> onStub(const std::vector<int> &tracks) {
+  std::set<Point> points;
+  for (int track : tracks) points.insert({pinX, track, false});
+  return points;
 }
 
 }  // namespace
 
 int main() {
-  check::run("an unshifted stripe is reached on all six tracks", [] {
-    auto points = predicted(stripeLayout(0), "Q", true);
-    CHECK_EQ(points.size(), 6u);
-    for (int track = 1; track <= 6; ++track) CHECK(points.count({7, track, false}));
+  check::run("a free stub is reached on tracks 2 to 5", [] {
+    CHECK_EQ(gorvel::rules::landingGap, 430);
+    CHECK(reached(emptyLayout(), stub()) == onStub({2, 3, 4, 5}));
   });
 
-  check::run("a stripe moved aside is reached only at its contacts", [] {
-    CHECK((predicted(stripeLayout(1), "Q", true) == std::set<Point>{{7, 1, false}, {7, 6, false}}));
-    CHECK((predicted(stripeLayout(-1), "Q", true) == std::set<Point>{{7, 1, false}, {7, 6, false}}));
+  check::run("another net's met1 on the track blocks closer than 430 nm", [] {
+    for (auto [segment, free] : std::vector<std::pair<gorvel::SegmentPlan, bool>>{
+             {{"B", 3, 600, pinX - 430}, true},
+             {{"B", 3, 600, pinX - 425}, false},
+             {{"B", 3, pinX + 430, 2500}, true},
+             {{"B", 3, pinX + 425, 2500}, false},
+         }) {
+      auto layout = emptyLayout();
+      layout.segments.push_back(segment);
+      CHECK(reached(layout, stub()) == (free ? onStub({2, 3, 4, 5}) : onStub({2, 4, 5})));
+    }
   });
 
-  check::run("met1 of another net on the track blocks, one column further does not", [] {
-    auto layout = stripeLayout(0);
-    layout.segments.push_back({"m1", 3, 2, 6});  // ends one half-slot short of the stripe
-    layout.segments.push_back({"m2", 4, 9, 12});  // starts two half-slots away
-    auto points = predicted(layout, "Q", true);
-    CHECK(!points.count({7, 3, false}));
-    CHECK(points.count({7, 4, false}));
-    CHECK_EQ(points.size(), 5u);
+  check::run("another net's mcon on a neighbouring track blocks closer than 430 nm", [] {
+    for (auto [mcon, expected] : std::vector<std::pair<gorvel::McontPlan, std::set<Point>>>{
+             {{"B", pinX - 430, 1}, onStub({2, 3, 4, 5})},
+             {{"B", pinX - 425, 1}, onStub({3, 4, 5})},
+             {{"B", pinX + 430, 6}, onStub({2, 3, 4, 5})},
+             {{"B", pinX + 425, 6}, onStub({2, 3, 4})},
+         }) {
+      auto layout = emptyLayout();
+      layout.mcons.push_back(mcon);
+      CHECK(reached(layout, stub()) == expected);
+    }
   });
 
-  check::run("an mcon of another net on a neighbouring track blocks within one half-slot", [] {
-    auto layout = stripeLayout(0);
-    layout.mcons.push_back({"m1", 8, 3});  // blocks tracks 2 and 4
-    layout.mcons.push_back({"m2", 9, 5});  // two half-slots off: blocks nothing
-    auto points = predicted(layout, "Q", true);
-    CHECK((points == std::set<Point>{{7, 1, false}, {7, 3, false}, {7, 5, false}, {7, 6, false}}));
+  check::run("an mcon two tracks away never blocks", [] {
+    auto layout = emptyLayout();
+    layout.mcons.push_back({"B", pinX, 1});  // blocks track 2 only
+    layout.mcons.push_back({"C", pinX, 6});  // blocks track 5 only
+    CHECK(reached(layout, stub()) == onStub({3, 4}));
   });
 
-  check::run("the net's own met1 neither blocks nor is missed", [] {
-    auto layout = stripeLayout(1);
-    layout.segments.push_back({"Q", 1, 7, 11});
-    layout.mcons.push_back({"Q", 7, 2});
-    auto points = predicted(layout, "Q", true);
-    CHECK((points == std::set<Point>{{7, 1, false}, {7, 6, false}, {7, 1, true}, {9, 1, true}, {11, 1, true}}));
+  check::run("the pin's own met1 never blocks", [] {
+    auto layout = emptyLayout();
+    layout.segments.push_back({"A", 3, columnX(2), columnX(4)});
+    layout.mcons.push_back({"A", pinX, 4});
+    auto expected = onStub({2, 3, 4, 5});
+    for (int column : {2, 3, 4}) expected.insert({columnX(column), 3, true});
+    CHECK(reached(layout, stub()) == expected);
   });
 
   check::run("fixed met1 blocks like another net", [] {
-    auto points = predicted(stripeLayout(0), "Q", true, {{"fixed", 2, 5, 9}});
-    CHECK(!points.count({7, 2, false}));
-    CHECK_EQ(points.size(), 5u);
+    CHECK(reached(emptyLayout(), stub(), {{"fixed0", 4, pinX - 100, pinX + 100}}) == onStub({2, 3, 5}));
+    CHECK(reached(emptyLayout(), stub(), {{"fixed0", 4, 0, pinX - 430}}) == onStub({2, 3, 4, 5}));
   });
 
-  check::run("a pin stub covers tracks 2 to 5 and its pad's track", [] {
-    gorvel::Layout layout;
-    layout.pads.push_back({0, "D", gorvel::Level::n, 5, 2, false, nLicon});
-    CHECK((predicted(layout, "D", false) ==
-           std::set<Point>{{5, 2, false}, {5, 3, false}, {5, 4, false}, {5, 5, false}}));
-    layout.pads[0].track = 1;
-    CHECK_EQ(predicted(layout, "D", false).size(), 5u);
-    layout.pads[0].level = gorvel::Level::p;
-    layout.pads[0].liconBottom = pLicon;
-    layout.pads[0].track = 6;
-    CHECK_EQ(predicted(layout, "D", false).size(), 5u);
+  check::run("met1 access at site-column centres only", [] {
+    auto pin = stub();
+    pin.stubTracks.clear();
+    auto layout = emptyLayout();
+    layout.columns = 7;
+    layout.segments.push_back({"A", 1, columnX(1), columnX(3)});          // both ends on centres
+    layout.segments.push_back({"A", 6, columnX(1) + 5, columnX(3) - 5});  // just inside them
+    layout.segments.push_back({"A", 2, columnX(6), columnX(7)});          // column 7 is past the cell
+    layout.segments.push_back({"B", 4, columnX(0), columnX(6)});
+    CHECK((reached(layout, pin) == std::set<Point>{{690, 1, true}, {1150, 1, true}, {1610, 1, true},
+                                                   {1150, 6, true}, {2990, 2, true}}));
   });
 
-  check::run("a pad on a gate line is off the li1 track grid", [] {
-    gorvel::Layout layout;
-    layout.pads.push_back({0, "D", gorvel::Level::n, 4, 2, true, nLicon});
-    CHECK(predicted(layout, "D", false).empty());
-  });
-
-  check::run("an input stub is no pin stub on a stripe pin", [] {
-    gorvel::Layout layout = stripeLayout(1);
-    layout.pads.push_back({0, "Q", gorvel::Level::n, 11, 2, false, nLicon});
-    auto points = predicted(layout, "Q", true);
-    CHECK(points.count({11, 2, false}));
-    CHECK(!points.count({11, 4, false}));
-  });
-
-  check::run("pad stub spans", [] {
-    gorvel::PadPlan pad{0, "A", gorvel::Level::n, 5, 3, false, nLicon};
-    auto [bottom, top] = gorvel::padStubSpan(pad, false);
-    CHECK_EQ(bottom, 765);   // li1 0.08 um under the licon at 0.845 um
-    CHECK_EQ(top, 1275);     // track 3's mcon top
-    pad.liconBottom = gorvel::rules::nPadLiconBottom(650);
-    CHECK_EQ(gorvel::padStubSpan(pad, false).first, 995);
-    CHECK_EQ(gorvel::padStubSpan(pad, false).second, 1325);
-    auto [pinBottom, pinTop] = gorvel::padStubSpan(pad, true);
-    CHECK_EQ(pinBottom, 765);
-    CHECK_EQ(pinTop, 1955);
+  check::run("blockers in either order", [] {
+    Segments blockers{{"B", 3, 600, pinX - 425}, {"C", 3, pinX + 430, 2500}};
+    for (bool reversed : {false, true}) {
+      auto layout = emptyLayout();
+      layout.segments = blockers;
+      if (reversed) std::swap(layout.segments[0], layout.segments[1]);
+      CHECK(reached(layout, stub()) == onStub({2, 4, 5}));
+    }
   });
 
   return check::finish("pin_access");

@@ -4,225 +4,243 @@ magscale 1 2
 timestamp 0
 << checkpaint >>
 << nwell >>
-rect -38 261 2246 582
+rect -38 261 1786 582
 << pwell >>
 rect 121 -17 155 34
-rect 83 34 2125 203
+rect 83 34 1665 203
 << ndiff >>
-rect 109 47 169 131
-rect 199 47 259 131
-rect 385 47 445 131
-rect 475 47 535 131
-rect 661 47 721 177
-rect 751 47 801 177
-rect 801 47 905 119
-rect 935 47 997 119
-rect 1027 47 1223 119
-rect 1223 47 1273 131
-rect 1303 47 1363 131
-rect 1305 47 1365 131
-rect 1395 47 1445 131
-rect 1445 47 1549 119
-rect 1579 47 1641 119
-rect 1671 47 1867 119
-rect 1867 47 1917 131
-rect 1947 47 2007 131
-rect 1949 47 2009 131
-rect 2039 47 2099 131
+rect 43 47 99 131
+rect 129 47 211 131
+rect 265 47 347 131
+rect 376 47 433 131
+rect 377 47 434 131
+rect 463 47 569 119
+rect 463 47 513 131
+rect 599 47 723 119
+rect 753 47 859 119
+rect 809 47 859 131
+rect 887 47 943 131
+rect 889 47 945 131
+rect 973 47 1079 119
+rect 973 47 1023 131
+rect 1109 47 1233 119
+rect 1263 47 1387 119
+rect 1337 47 1387 177
+rect 1417 47 1499 177
+rect 1553 47 1609 131
+rect 1639 47 1721 131
 << pdiff >>
-rect 661 297 721 497
-rect 751 297 801 497
-rect 109 413 169 497
-rect 199 413 259 497
-rect 385 413 445 497
-rect 475 413 535 497
-rect 801 413 905 497
-rect 935 413 997 497
-rect 1027 413 1273 497
-rect 1303 413 1363 497
-rect 1305 413 1365 497
-rect 1395 413 1549 497
-rect 1579 413 1641 497
-rect 1671 413 1917 497
-rect 1947 413 2007 497
-rect 1949 413 2009 497
-rect 2039 413 2099 497
+rect 1337 297 1387 497
+rect 1417 297 1499 497
+rect 43 413 99 497
+rect 129 413 211 497
+rect 265 413 347 497
+rect 376 413 433 497
+rect 377 413 434 497
+rect 463 413 569 497
+rect 599 413 723 497
+rect 753 413 859 497
+rect 887 413 943 497
+rect 889 413 945 497
+rect 973 413 1079 497
+rect 1109 413 1233 497
+rect 1263 413 1387 497
+rect 1553 413 1609 497
+rect 1639 413 1721 497
 << scnmos >>
-rect 169 47 199 131
-rect 445 47 475 131
-rect 721 47 751 177
-rect 905 47 935 119
-rect 997 47 1027 119
-rect 1273 47 1303 131
-rect 1365 47 1395 131
-rect 1549 47 1579 119
-rect 1641 47 1671 119
-rect 1917 47 1947 131
-rect 2009 47 2039 131
+rect 99 47 129 131
+rect 347 47 377 131
+rect 433 47 463 131
+rect 569 47 599 119
+rect 723 47 753 119
+rect 859 47 889 131
+rect 943 47 973 131
+rect 1079 47 1109 119
+rect 1233 47 1263 119
+rect 1387 47 1417 177
+rect 1609 47 1639 131
 << scpmoshvt >>
-rect 721 297 751 497
-rect 169 413 199 497
-rect 445 413 475 497
-rect 905 413 935 497
-rect 997 413 1027 497
-rect 1273 413 1303 497
-rect 1365 413 1395 497
-rect 1549 413 1579 497
-rect 1641 413 1671 497
-rect 1917 413 1947 497
-rect 2009 413 2039 497
+rect 1387 297 1417 497
+rect 99 413 129 497
+rect 347 413 377 497
+rect 433 413 463 497
+rect 569 413 599 497
+rect 723 413 753 497
+rect 859 413 889 497
+rect 943 413 973 497
+rect 1079 413 1109 497
+rect 1233 413 1263 497
+rect 1609 413 1639 497
 << ndiffc >>
-rect 121 67 155 101
-rect 213 67 247 101
-rect 397 67 431 101
-rect 489 67 523 101
-rect 673 67 707 101
-rect 765 67 799 101
-rect 949 67 983 101
-rect 1133 67 1167 101
+rect 55 67 89 101
+rect 165 67 199 101
+rect 277 67 311 101
+rect 388 67 422 101
+rect 388 67 422 101
+rect 499 67 533 101
+rect 653 67 687 101
+rect 789 67 823 101
+rect 899 67 933 101
+rect 899 67 933 101
+rect 1009 67 1043 101
+rect 1145 67 1179 101
 rect 1317 67 1351 101
-rect 1317 67 1351 101
-rect 1409 67 1443 101
-rect 1593 67 1627 101
-rect 1777 67 1811 101
-rect 1961 67 1995 101
-rect 1961 67 1995 101
-rect 2053 67 2087 101
+rect 1453 67 1487 101
+rect 1565 67 1599 101
+rect 1675 67 1709 101
 << pdiffc >>
-rect 121 442 155 476
-rect 213 442 247 476
-rect 397 442 431 476
-rect 489 442 523 476
-rect 673 442 707 476
-rect 765 442 799 476
-rect 949 442 983 476
-rect 1133 442 1167 476
+rect 55 442 89 476
+rect 165 442 199 476
+rect 277 442 311 476
+rect 388 442 422 476
+rect 388 442 422 476
+rect 499 442 533 476
+rect 653 442 687 476
+rect 789 442 823 476
+rect 899 442 933 476
+rect 899 442 933 476
+rect 1009 442 1043 476
+rect 1145 442 1179 476
 rect 1317 442 1351 476
-rect 1317 442 1351 476
-rect 1409 442 1443 476
-rect 1593 442 1627 476
-rect 1777 442 1811 476
-rect 1961 442 1995 476
-rect 1961 442 1995 476
-rect 2053 442 2087 476
+rect 1453 442 1487 476
+rect 1565 442 1599 476
+rect 1675 442 1709 476
 << poly >>
-rect 169 21 199 47
-rect 445 21 475 47
-rect 721 21 751 47
-rect 905 21 935 47
-rect 997 21 1027 47
-rect 1273 21 1303 47
-rect 1365 21 1395 47
-rect 1549 21 1579 47
-rect 1641 21 1671 47
-rect 1917 21 1947 47
-rect 2009 21 2039 47
-rect 905 119 935 201
-rect 997 119 1027 201
-rect 1549 119 1579 201
-rect 1641 119 1671 201
-rect 169 131 199 413
-rect 445 131 475 413
-rect 1273 131 1303 413
-rect 1365 131 1395 413
-rect 1917 131 1947 413
-rect 2009 131 2039 413
-rect 841 147 935 201
-rect 997 147 1091 201
-rect 1485 147 1579 201
-rect 1641 147 1735 201
-rect 381 159 475 213
-rect 1209 159 1303 213
-rect 1991 159 2057 213
-rect 721 177 751 297
-rect 657 206 751 260
-rect 105 322 199 376
-rect 841 322 935 376
-rect 905 322 935 413
-rect 997 322 1091 376
-rect 997 322 1027 413
-rect 1347 322 1413 376
-rect 1485 322 1579 376
-rect 1549 322 1579 413
-rect 1641 322 1735 376
-rect 1641 322 1671 413
-rect 1853 322 1947 376
-rect 169 497 199 523
-rect 445 497 475 523
-rect 721 497 751 523
-rect 905 497 935 523
-rect 997 497 1027 523
-rect 1273 497 1303 523
-rect 1365 497 1395 523
-rect 1549 497 1579 523
-rect 1641 497 1671 523
-rect 1917 497 1947 523
-rect 2009 497 2039 523
+rect 99 21 129 47
+rect 347 21 377 47
+rect 433 21 463 47
+rect 569 21 599 47
+rect 723 21 753 47
+rect 859 21 889 47
+rect 943 21 973 47
+rect 1079 21 1109 47
+rect 1233 21 1263 47
+rect 1387 21 1417 47
+rect 1609 21 1639 47
+rect 569 119 599 219
+rect 723 119 753 219
+rect 1079 119 1109 219
+rect 1233 119 1263 207
+rect 99 131 129 413
+rect 347 131 377 413
+rect 433 131 463 413
+rect 859 131 889 413
+rect 943 131 973 413
+rect 1609 131 1639 413
+rect 1221 141 1275 207
+rect 421 153 475 219
+rect 557 153 611 219
+rect 711 153 765 219
+rect 847 153 901 219
+rect 1067 153 1121 219
+rect 1387 177 1417 297
+rect 1375 200 1429 266
+rect 87 316 141 382
+rect 335 316 389 382
+rect 557 316 611 382
+rect 569 316 599 413
+rect 711 316 765 382
+rect 723 316 753 413
+rect 931 316 985 382
+rect 1067 316 1121 382
+rect 1079 316 1109 413
+rect 1221 316 1275 382
+rect 1233 316 1263 413
+rect 1597 316 1651 382
+rect 99 497 129 523
+rect 347 497 377 523
+rect 433 497 463 523
+rect 569 497 599 523
+rect 723 497 753 523
+rect 859 497 889 523
+rect 943 497 973 523
+rect 1079 497 1109 523
+rect 1233 497 1263 523
+rect 1387 497 1417 523
+rect 1609 497 1639 523
 << polycont >>
-rect 857 157 891 191
-rect 1041 157 1075 191
-rect 1501 157 1535 191
-rect 1685 157 1719 191
-rect 397 169 431 203
-rect 1225 169 1259 203
-rect 2007 169 2041 203
-rect 673 216 707 250
-rect 121 332 155 366
-rect 857 332 891 366
-rect 1041 332 1075 366
-rect 1363 332 1397 366
-rect 1501 332 1535 366
-rect 1685 332 1719 366
-rect 1869 332 1903 366
+rect 1231 157 1265 191
+rect 431 169 465 203
+rect 567 169 601 203
+rect 721 169 755 203
+rect 857 169 891 203
+rect 1077 169 1111 203
+rect 1385 216 1419 250
+rect 97 332 131 366
+rect 345 332 379 366
+rect 567 332 601 366
+rect 721 332 755 366
+rect 941 332 975 366
+rect 1077 332 1111 366
+rect 1231 332 1265 366
+rect 1607 332 1641 366
 << locali >>
-rect 0 -17 2208 17
-rect 121 0 155 117
-rect 397 0 431 117
-rect 673 0 707 117
-rect 1317 0 1351 117
-rect 1317 0 1351 117
-rect 1961 0 1995 117
-rect 1961 0 1995 117
-rect 213 51 247 492
-rect 489 51 523 492
-rect 765 51 799 492
-rect 949 51 983 492
-rect 1133 51 1167 492
-rect 1409 51 1443 119
-rect 1593 51 1627 492
-rect 1777 51 1811 492
-rect 2053 51 2087 119
-rect 1041 85 1075 207
-rect 1409 85 1465 119
-rect 1431 85 1465 459
-rect 1501 85 1535 207
-rect 2053 85 2109 119
-rect 2075 85 2109 459
-rect 857 141 891 255
-rect 1685 141 1719 255
-rect 121 153 155 391
-rect 397 153 431 219
-rect 1225 153 1259 219
-rect 1869 153 1903 391
-rect 2007 153 2041 255
-rect 673 200 707 323
-rect 1363 289 1397 382
-rect 857 316 891 459
-rect 1041 316 1075 391
-rect 1501 316 1535 391
-rect 1685 316 1719 459
-rect 1409 425 1465 459
-rect 1409 425 1443 492
-rect 2053 425 2109 459
-rect 2053 425 2087 492
-rect 121 426 155 544
-rect 397 426 431 544
-rect 673 426 707 544
-rect 1317 426 1351 544
-rect 1317 426 1351 544
-rect 1961 426 1995 544
-rect 1961 426 1995 544
-rect 0 527 2208 561
+rect 0 -17 1748 17
+rect 55 0 89 117
+rect 388 0 422 117
+rect 388 0 422 117
+rect 899 0 933 117
+rect 899 0 933 117
+rect 1453 0 1487 117
+rect 1565 0 1599 117
+rect 165 51 199 492
+rect 165 51 199 492
+rect 277 51 311 492
+rect 277 51 311 492
+rect 499 51 533 492
+rect 499 51 533 492
+rect 653 51 687 492
+rect 653 51 687 492
+rect 789 51 823 492
+rect 789 51 823 492
+rect 1009 51 1043 492
+rect 1009 51 1043 492
+rect 1145 51 1179 492
+rect 1145 51 1179 492
+rect 1317 51 1351 492
+rect 1317 51 1351 492
+rect 1675 51 1709 492
+rect 1675 51 1709 492
+rect 721 85 755 203
+rect 1077 85 1111 203
+rect 1231 141 1265 207
+rect 29 153 63 391
+rect 431 153 465 203
+rect 431 153 465 219
+rect 567 153 601 219
+rect 721 153 755 219
+rect 857 153 891 219
+rect 857 153 1043 219
+rect 1077 153 1111 219
+rect 1501 153 1535 391
+rect 1231 157 1265 255
+rect 567 169 601 255
+rect 1385 200 1419 266
+rect 1385 216 1419 459
+rect 345 221 379 366
+rect 941 289 975 366
+rect 1607 289 1641 366
+rect 29 316 131 382
+rect 97 316 131 382
+rect 345 316 379 382
+rect 567 316 601 382
+rect 721 316 755 382
+rect 941 316 975 382
+rect 1077 316 1111 382
+rect 1231 316 1265 382
+rect 1607 316 1641 382
+rect 567 332 601 391
+rect 721 332 755 459
+rect 1077 332 1111 459
+rect 1231 332 1265 391
+rect 55 426 89 544
+rect 388 426 422 544
+rect 388 426 422 544
+rect 899 426 933 544
+rect 899 426 933 544
+rect 1453 426 1487 544
+rect 1565 426 1599 544
+rect 0 527 1748 561
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -243,32 +261,27 @@ rect 1409 -17 1443 17
 rect 1501 -17 1535 17
 rect 1593 -17 1627 17
 rect 1685 -17 1719 17
-rect 1777 -17 1811 17
-rect 1869 -17 1903 17
-rect 1961 -17 1995 17
-rect 2053 -17 2087 17
-rect 2145 -17 2179 17
-rect 1041 85 1075 119
-rect 1501 85 1535 119
-rect 2053 85 2087 119
-rect 397 153 431 187
-rect 949 153 983 187
-rect 1225 153 1259 187
-rect 1593 153 1627 187
-rect 213 221 247 255
-rect 857 221 891 255
-rect 1685 221 1719 255
-rect 2007 221 2041 255
-rect 489 289 523 323
-rect 673 289 707 323
-rect 1133 289 1167 323
-rect 1363 289 1397 323
-rect 213 357 247 391
-rect 1041 357 1075 391
-rect 1501 357 1535 391
-rect 857 425 891 459
-rect 1685 425 1719 459
-rect 2053 425 2087 459
+rect 277 85 311 119
+rect 721 85 755 119
+rect 1077 85 1111 119
+rect 431 153 465 187
+rect 1501 153 1535 187
+rect 165 221 199 255
+rect 345 221 379 255
+rect 567 221 601 255
+rect 1231 221 1265 255
+rect 653 289 687 323
+rect 941 289 975 323
+rect 1145 289 1179 323
+rect 1607 289 1641 323
+rect 277 357 311 391
+rect 567 357 601 391
+rect 1231 357 1265 391
+rect 165 425 199 459
+rect 721 425 755 459
+rect 1077 425 1111 459
+rect 1385 425 1419 459
+rect 1675 425 1709 459
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -288,49 +301,44 @@ rect 1409 527 1443 561
 rect 1501 527 1535 561
 rect 1593 527 1627 561
 rect 1685 527 1719 561
-rect 1777 527 1811 561
-rect 1869 527 1903 561
-rect 1961 527 1995 561
-rect 2053 527 2087 561
-rect 2145 527 2179 561
 << metal1 >>
-rect 0 -48 2208 48
-rect 1029 79 1087 125
-rect 1489 79 1547 125
-rect 2041 79 2099 125
-rect 1029 88 2099 116
-rect 385 147 443 193
-rect 937 147 995 193
-rect 1213 147 1271 193
-rect 1581 147 1639 193
-rect 385 156 995 184
-rect 1213 156 1639 184
-rect 201 215 259 261
-rect 845 215 903 261
-rect 1673 215 1731 261
-rect 1995 215 2053 261
-rect 201 224 2053 252
-rect 477 283 535 329
-rect 661 283 719 329
-rect 1121 283 1179 329
-rect 1351 283 1409 329
-rect 477 292 719 320
-rect 1121 292 1409 320
-rect 201 351 259 397
-rect 1029 351 1087 397
-rect 1489 351 1547 397
-rect 201 360 1547 388
-rect 845 419 903 465
-rect 1673 419 1731 465
-rect 2041 419 2099 465
-rect 845 428 2099 456
-rect 0 496 2208 592
+rect 0 -48 1748 48
+rect 265 79 323 125
+rect 709 79 767 125
+rect 1065 79 1123 125
+rect 265 88 1123 116
+rect 419 147 477 193
+rect 1489 147 1547 193
+rect 419 156 1547 184
+rect 153 215 211 261
+rect 333 215 391 261
+rect 555 215 613 261
+rect 1219 215 1277 261
+rect 153 224 1277 252
+rect 641 283 699 329
+rect 929 283 987 329
+rect 1133 283 1191 329
+rect 1595 283 1653 329
+rect 641 292 987 320
+rect 1133 292 1653 320
+rect 265 351 323 397
+rect 555 351 613 397
+rect 1219 351 1277 397
+rect 265 360 1277 388
+rect 153 419 211 465
+rect 709 419 767 465
+rect 1065 419 1123 465
+rect 1373 419 1431 465
+rect 1663 419 1721 465
+rect 153 428 1123 456
+rect 1373 428 1721 456
+rect 0 496 1748 592
 << labels >>
-flabel locali s 121 153 155 187 0 FreeSans 200 0 0 0 CLK
+flabel locali s 29 153 63 187 0 FreeSans 200 0 0 0 CLK
 port 1 nsew signal input
-flabel locali s 1869 153 1903 187 0 FreeSans 200 0 0 0 D
+flabel locali s 1501 153 1535 187 0 FreeSans 200 0 0 0 D
 port 2 nsew signal input
-flabel locali s 765 85 799 119 0 FreeSans 200 0 0 0 Q
+flabel locali s 1317 85 1351 119 0 FreeSans 200 0 0 0 Q
 port 7 nsew signal output
 flabel metal1 s 121 -17 155 17 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional
@@ -342,11 +350,11 @@ flabel metal1 s 121 527 155 561 0 FreeSans 200 0 0 0 VPWR
 port 6 nsew power bidirectional
 << properties >>
 string GORVEL_GENERATED by gorvel_place from cells/gorvel__dfxtp_1.cdl
-string FIXED_BBOX 0 0 2208 544
+string FIXED_BBOX 0 0 1748 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 -38 2208 203
-string MASKHINTS_PSDM 0 272 2208 582
-string MASKHINTS_HVTP 0 261 2208 544
+string MASKHINTS_NSDM 0 -38 1748 203
+string MASKHINTS_PSDM 0 272 1748 582
+string MASKHINTS_HVTP 0 261 1748 544
 << end >>

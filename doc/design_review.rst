@@ -203,8 +203,10 @@ The findings, their fixes and the tests that cover them are listed below.
        placed freely, with its own chains.
      - Placer case crossing_beside_gate (an inverter's output crossing
        beside the next inverter's contacted 0.65/1.00 um gate) places and
-       is clean in Magic's DRC. signoff drc passes on the reference, and
-       the li1 fault still fails drc.
+       is clean in Magic's DRC. signoff drc passes on the reference. With
+       li1 spacing kept at half its rule signoff drc fails, and with the
+       li1_spacing group dropped whole the layout build refuses the
+       shorted pin.
    * - DR14
      - With gates on site boundaries the first boundaries cannot hold a
        gate, a diffusion break costs two boundaries and a width step one,

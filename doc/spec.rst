@@ -234,14 +234,17 @@ included.
 -----------------
 
 Each fault below is a ``[[fault]]`` entry that signoff applies as a patch to
-a copy of the project, and each must fail the check named. Only the li1
-spacing fault is in this release.
+a copy of the project, and each must fail the check named. Only the two li1
+spacing faults are in this release.
 
 +------------------------------------+-------------------------------------+-------------+
 | Fault                              | Must fail                           | In release  |
 +====================================+=====================================+=============+
-| li1_spacing group dropped from     | drc                                 | yes         |
-| gorvel_place                       |                                     |             |
+| li1 spacing kept at half its rule  | drc                                 | yes         |
+| in gorvel_place                    |                                     |             |
++------------------------------------+-------------------------------------+-------------+
+| li1_spacing group dropped from     | The layout build, which finds a pin | yes         |
+| gorvel_place                       | shorted away                        |             |
 +------------------------------------+-------------------------------------+-------------+
 | Inverted-clock node cut to bit 3   | The bit 3 capture row, while the    | no (step 5) |
 | of gorvel__mbdfxtp4_1              | bits 0 to 2 rows still pass         |             |

@@ -136,8 +136,8 @@ Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &o
   auto started = std::chrono::steady_clock::now();
   z3::set_param("smt.random_seed", int(options.seed));
   z3::set_param("sat.random_seed", int(options.seed));
-  // the older arithmetic solver without relevancy propagation places the reference in half
-  // the time of z3's defaults (27.8 s against 58.1 s, one order, at 20 Dec 2026)
+  // the older arithmetic solver without relevancy propagation placed the reference in half
+  // the time that z3's defaults took
   z3::set_param("smt.arith.solver", 2);
   z3::set_param("smt.relevancy", 0);
   auto orders = rankChainOrders(cell, rows, options.orderCandidates);

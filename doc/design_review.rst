@@ -235,8 +235,8 @@ The findings, their fixes and the tests that cover them are listed below.
        reports/place_time.csv. The solve is not staged by blocking clauses.
        Each width is tried first without the routing groups, and the full
        model then starts from that placement. The bit slice, which has
-       three input pins, took 38 to 50 s in the pilots, over the budget
-       that its own cells will be held to.
+       three input pins, took 26 to 35 s in the pilots, once over the
+       budget that its own cells will be held to.
      - Placer cases reference_rlimit_under (one count under the report's,
        must fail as unknown) and reference_rlimit_at (the report's count,
        must place), and tiny_rlimit_unknown.

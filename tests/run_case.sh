@@ -65,11 +65,12 @@ if [ -n "$min_access" ]; then
 fi
 if [ -n "$gate_pitch" ]; then
   read -r first second least <<< "$gate_pitch"
-  gate_x() { sed -n "s/.*\"device\": \"$1\".*\"x_um\": \([0-9.]*\).*/\1/p" "$work/out.json"; }
+  gate_x() { sed -n "s/.*\"device\": \"$1\",.*\"x_um\": \([^,}]*\)[,}].*/\1/p" "$work/out.json"; }
   x1=$(gate_x "$first")
   x2=$(gate_x "$second")
-  if [ -z "$x1" ] || [ -z "$x2" ] || [ -z "$least" ]; then
-    echo "FAIL: no gate x for $first or $second in the report"; failed=1
+  number='^[0-9]+\.[0-9]+$'
+  if ! [[ $x1 =~ $number && $x2 =~ $number && $least =~ $number ]]; then
+    echo "FAIL: no single gate x for $first or $second in the report, or no pitch in the case ('$x1', '$x2', '$least')"; failed=1
   elif ! awk -v a="$x1" -v b="$x2" -v least="$least" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d >= least - 0.0005) }'; then
     echo "FAIL: $first and $second stand $x1 and $x2 um, closer than $least um"; failed=1
   fi

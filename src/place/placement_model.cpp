@@ -214,7 +214,7 @@ void SliceModel::buildPlacement() {
   }
 
   // poly.2 between every pad and every other line's pad or channel segment; gates two
-  // apart in one chain are 0.84 um apart and need no rule
+  // apart along the row are 0.84 um apart and need no rule
   auto farInChain = [&](int g, int h) {
     auto a = gatePlace(g), b = gatePlace(h);
     return a.first == b.first && std::abs(a.second - b.second) >= 4;
@@ -235,7 +235,6 @@ void SliceModel::buildPlacement() {
       require(polyGroup(g, h), z3::implies(!sameLine(g, h), apart(poly[a], segment, polySpacing)));
     }
   }
-  for (auto &segment : segmentShapes) poly.push_back(segment);
 
   // licon.14 and licon.9: a pad keeps off the other row's diffusion where that diffusion reaches its level
   for (size_t g = 0; g < layout.gates.size(); ++g) {

@@ -142,7 +142,6 @@ void SliceModel::buildRouting() {
   }
 
   // contacts that are not their net's crossing reach met1 on a track their li1 covers
-  std::map<std::string, int> netTerminalCount;
   for (size_t r = 0; r < layout.regions.size(); ++r) {
     const auto &region = layout.regions[r];
     if (region.power) continue;
@@ -154,8 +153,8 @@ void SliceModel::buildRouting() {
   for (auto &shape : contactShapes) li1.push_back(shape);
 
   // li.3 between any two shapes that do not touch, of one net too, since Magic sees a notch
-  // there; contacts of one row are 0.42 um apart at least
-  // shapes centred on their own gate or contact, 0.42 um apart or more when two places apart
+  // there. Shapes centred on their own gate or contact two places apart, and contacts of one
+  // row, stand 0.42 um apart or more and need no rule.
   auto placeOf = [&](const Shape &shape, size_t index) -> std::pair<int, int> {
     if (shape.owner >= regionOwner) return regionPlace(shape.owner - regionOwner);
     if (shape.owner >= 0 && !jogShape.count(index)) return gatePlace(shape.owner);
@@ -171,7 +170,7 @@ void SliceModel::buildRouting() {
       auto placeA = placeOf(li1[a], a), placeB = placeOf(li1[b], b);
       if (placeA.first >= 0 && placeA.first == placeB.first && std::abs(placeA.second - placeB.second) >= 2) continue;
       if (li1[a].yHigh + li1Spacing <= li1[b].yLow || li1[b].yHigh + li1Spacing <= li1[a].yLow) continue;
-      bool contactA = a >= li1.size() - contactShapes.size(), contactB = b >= li1.size() - contactShapes.size();
+      bool contactA = li1[a].owner >= regionOwner, contactB = li1[b].owner >= regionOwner;
       if (contactA && contactB && layout.regions[li1[a].owner - regionOwner].row == layout.regions[li1[b].owner - regionOwner].row) continue;
       z3::expr rule = apart(li1[a], li1[b], li1Spacing);
       if (li1[a].net == li1[b].net) rule = rule || touching(li1[a], li1[b]);
@@ -225,7 +224,7 @@ void SliceModel::buildRouting() {
       segments.push_back({net, track, active, first, last});
     }
   }
-  // the fewest segments: one a net, two where pads on both levels cannot share a track
+  // the fewest segments: one a net
   segmentFloor = int(routedNets.size());
 
   // fixed met1 shapes belong to no net of the cell
@@ -333,11 +332,9 @@ void SliceModel::buildRouting() {
     }
     keepSitesOff(pin);
     // inputs get the access asked for; an output, which a router reaches from any side, two
-    {
-      z3::expr count = val(0);
-      for (auto &free : pin.freeTrack) count = count + z3::ite(free, val(1), val(0));
-      require("pin_access", count >= (input ? options.access : std::min(options.access, 2)));
-    }
+    z3::expr count = val(0);
+    for (auto &free : pin.freeTrack) count = count + z3::ite(free, val(1), val(0));
+    require("pin_access", count >= (input ? options.access : std::min(options.access, 2)));
     pins.push_back(pin);
   }
 }

@@ -169,8 +169,10 @@ z3::model SliceModel::search() {
   layout.stats.checks = checks;
   if (!placed) throw UnsatError(cell.name, "unsat; conflicting groups: " + lastCore);
   z3::model solution = solver.get_model();
+  // a climb has proved every narrower width already; a later order may still descend
   int width = solution.eval(columns, true).get_numeral_int();
-  while (width > lower && bounded({columns <= width - 1})) {
+  int proven = options.beat > 0 ? lower : limit;
+  while (width > proven && bounded({columns <= width - 1})) {
     solution = solver.get_model();
     width = solution.eval(columns, true).get_numeral_int();
   }
@@ -258,13 +260,11 @@ void SliceModel::readLayout(const z3::model &solution) {
     plan.x = value(pin.x);
     plan.stripe = pin.stripe;
     plan.stubTracks = pin.tracks;
-    for (int track : pin.tracks)
-      if (!met1Blocked(pin.net, plan.x, track, layout.segments, layout.mcons) &&
-          !met1Blocked(pin.net, plan.x, track, fixedSegments, {}))
-        plan.accessTracks.push_back(track);
+    plan.predicted = predictAccess(layout, plan, fixedSegments);
+    for (const auto &point : plan.predicted)
+      if (!point.met1) plan.accessTracks.push_back(point.track);
     if (isInputPin(cell, pin.net) && int(plan.accessTracks.size()) < options.access)
       throw std::logic_error("pin " + pin.net + " lost access points after the spans shrank");
-    plan.predicted = predictAccess(layout, plan, fixedSegments);
     layout.pins.push_back(plan);
   }
 }

@@ -47,7 +47,7 @@ A net with drains in both rows crosses the channel once, on an li1 stripe from a
 
 The solve runs in three stages, each in its own file: the placement model (chains, gates, pads and their rules), the routing model (li1 shapes, crossings, met1 tracks, mcons and pin access) and the search. Each rule family is a named constraint group (diffusion, chain_order, gate_alignment, channel, poly_spacing, crossing, li1_spacing, track_reach, met1_connect, met1_spacing, pin_access, fixed_geometry), and an unsat result names the groups in conflict. The channel group holds a shared line's pad between the diffusions (0.595 um) and the two pads of a cut column (1.075 um, so a cut column's widths sum to 1.175 um or less). The chain order and flips come from a ranking by net span, and only the best is solved, because the next two placed the reference no narrower. The width climbs from a counting lower bound per row (0.28 um at each edge, 0.42 um a device, 0.055 um more for each width step, 0.56 um for each break no shared rail can close). At each width the placement is first tried without the routing groups, which proves most widths too narrow at little cost, and where it places the full model starts from it. The number of met1 segments is then lowered one bound at a time. z3 runs its older arithmetic solver without relevancy propagation, which placed the reference in half the time of its defaults.
 
-Every check runs with a fixed random seed. --rlimit is z3's resource count for the whole cell, so a cell over budget stops as unknown with the slice's name. `make pilot` times the reference and one bit slice of a bank (tests/cases/pilot/bit_slice.cdl) on one core, and the Makefile sets the budget under the count that 30 s bought in the slowest of three runs. The three pilot runs on this machine bought 223.4, 235.0 and 232.4 million counts in 30 s, and the Makefile sets 223.3 million. The reference uses 210.7 million of it, in 26 s to 28 s. The bit slice, with its three input pins, took 32 s to 38 s. `make place_time` writes each cell's width, lower bound, seconds and rlimit count to reports/place_time.csv. A failed run writes nothing.
+Every check runs with a fixed random seed. --rlimit is z3's resource count for the whole cell, so a cell over budget stops as unknown with the slice's name. `make pilot` times the reference and one bit slice of a bank (tests/cases/pilot/bit_slice.cdl) on one core, and the Makefile sets the budget under the count that 30 s bought in the slowest of three runs. The three pilot runs on this machine bought 312.4, 255.7 and 228.7 million counts in 30 s, and the Makefile sets 228.6 million. The reference uses 202.0 million of it, in 19 s to 27 s. The bit slice, with its three input pins, took 26 s to 35 s. `make place_time` writes each cell's width, lower bound, seconds and rlimit count to reports/place_time.csv. A failed run writes nothing.
 
 The optional fixed-geometry file bounds a placement, one item a line:
 

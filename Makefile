@@ -1,7 +1,10 @@
 # ----------------------------------------------------------------------------
 # Makefile  tools, cell views and checks of the Gorvel library
 # ----------------------------------------------------------------------------
-CELLS      := gorvel__dfxtp_1
+# single-height cells, and double-height banks composed from slices (gorvel_place --bank)
+SINGLES    := gorvel__dfxtp_1
+BANKS      := gorvel__mbdfxtp2_1 gorvel__mbdfxtp4_1
+CELLS      := $(SINGLES) $(BANKS)
 PYTHON311  ?= python3.11
 Z3_VERSION := 4.13.3.0
 JOBS       ?= $(shell nproc)
@@ -47,13 +50,14 @@ tools: $(Z3_DIR)/include/z3++.h
 	cmake -S . -B $(CMAKE) -DCMAKE_BUILD_TYPE=Release -DZ3_ROOT=$(CURDIR)/$(Z3_DIR) > /dev/null
 	cmake --build $(CMAKE) -j $(JOBS)
 
+# one cell a worker, each z3 on one thread
 layouts: tools
-	$(MAKE) --no-print-directory $(MAGS) $(GDS) $(LEFS)
+	$(MAKE) --no-print-directory -j $(JOBS) $(MAGS) $(GDS) $(LEFS)
 
 $(BUILD)/mag/%.mag: cells/%.cdl $(PLACE) Makefile
 	@mkdir -p $(BUILD)/mag $(BUILD)/place
 	$(PLACE) --cdl $< --cell $* --mag $@ --json $(BUILD)/place/$*.json \
-	  --rlimit $(PLACE_RLIMIT) --access $(PLACE_ACCESS)
+	  --rlimit $(PLACE_RLIMIT) --access $(PLACE_ACCESS) $(if $(filter $*,$(BANKS)),--bank)
 
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: $(BUILD)/mag/%.mag scripts/stream.tcl
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef
@@ -73,6 +77,7 @@ place_time: layouts
 
 # pin access in OpenROAD; the kit flop's counts alone in R0 are the outside reference
 COUNT_ACCESS = tclsh scripts/access/count.tcl --platform $(PLATFORM) --kit-lef $(KIT_LEF) --jobs $(JOBS) \
+  --site-lef views/lef/gorvel_site.lef \
   $(foreach cell,$(CELLS),--cell $(cell) --lef $(BUILD)/lef/$(cell).lef --json $(BUILD)/place/$(cell).json --func cells/$(cell).func) \
   --cell $(KIT_FLOP) --lef $(KIT_LEF) --pins "CLK D Q" \
   --expect $(KIT_FLOP)/CLK/alone/R0=7 --expect $(KIT_FLOP)/D/alone/R0=5 --expect $(KIT_FLOP)/Q/alone/R0=3

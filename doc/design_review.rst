@@ -15,9 +15,10 @@ specification, in which nothing was simulated. DR12 to DR15 come from the
 review of the revised plan for gorvel_place (Design review of the plan,
 DR12 to DR15). Each finding keys one row of
 the table below, and the table is kept up to date as the steps in the order
-of work (Gorvel architecture, section 14) land. Only gorvel__dfxtp_1 is
-drawn so far, and it passes signoff's drc, abutment, lvs, pex, lef and
-original checks. Nothing has been simulated yet.
+of work (Gorvel architecture, section 14) land. gorvel__dfxtp_1 and the
+banks gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1 are drawn so far, and they
+pass signoff's drc, abutment, lvs, pex, lef and original checks. Nothing has
+been simulated yet.
 
 --------------
 1. Findings
@@ -236,7 +237,11 @@ The findings, their fixes and the tests that cover them are listed below.
        Each width is tried first without the routing groups, and the full
        model then starts from that placement. The bit slice, which has
        three input pins, took 26 to 35 s in the pilots, once over the
-       budget that its own cells will be held to.
+       budget that its own cells will be held to. In the banks the bit
+       slice's spines stand on fixed tracks (2 and 5), and each bank
+       places its bit slice and clock slice in 222.8 million counts of
+       the 228.6 million budget. With the tracks left to z3 the same bank
+       took 469.4 million.
      - Placer cases reference_rlimit_under (one count under the report's,
        must fail as unknown) and reference_rlimit_at (the report's count,
        must place), and tiny_rlimit_unknown.

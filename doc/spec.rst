@@ -87,8 +87,10 @@ with VGND at y = 0 and VPWR at y = 2.72 um.
 3. Cells
 --------
 
-The library contains the cells below. The first five are the central cells,
-and only gorvel__dfxtp_1 is drawn in this release.
+The library contains the cells below. The first five are the central cells.
+gorvel__dfxtp_1, gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1 are drawn so far.
+mbdfxtp4_1 is drawn with the same minimum clock inverter pair as mbdfxtp2_1
+until the clock-driver sweep sets its driver.
 
 ===================  ====  =========================================  ======  ========================
 Cell                 Bits  Topology                                   Height  Signal pins

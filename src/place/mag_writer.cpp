@@ -38,15 +38,29 @@ const std::vector<std::string> layerOrder = {"nwell", "pwell",  "ndiff",    "pdi
                                              "scpmoshvt", "ndiffc", "pdiffc", "poly", "polycont",
                                              "locali", "viali", "metal1"};
 
+// Slices are drawn in their own frame, shifted right and, in a bank's top half, mirrored
+// about the middle rail.
 class Drawing {
 public:
   void add(const std::string &layer, Rect rect) {
     if (rect.right <= rect.left || rect.top <= rect.bottom)
       throw std::logic_error("empty rectangle on " + layer);
-    shapes[layer].push_back(rect);
+    shapes[layer].push_back(placed(rect));
+  }
+  void label(Label label) {
+    label.box = placed(label.box);
+    labels.push_back(label);
+  }
+  Rect placed(Rect rect) const {
+    rect.left += shift;
+    rect.right += shift;
+    if (mirrored) rect = {rect.left, 2 * rowHeight - rect.top, rect.right, 2 * rowHeight - rect.bottom};
+    return rect;
   }
   std::map<std::string, std::vector<Rect>> shapes;
   std::vector<Label> labels;
+  int shift = 0;
+  bool mirrored = false;
 };
 
 constexpr int halfLicon = liconSize / 2;
@@ -63,27 +77,65 @@ std::pair<int, int> diffusionSpan(Level row, int width) {
   return row == Level::n ? std::pair{nDiffBottom, nDiffTop(width)} : std::pair{pDiffBottom(width), pDiffTop};
 }
 
-Drawing draw(const Subckt &cell, const Layout &layout) {
-  Drawing drawing;
-  const int width = layout.width();
-
-  // rails, with an mcon in every column
-  drawing.add("metal1", {0, -railHalf, width, railHalf});
-  drawing.add("metal1", {0, rowHeight - railHalf, width, rowHeight + railHalf});
-  drawing.add("locali", {0, -li1RailHalf, width, li1RailHalf});
-  drawing.add("locali", {0, rowHeight - li1RailHalf, width, rowHeight + li1RailHalf});
-  for (int column = 0; column < layout.columns; ++column) {
-    int x = columnX(column);
-    drawing.add("viali", {x - mconHalf, -mconHalf, x + mconHalf, mconHalf});
-    drawing.add("viali", {x - mconHalf, rowHeight - mconHalf, x + mconHalf, rowHeight + mconHalf});
+// rails, wells and power labels of a cell `rows` rows high; the middle rail's li1 is cut at `cuts`
+void drawFrame(Drawing &drawing, const Subckt &cell, int width, int rows, const std::vector<int> &cuts) {
+  const int columns = width / sitePitch;
+  for (int rail = 0; rail <= rows; ++rail) {
+    int y = rail * rowHeight;
+    drawing.add("metal1", {0, y - railHalf, width, y + railHalf});
+    // li1 in pieces between the cuts, each tied to met1 by the mcons that fit on it
+    std::vector<std::pair<int, int>> pieces{{0, width}};
+    if (rail == 1 && rows == 2)
+      for (int x : cuts) {
+        std::vector<std::pair<int, int>> next;
+        for (auto [left, right] : pieces) {
+          int cutLeft = x - li1Width / 2 - li1Spacing, cutRight = x + li1Width / 2 + li1Spacing;
+          if (cutLeft > left) next.push_back({left, std::min(right, cutLeft)});
+          if (cutRight < right) next.push_back({std::max(left, cutRight), right});
+        }
+        pieces = next;
+      }
+    for (auto [left, right] : pieces) {
+      drawing.add("locali", {left, y - li1RailHalf, right, y + li1RailHalf});
+      bool tied = false;
+      for (int column = 0; column < columns; ++column) {
+        int x = columnX(column);
+        if (x - mconHalf < left || x + mconHalf > right) continue;
+        drawing.add("viali", {x - mconHalf, y - mconHalf, x + mconHalf, y + mconHalf});
+        tied = true;
+      }
+      if (!tied && right - left >= mconSize) {
+        int x = (left + right) / 2 / 5 * 5;
+        drawing.add("viali", {x - mconHalf, y - mconHalf, x + mconHalf, y + mconHalf});
+      }
+    }
   }
 
-  // wells
-  drawing.add("nwell", {-nwellOverhang, nwellBottom, width + nwellOverhang, rowHeight + nwellOverhang});
-  // pwell under the N row, with a tongue to the rail where VNB is labelled
+  // wells: one n-well round the VPWR rail, and a pwell under each N row with a tongue to
+  // its rail where VNB is labelled
   const int labelX = columnX(1);
-  drawing.add("pwell", {pwellInset, pwellBottom, width - pwellInset, pwellTop});
-  drawing.add("pwell", {labelX - halfLicon, -halfLicon, labelX + halfLicon, pwellBottom});
+  drawing.add("nwell", {-nwellOverhang, nwellBottom, width + nwellOverhang,
+                        rows == 2 ? 2 * rowHeight - nwellBottom : rowHeight + nwellOverhang});
+  for (int half = 0; half < rows; ++half) {
+    drawing.mirrored = half == 1;
+    drawing.add("pwell", {pwellInset, pwellBottom, width - pwellInset, pwellTop});
+    drawing.add("pwell", {labelX - halfLicon, -halfLicon, labelX + halfLicon, pwellBottom});
+    Rect groundSpot{labelX - halfLicon, -halfLicon, labelX + halfLicon, halfLicon};
+    for (const auto &port : cell.ports) {
+      if (isGroundNet(port)) drawing.label({"metal1", groundSpot, port, portIndex(cell, port), "ground", "bidirectional"});
+      if (port == "VNB") drawing.label({"pwell", groundSpot, port, portIndex(cell, port), "ground", "bidirectional"});
+    }
+  }
+  drawing.mirrored = false;
+  Rect powerSpot{labelX - halfLicon, rowHeight - halfLicon, labelX + halfLicon, rowHeight + halfLicon};
+  for (const auto &port : cell.ports) {
+    if (isPowerNet(port)) drawing.label({"metal1", powerSpot, port, portIndex(cell, port), "power", "bidirectional"});
+    if (port == "VPB") drawing.label({"nwell", powerSpot, port, portIndex(cell, port), "power", "bidirectional"});
+  }
+}
+
+// one slice's devices and wiring; `rename` maps its pins to the cell's ports
+void drawSlice(Drawing &drawing, const Subckt &cell, const Layout &layout, const std::map<std::string, std::string> &rename) {
 
   // diffusion: each gate at its own width, each region between two gates at the narrower,
   // the wider keeping its full width for the poly.7 overhang beside it
@@ -187,6 +239,8 @@ Drawing draw(const Subckt &cell, const Layout &layout) {
   for (const auto &pin : layout.pins)
     if (!pin.stripe)
       drawing.add("locali", {pin.x - halfLicon, trackBottom(firstPinTrack), pin.x + halfLicon, trackTop(lastPinTrack)});
+  for (const auto &[net, x] : layout.spineStubs)
+    drawing.add("locali", {x - halfLicon, trackBottom(firstPinTrack), x + halfLicon, trackTop(lastPinTrack)});
 
   // mcons and their met1 landings
   for (const auto &mcon : layout.mcons) {
@@ -194,26 +248,44 @@ Drawing draw(const Subckt &cell, const Layout &layout) {
     drawing.add("viali", {mcon.x - mconHalf, y - mconHalf, mcon.x + mconHalf, y + mconHalf});
     drawing.add("metal1", {mcon.x - landingHalfX, y - landingHalfY, mcon.x + landingHalfX, y + landingHalfY});
   }
+  // two landings of one net on one track closer than m1.2 are joined, so that no notch opens
+  std::map<std::pair<std::string, int>, std::vector<int>> landings;
+  for (const auto &mcon : layout.mcons) landings[{mcon.net, mcon.track}].push_back(mcon.x);
+  for (auto &[key, xs] : landings) {
+    std::sort(xs.begin(), xs.end());
+    int y = trackY(key.second);
+    for (size_t i = 0; i + 1 < xs.size(); ++i)
+      if (xs[i + 1] != xs[i] && xs[i + 1] - xs[i] < landingGap)
+        drawing.add("metal1", {xs[i] - landingHalfX, y - landingHalfY, xs[i + 1] + landingHalfX, y + landingHalfY});
+  }
   for (const auto &segment : layout.segments) {
     int y = trackY(segment.track);
     drawing.add("metal1", {segment.first - landingHalfX, y - met1Width / 2, segment.last + landingHalfX, y + met1Width / 2});
   }
 
+  // a riser runs on through the P row into the middle rail
+  for (const auto &net : layout.risers)
+    for (size_t r = 0; r < layout.regions.size(); ++r)
+      if (layout.regions[r].net == net && layout.regionPlans[r].stripe && layout.regions[r].row == Level::p) {
+        int x = layout.regionPlans[r].x;
+        drawing.add("locali", {x - halfLicon, pContactLiTop - li1LiconEnclosure, x + halfLicon, rowHeight + li1RailHalf});
+      }
+
   // ports
   for (const auto &pin : layout.pins) {
     int track = pin.stripe ? firstTrack : firstPinTrack;
+    std::string name = rename.count(pin.net) ? rename.at(pin.net) : pin.net;
+    if (!cell.isPort(name)) continue;
     std::string direction = pin.direction == PinDirection::input ? "input" : pin.direction == PinDirection::output ? "output" : "inout";
-    drawing.labels.push_back({"locali", {pin.x - halfLicon, trackBottom(track), pin.x + halfLicon, trackTop(track)},
-                              pin.net, portIndex(cell, pin.net), "signal", direction});
+    drawing.label({"locali", {pin.x - halfLicon, trackBottom(track), pin.x + halfLicon, trackTop(track)},
+                   name, portIndex(cell, name), "signal", direction});
   }
-  Rect bottomSpot{labelX - halfLicon, -halfLicon, labelX + halfLicon, halfLicon};
-  Rect topSpot{labelX - halfLicon, rowHeight - halfLicon, labelX + halfLicon, rowHeight + halfLicon};
-  for (const auto &port : cell.ports) {
-    if (isGroundNet(port)) drawing.labels.push_back({"metal1", bottomSpot, port, portIndex(cell, port), "ground", "bidirectional"});
-    if (isPowerNet(port)) drawing.labels.push_back({"metal1", topSpot, port, portIndex(cell, port), "power", "bidirectional"});
-    if (port == "VNB") drawing.labels.push_back({"pwell", bottomSpot, port, portIndex(cell, port), "ground", "bidirectional"});
-    if (port == "VPB") drawing.labels.push_back({"nwell", topSpot, port, portIndex(cell, port), "power", "bidirectional"});
-  }
+}
+
+Drawing draw(const Subckt &cell, const Layout &layout) {
+  Drawing drawing;
+  drawFrame(drawing, cell, layout.width(), 1, {});
+  drawSlice(drawing, cell, layout, {});
   return drawing;
 }
 
@@ -227,8 +299,10 @@ std::string magUnits(const Rect &rect) {
 
 }  // namespace
 
-std::string magText(const Subckt &cell, const Layout &layout) {
-  Drawing drawing = draw(cell, layout);
+namespace {
+
+// the .mag text of a drawing `rows` rows high
+std::string magFile(const Subckt &cell, const Drawing &drawing, int width, int rows) {
   std::ostringstream out;
   out << "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n";
   out << "<< checkpaint >>\n";
@@ -247,20 +321,95 @@ std::string magText(const Subckt &cell, const Layout &layout) {
     out << "flabel " << label.layer << " s " << magUnits(label.box) << " 0 FreeSans 200 0 0 0 " << label.text << "\n";
     out << "port " << label.port << " nsew " << label.use << " " << label.direction << "\n";
   }
-  int width = layout.width();
   out << "<< properties >>\n";
   out << "string GORVEL_GENERATED by gorvel_place from cells/" << cell.name << ".cdl\n";
-  out << "string FIXED_BBOX 0 0 " << width / 5 << " " << rowHeight / 5 << "\n";
+  out << "string FIXED_BBOX 0 0 " << width / 5 << " " << rows * rowHeight / 5 << "\n";
   out << "string LEFclass CORE\n";
-  out << "string LEFsite unithd\n";
+  out << "string LEFsite " << (rows == 2 ? "gorvel_dbl" : "unithd") << "\n";
   out << "string LEFsymmetry X Y\n";
   // implants and hvtp span the whole cell, so that any neighbour abuts them cleanly
-  out << "string MASKHINTS_NSDM 0 " << nsdmBottom / 5 << " " << width / 5 << " " << nsdmTop / 5 << "\n";
-  out << "string MASKHINTS_PSDM 0 " << psdmBottom / 5 << " " << width / 5 << " " << psdmTop / 5 << "\n";
-  out << "string MASKHINTS_HVTP 0 " << hvtpBottom / 5 << " " << width / 5 << " " << rowHeight / 5 << "\n";
+  auto hint = [&](const std::string &name, int bottom, int top) {
+    out << "string MASKHINTS_" << name << " 0 " << bottom / 5 << " " << width / 5 << " " << top / 5;
+    if (rows == 2) out << " 0 " << (2 * rowHeight - top) / 5 << " " << width / 5 << " " << (2 * rowHeight - bottom) / 5;
+    out << "\n";
+  };
+  hint("NSDM", nsdmBottom, nsdmTop);
+  hint("PSDM", psdmBottom, psdmTop);
+  hint("HVTP", hvtpBottom, rowHeight);
   out << "<< end >>\n";
   return out.str();
 }
+
+}  // namespace
+
+std::string magText(const Subckt &cell, const Layout &layout) {
+  return magFile(cell, draw(cell, layout), layout.width(), 1);
+}
+
+std::string bankMagText(const Subckt &cell, const BankLayout &bank) {
+  Drawing drawing;
+  const int width = bank.columns * sitePitch;
+  std::vector<int> cuts;
+  for (const auto &[net, x] : bank.risers) cuts.push_back(x);
+  drawFrame(drawing, cell, width, 2, cuts);
+
+  // bottom half: the clock slice, then bits; top half: bits over them, mirrored
+  drawSlice(drawing, cell, bank.clock, {});
+  for (int bit = 0; bit < bank.bits; ++bit) {
+    drawing.mirrored = bank.bitMirrored(bit);
+    drawing.shift = bank.bitShift(bit);
+    drawSlice(drawing, cell, bank.bit, bank.renames[bit]);
+  }
+  drawing.shift = 0;
+
+  // spines from edge to edge in both halves, and each riser on from the middle rail to its
+  // spine in the top half
+  for (int half = 0; half < 2; ++half) {
+    drawing.mirrored = half == 1;
+    for (const auto &[net, track] : bank.spines) {
+      int y = trackY(track);
+      drawing.add("metal1", {met1Spacing / 2, y - met1Width / 2, width - met1Spacing / 2, y + met1Width / 2});
+    }
+  }
+  drawing.mirrored = true;
+  for (const auto &[net, x] : bank.risers) {
+    int y = trackY(bank.spines.at(net));
+    drawing.add("locali", {x - halfLicon, trackBottom(bank.spines.at(net)), x + halfLicon, rowHeight + li1RailHalf});
+    drawing.add("viali", {x - mconHalf, y - mconHalf, x + mconHalf, y + mconHalf});
+    drawing.add("metal1", {x - landingHalfX, y - landingHalfY, x + landingHalfX, y + landingHalfY});
+  }
+  drawing.mirrored = false;
+  return magFile(cell, drawing, width, 2);
+}
+
+namespace {
+
+// pins and their predicted access points, renamed and placed as a bank draws its slices
+std::string pinsJson(const std::vector<PinPlan> &pins, const std::map<std::string, std::string> &rename, int shift,
+                     bool mirrored) {
+  std::ostringstream out;
+  auto um = [](int nm) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.3f", nm / 1000.0);
+    return std::string(text);
+  };
+  for (size_t p = 0; p < pins.size(); ++p) {
+    const auto &pin = pins[p];
+    std::string name = rename.count(pin.net) ? rename.at(pin.net) : pin.net;
+    out << (p ? ",\n" : "") << "    {\"name\": \"" << name << "\", \"direction\": \""
+        << (pin.direction == PinDirection::input ? "input" : "output") << "\", \"x_um\": " << um(pin.x + shift)
+        << ", \"access_points\": " << pin.predicted.size() << ", \"access_um\": [";
+    for (size_t a = 0; a < pin.predicted.size(); ++a) {
+      const auto &point = pin.predicted[a];
+      int y = mirrored ? 2 * rowHeight - trackY(point.track) : trackY(point.track);
+      out << (a ? ", " : "") << "[" << um(point.x + shift) << ", " << um(y) << ", \"" << (point.met1 ? "met1" : "li1") << "\"]";
+    }
+    out << "]}";
+  }
+  return out.str();
+}
+
+}  // namespace
 
 std::string placeJson(const Subckt &cell, const Layout &layout, const PlaceOptions &options) {
   std::ostringstream out;
@@ -314,19 +463,40 @@ std::string placeJson(const Subckt &cell, const Layout &layout, const PlaceOptio
     out << "    {\"net\": " << quote(segment.net) << ", \"track\": " << segment.track << ", \"from_um\": "
         << um(segment.first) << ", \"to_um\": " << um(segment.last) << "}" << (s + 1 < layout.segments.size() ? "," : "") << "\n";
   }
-  out << "  ],\n  \"pins\": [\n";
-  for (size_t p = 0; p < layout.pins.size(); ++p) {
-    const auto &pin = layout.pins[p];
-    out << "    {\"name\": " << quote(pin.net) << ", \"direction\": "
-        << quote(pin.direction == PinDirection::input ? "input" : "output") << ", \"x_um\": " << um(pin.x)
-        << ", \"access_points\": " << pin.predicted.size() << ", \"access_um\": [";
-    for (size_t a = 0; a < pin.predicted.size(); ++a) {
-      const auto &point = pin.predicted[a];
-      out << (a ? ", " : "") << "[" << um(point.x) << ", " << um(trackY(point.track)) << ", \"" << (point.met1 ? "met1" : "li1") << "\"]";
-    }
-    out << "]}" << (p + 1 < layout.pins.size() ? "," : "") << "\n";
+  out << "  ],\n  \"pins\": [\n" << pinsJson(layout.pins, {}, 0, false) << "\n  ]\n}\n";
+  return out.str();
+}
+
+std::string bankJson(const Subckt &cell, const BankLayout &bank, const PlaceOptions &options) {
+  std::ostringstream out;
+  char number[64];
+  std::snprintf(number, sizeof number, "%.2f", bank.columns * sitePitch / 1000.0);
+  out << "{\n  \"cell\": \"" << cell.name << "\",\n  \"generator\": \"gorvel_place\",\n";
+  out << "  \"columns\": " << bank.columns << ",\n  \"width_um\": " << number << ",\n  \"height_um\": 5.44,\n";
+  std::snprintf(number, sizeof number, "%.1f", bank.stats.seconds);
+  out << "  \"z3\": {\"random_seed\": " << options.seed << ", \"rlimit\": " << options.rlimit
+      << ", \"rlimit_used\": " << bank.stats.rlimitUsed << ", \"checks\": " << bank.stats.checks
+      << ", \"seconds\": " << number << "},\n";
+  out << "  \"lower_bound_columns\": " << bank.stats.lowerBound << ",\n";
+  out << "  \"bits\": " << bank.bits << ",\n  \"spines\": {";
+  bool first = true;
+  for (const auto &[net, track] : bank.spines) {
+    out << (first ? "" : ", ") << "\"" << net << "\": " << track;
+    first = false;
   }
-  out << "  ]\n}\n";
+  out << "},\n  \"access_required\": " << bank.access << ",\n";
+  // every pin of the bank where the bank draws it: bit K in half K / (bits / 2), mirrored in the top
+  out << "  \"pins\": [\n" << pinsJson(bank.clock.pins, {}, 0, false);
+  for (int bit = 0; bit < bank.bits; ++bit)
+    out << ",\n" << pinsJson(bank.bit.pins, bank.renames[bit], bank.bitShift(bit), bank.bitMirrored(bit));
+  out << "\n  ],\n";
+  PlaceOptions sliceOptions = options;
+  sliceOptions.access = bank.access;
+  out << "  \"clock_slice\": " << placeJson(cell, bank.clock, sliceOptions);
+  out.seekp(-1, std::ios_base::cur);
+  out << ",\n  \"bit_slice\": " << placeJson(cell, bank.bit, sliceOptions);
+  out.seekp(-1, std::ios_base::cur);
+  out << "\n}\n";
   return out.str();
 }
 

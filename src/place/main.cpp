@@ -6,6 +6,7 @@
 #include <string>
 
 #include "common/cdl.hpp"
+#include "place/bank.hpp"
 #include "place/chains.hpp"
 #include "place/fixed_geometry.hpp"
 #include "place/mag_writer.hpp"
@@ -15,7 +16,7 @@ namespace {
 
 int usage() {
   std::cerr << "usage: gorvel_place --cdl FILE --cell NAME --mag OUT.mag --json OUT.json\n"
-               "                    [--fixed FILE] [--access N] [--rlimit N] [--seed N]\n";
+               "                    [--fixed FILE] [--access N] [--rlimit N] [--seed N] [--bank]\n";
   return 2;
 }
 
@@ -30,8 +31,13 @@ bool parseCount(const std::string &text, unsigned long long &value) {
 int main(int argc, char **argv) {
   std::string cdlPath, cellName, magPath, jsonPath, fixedPath;
   gorvel::PlaceOptions options;
+  bool bank = false;
   for (int i = 1; i < argc; ++i) {
     std::string flag = argv[i];
+    if (flag == "--bank") {
+      bank = true;
+      continue;
+    }
     if (i + 1 >= argc) return usage();
     std::string value = argv[++i];
     unsigned long long count = 0;
@@ -50,6 +56,18 @@ int main(int argc, char **argv) {
   try {
     auto cell = gorvel::readCdl(cdlPath, cellName);
     if (!fixedPath.empty()) options.fixed = gorvel::readFixedGeometry(fixedPath);
+    if (bank) {
+      auto layout = gorvel::placeBank(cell, options);
+      if (layout.stats.rlimitUsed > options.rlimit)
+        throw gorvel::PlaceError(cellName, "z3 returned unknown (rlimit of " + std::to_string(options.rlimit) + " passed)");
+      auto mag = gorvel::bankMagText(cell, layout);
+      auto json = gorvel::bankJson(cell, layout, options);
+      gorvel::writeAtomically(jsonPath, json);
+      gorvel::writeAtomically(magPath, mag);
+      std::cout << cellName << ": " << layout.columns << " columns of two rows, rlimit used " << layout.stats.rlimitUsed
+                << " of " << options.rlimit << "\n";
+      return 0;
+    }
     auto rows = gorvel::planRows(cell);
     auto layout = gorvel::placeSlice(cell, rows, options);
     auto mag = gorvel::magText(cell, layout);

@@ -49,6 +49,14 @@ void SliceModel::buildRouting() {
     hubs.emplace(net, Hub{hubX, firstTrack, lastTrack});
   }
 
+  // a riser carries its crossing on through the P row into the middle rail, which is cut there
+  for (const auto &net : options.risers) {
+    if (!hubs.count(net)) throw PlaceError(cell.name, "riser " + net + " has no crossing");
+    const z3::expr &x = hubs.at(net).x;
+    li1.push_back({net, x - half, x + half, val(pContactLiTop), val(rowHeight + li1RailHalf), ctx.bool_val(true),
+                   pContactLiTop, rowHeight + li1RailHalf, -1});
+  }
+
   // li1 of every diffusion contact: to the rail, up or down to a met1 track, or across as a stripe
   for (size_t r = 0; r < layout.regions.size(); ++r) {
     const auto &region = layout.regions[r];
@@ -100,6 +108,25 @@ void SliceModel::buildRouting() {
     } else {
       throw PlaceError(cell.name, "pin " + port + " has drains in one row only and no crossing to carry it");
     }
+  }
+
+  // A spine is a met1 segment from edge to edge on a track of its own, which the bank joins
+  // to the clock slice. A spine net with no crossing meets it on an li1 stub of its own, as
+  // an input meets its pin; the stub is the net's hub, so its pads may use other tracks too.
+  for (const auto &[net, fixedTrack] : options.spines) {
+    if (!hubs.count(net)) {
+      z3::expr column = ctx.int_const(("spine_" + net + "_column").c_str());
+      z3::expr x = sitePitch / 2 + sitePitch * column;
+      require("met1_connect", column >= 0 && column < columns);
+      hubs.emplace(net, Hub{x, firstPinTrack, lastPinTrack});
+      spineStubs.insert(net);
+      li1.push_back({net, x - half, x + half, val(trackBottom(firstPinTrack)), val(trackTop(lastPinTrack)),
+                     ctx.bool_val(true), trackBottom(firstPinTrack), trackTop(lastPinTrack), -1});
+    }
+    const Hub &hub = hubs.at(net);
+    z3::expr track = fixedTrack >= 0 ? val(fixedTrack) : ctx.int_const(("spine_" + net + "_track").c_str());
+    require("met1_connect", track >= hub.firstTrack && track <= hub.lastTrack);
+    spineTracks.emplace(net, track);
   }
 
   // pads: li1 over the licon, out to a met1 track or along to the net's hub
@@ -184,14 +211,16 @@ void SliceModel::buildRouting() {
   // met1: every terminal of a net on one of its tracks, each track's segment running to the hub
   std::map<std::string, std::vector<Terminal *>> byNet;
   for (auto &terminal : terminals) byNet[terminal.net].push_back(&terminal);
+  for (const auto &spine : spineTracks) byNet[spine.first];
   for (auto &[net, list] : byNet) {
     bool hasHub = hubs.count(net) > 0;
     // a lone contact, such as the node between two series devices, has nothing to join
-    if (list.size() + (hasHub ? 1 : 0) < 2) continue;
+    if (list.size() + (hasHub ? 1 : 0) < 2 && !spineTracks.count(net)) continue;
     routedNets.insert(net);
     z3::expr netLiteral = ctx.bool_const(("net:" + net).c_str());
     if (namingNets) netLiterals.push_back(netLiteral);
     auto connect = [&](const z3::expr &rule) { require("met1_connect", namingNets ? z3::implies(netLiteral, rule) : rule); };
+    auto spine = spineTracks.find(net);
     if (!hasHub) {
       z3::expr common = ctx.int_const((net + "_common_track").c_str());
       for (auto *terminal : list) connect(z3::implies(terminal->present, terminal->track == common));
@@ -208,6 +237,13 @@ void SliceModel::buildRouting() {
         z3::expr here = terminal->present && terminal->track == track;
         active = active || here;
         connect(z3::implies(here, first <= terminal->x && terminal->x <= last));
+      }
+      // a spine's segment runs as far as any may, and the bank draws it on to both edges;
+      // the met1 spacing rule then keeps every other net off its track
+      if (spine != spineTracks.end()) {
+        z3::expr here = spine->second == track;
+        active = active || here;
+        connect(z3::implies(here, first == landingHalfX + met1Spacing / 2 && last == cellWidth - landingHalfX - met1Spacing / 2));
       }
       active = active.simplify();
       if (hasHub) {

@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <map>
+#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -106,6 +108,9 @@ struct Layout {
   std::vector<SegmentPlan> segments;
   std::vector<McontPlan> mcons;
   std::vector<PinPlan> pins;
+  std::map<std::string, int> spines;      // net, met1 track; drawn from edge to edge
+  std::map<std::string, int> spineStubs;  // net, x of the li1 stub where a spine net with no crossing meets it
+  std::set<std::string> risers;
   SliceStats stats;
 
   int width() const;
@@ -123,6 +128,10 @@ struct PlaceOptions {
   unsigned seed = 1;
   unsigned orderCandidates = 1;  // further orders placed the reference no narrower
   FixedGeometry fixed;
+  // bank slices: nets carried across the slice on their own met1 track, and nets whose
+  // crossing rises on through the P row to the middle rail
+  std::map<std::string, int> spines;
+  std::set<std::string> risers;
   // set by placeSlice for each model: the chain order it holds, and the width it must beat
   ChainOrder order;
   int beat = 0;
@@ -140,6 +149,9 @@ private:
 };
 
 Layout placeSlice(const Subckt &cell, const RowPlan &rows, const PlaceOptions &options);
+
+// not a rail or a body net
+bool isSignal(const std::string &net);
 
 // orders and flips of the N row's chains, best first by estimated net span; a mirrored P row follows them
 std::vector<ChainOrder> rankChainOrders(const Subckt &cell, const RowPlan &rows, unsigned keep);

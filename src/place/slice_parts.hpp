@@ -131,6 +131,8 @@ struct SliceModel {
   std::vector<bool> hubMcon;  // per mcon: at its net's hub, on a fixed track
   std::set<std::string> routedNets;
   std::vector<PinVars> pins;
+  std::map<std::string, z3::expr> spineTracks;  // met1 track of each spine
+  std::set<std::string> spineStubs;  // spine nets that meet their spine on a stub
   std::vector<z3::expr> netLiterals;
   int segmentFloor = 0;
 };
@@ -144,6 +146,5 @@ public:
 };
 
 bool isInputPin(const Subckt &cell, const std::string &net);
-bool isSignal(const std::string &net);
 
 }  // namespace gorvel

@@ -216,6 +216,9 @@ void SliceModel::readLayout(const z3::model &solution) {
   auto value = [&](const z3::expr &e) { return solution.eval(e, true).get_numeral_int(); };
   auto truth = [&](const z3::expr &e) { return solution.eval(e, true).is_true(); };
   layout.columns = value(columns);
+  for (const auto &[net, track] : spineTracks) layout.spines[net] = value(track);
+  for (const auto &net : spineStubs) layout.spineStubs[net] = value(hubs.at(net).x);
+  layout.risers = options.risers;
   for (auto &f : flip) layout.flipped.push_back(truth(f));
   for (size_t g = 0; g < layout.gates.size(); ++g) layout.gatePlans.push_back({value(gateX[g]), -1});
   for (const auto &[key, s] : share)
@@ -240,6 +243,9 @@ void SliceModel::readLayout(const z3::model &solution) {
     onTrack[terminal.net][track].push_back(x);
     layout.mcons.push_back({terminal.net, x, track});
   }
+  // a spine keeps its whole span, and meets its net at the hub
+  for (const auto &[net, track] : layout.spines) onTrack[net][track];
+  const int edge = rules::landingHalfX + rules::met1Spacing / 2;
   for (auto &[net, tracks] : onTrack)
     for (auto &[track, places] : tracks) {
       if (hubs.count(net)) {
@@ -248,7 +254,8 @@ void SliceModel::readLayout(const z3::model &solution) {
         layout.mcons.push_back({net, hub, track});
       }
       auto [low, high] = std::minmax_element(places.begin(), places.end());
-      layout.segments.push_back({net, track, *low, *high});
+      bool spine = layout.spines.count(net) && layout.spines.at(net) == track;
+      layout.segments.push_back({net, track, spine ? edge : *low, spine ? layout.width() - edge : *high});
     }
   std::vector<SegmentPlan> fixedSegments;
   for (const auto &locked : options.fixed.met1)

@@ -4,14 +4,16 @@ Gorvel is a library of multi-bit flip-flops for SKY130 and the study that ranks 
 
 ## 1. Status
 
-The first cell, the single-height reference flop gorvel__dfxtp_1, is drawn in 19 sites and passes signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks. Its pin access is counted in OpenROAD beside the kit's flop (section 5). The double-height banks, the Liberty and Verilog views, the routed block and the study are not built yet. signoff/pending lists every open item with its reason, and `make check` prints it.
+Three cells are drawn: the single-height reference flop gorvel__dfxtp_1 and the first two double-height banks, gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1. All three pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks, and their pin access is counted in OpenROAD beside the kit's flop (section 5). The other banks, the Liberty and Verilog views, the routed block and the study are not built yet. signoff/pending lists every open item with its reason, and `make check` prints it.
 
-The table below compares the reference flop with the kit's flop. The Gorvel figures come from `make` at this commit (build/place/gorvel__dfxtp_1.json and signoff's lvs area figure). The reference is 1.19 times the kit's area, and signoff/pending holds the width row with its reason.
+The table below compares the drawn cells with the kit's flop. The Gorvel figures come from `make` at this commit (build/place/CELL.json and signoff's lvs area figure). Every drawn cell is wider than the specification's limit, and signoff/pending holds a width row for each, with its reason.
 
-| Cell                     | Width (um) | Height (um) | Area (um2) |
-|--------------------------|-----------:|------------:|-----------:|
-| sky130_fd_sc_hd__dfxtp_1 |       7.36 |        2.72 |      20.02 |
-| gorvel__dfxtp_1          |       8.74 |        2.72 |      23.77 |
+| Cell                     | Bits | Sites | Width (um) | Height (um) | Area (um2) | Area a bit (um2) |
+|--------------------------|-----:|------:|-----------:|------------:|-----------:|-----------------:|
+| sky130_fd_sc_hd__dfxtp_1 |    1 |    16 |       7.36 |        2.72 |      20.02 |            20.02 |
+| gorvel__dfxtp_1          |    1 |    19 |       8.74 |        2.72 |      23.77 |            23.77 |
+| gorvel__mbdfxtp2_1       |    2 |    24 |      11.04 |        5.44 |      60.06 |            30.03 |
+| gorvel__mbdfxtp4_1       |    4 |    43 |      19.78 |        5.44 |     107.60 |            26.90 |
 
 ## 2. Building
 
@@ -37,7 +39,7 @@ Each cell has a hand-written schematic, cells/CELL.cdl, in the kit's port order,
 gorvel_place reads one CDL subcircuit and writes a Magic .mag file and build/place/CELL.json, which records every gate, contact, pad and met1 segment in um and the predicted access points of every pin. A point is predicted wherever a met1 track crosses the pin's li1 at its site-column centre and the mcon's met1 landing keeps its spacing to other nets, and at every site-column centre of the pin's own met1. OpenROAD also tries points between tracks on a pin with few points on the grid, and the predictor does not, so any difference is noted in reports/access.csv.
 
     gorvel_place --cdl cells/CELL.cdl --cell CELL --mag OUT.mag --json OUT.json
-                 [--fixed FILE] [--access N] [--rlimit N] [--seed N]
+                 [--fixed FILE] [--access N] [--rlimit N] [--seed N] [--bank]
 
 The library's cells are drawn with `--access 3`, the library's aim, and the Makefile passes it. An output pin gets two.
 
@@ -48,6 +50,17 @@ A net with drains in both rows crosses the channel once, on an li1 stripe from a
 The solve runs in three stages, each in its own file: the placement model (chains, gates, pads and their rules), the routing model (li1 shapes, crossings, met1 tracks, mcons and pin access) and the search. Each rule family is a named constraint group (diffusion, chain_order, gate_alignment, channel, poly_spacing, crossing, li1_spacing, track_reach, met1_connect, met1_spacing, pin_access, fixed_geometry), and an unsat result names the groups in conflict. The channel group holds a shared line's pad between the diffusions (0.595 um) and the two pads of a cut column (1.075 um, so a cut column's widths sum to 1.175 um or less). The chain order and flips come from a ranking by net span, and only the best is solved, because the next two placed the reference no narrower. The width climbs from a counting lower bound per row (0.28 um at each edge, 0.42 um a device, 0.055 um more for each width step, 0.56 um for each break no shared rail can close). At each width the placement is first tried without the routing groups, which proves most widths too narrow at little cost, and where it places the full model starts from it. The number of met1 segments is then lowered one bound at a time. z3 runs its older arithmetic solver without relevancy propagation, which placed the reference in half the time of its defaults.
 
 Every check runs with a fixed random seed. --rlimit is z3's resource count for the whole cell, so a cell over budget stops as unknown with the slice's name. `make pilot` times the reference and one bit slice of a bank (tests/cases/pilot/bit_slice.cdl) on one core, and the Makefile sets the budget under the count that 30 s bought in the slowest of three runs. The three pilot runs on this machine bought 312.4, 255.7 and 228.7 million counts in 30 s, and the Makefile sets 228.6 million. The reference uses 202.0 million of it, in 19 s to 27 s. The bit slice, with its three input pins, took 26 s to 35 s. `make place_time` writes each cell's width, lower bound, seconds and rlimit count to reports/place_time.csv. A failed run writes nothing.
+
+### Banks
+
+`--bank` draws a double-height bank on the gorvel_dbl site (views/lef/gorvel_site.lef, 0.46 x 5.44 um): VGND on both outer met1 rails, VPWR on the middle one over one n-well, nFET rows by the outer rails and pFET rows by the middle rail. Devices named NAME_K belong to bit K and the others drive the clocks. Every bit must repeat bit 0 device for device, paired by name, under a renaming of its nets. The clock nets that the clock devices share with the bits are the spines.
+
+- One bit slice is solved first, as a single-height slice. Each spine is a met1 segment from edge to edge on its own track: clkn on track 2 and clkp on track 5, the outer pin tracks, which leaves tracks 3 and 4 to the input pins. Inside the slice a spine net meets its spine on an li1 stub of its own, as an input meets its pin. Its pads can use the other tracks too. The inputs are then asked for two access points, not three.
+- The clock slice is solved next, on the same spine tracks, with the rest of the budget. Its clkn and clkp crossings rise on through the P row and the cut middle li1 rail into the top half-row, where each meets its spine through an mcon.
+- The first half of the bits stands beside the clock slice in the bottom half-row, and the other half stands over them in the top half-row, mirrored about the middle rail. The top half-row over the clock slice holds only the two risers.
+- A bank with a width bound (`width_columns` in the fixed-geometry file) passes each slice the width that is left, so a bank asked for less than it needs stops as unsat and names the slice. A bank whose clocks need a third spine stops before any solve.
+
+With a fixed choice of spine tracks, z3 needed half the count that a free choice cost for mbdfxtp2_1, and it took the same tracks at the same width. A bank's budget is the same single count as a cell's, so both banks place within 228.6 million (222.8 million each, since both solve the same bit slice).
 
 The optional fixed-geometry file bounds a placement, one item a line:
 
@@ -67,5 +80,14 @@ The fewest access points of each pin over the six contexts are given below, from
 |--------------------------|----:|-----------|-----------|
 | gorvel__dfxtp_1          |   4 | 7 (7 via) | 2 (2 via) |
 | sky130_fd_sc_hd__dfxtp_1 |   7 | 5 (5 via) | 3 (3 via) |
+
+A bank is placed on gorvel_dbl rows made with `-additional_sites` from views/lef/gorvel_site.lef, in the same six contexts. Beside the kit's dfxtp_1, the kit's cells stand in the unithd row at the bank's lower edge. Every pin of both banks has the same count in all six contexts, given below as the fewest for each pin name. In both banks every D pin and CLK has 3, and every Q pin has 2.
+
+| Cell               | CLK                 | each D              | each Q    |
+|--------------------|---------------------|---------------------|-----------|
+| gorvel__mbdfxtp2_1 | 3 (3 via, 1 planar) | 3 (3 via, 2 planar) | 2 (2 via) |
+| gorvel__mbdfxtp4_1 | 3 (3 via, 1 planar) | 3 (3 via, 2 planar) | 2 (2 via) |
+
+On each D, OpenROAD rejects the predicted li1 point on track 3 and takes a point on D's own met1 that the predictor does not list. On CLK it rejects two of the four predicted points and finds one off the grid, so both counts are 3 against a prediction of 4. reports/access.csv gives the points in each note.
 
 The kit's counts alone in R0 (CLK 7, D 5, Q 3) are checked on every run as an outside reference. `make check` counts every pin of the central cells and of the kit's flop again on the LEF it has just built. It fails when a count differs from reports/access.csv, when an input pin under two points has no `access:CELL:PIN` row in signoff/pending, or when such a row stands for a pin that has two.

@@ -411,6 +411,22 @@ std::string pinsJson(const std::vector<PinPlan> &pins, const std::map<std::strin
 
 }  // namespace
 
+// the opening lines of a placement report: cell, width and z3's figures
+static std::string headerJson(const Subckt &cell, int columns, const SliceStats &stats, const PlaceOptions &options) {
+  std::ostringstream out;
+  char number[64];
+  std::snprintf(number, sizeof number, "%.2f", columns * sitePitch / 1000.0);
+  out << "{\n  \"cell\": \"" << cell.name << "\",\n";
+  out << "  \"generator\": \"gorvel_place\",\n";
+  out << "  \"columns\": " << columns << ",\n  \"width_um\": " << number << ",\n";
+  std::snprintf(number, sizeof number, "%.1f", stats.seconds);
+  out << "  \"z3\": {\"random_seed\": " << options.seed << ", \"rlimit\": " << options.rlimit
+      << ", \"rlimit_used\": " << stats.rlimitUsed << ", \"checks\": " << stats.checks
+      << ", \"seconds\": " << number << "},\n";
+  out << "  \"lower_bound_columns\": " << stats.lowerBound << ",\n";
+  return out.str();
+}
+
 std::string placeJson(const Subckt &cell, const Layout &layout, const PlaceOptions &options) {
   std::ostringstream out;
   auto quote = [](const std::string &text) { return "\"" + text + "\""; };
@@ -420,16 +436,7 @@ std::string placeJson(const Subckt &cell, const Layout &layout, const PlaceOptio
     return std::string(text);
   };
   auto row = [](Level level) { return level == Level::n ? "\"n\"" : "\"p\""; };
-  char number[64];
-  std::snprintf(number, sizeof number, "%.2f", layout.width() / 1000.0);
-  out << "{\n  \"cell\": " << quote(cell.name) << ",\n";
-  out << "  \"generator\": \"gorvel_place\",\n";
-  out << "  \"columns\": " << layout.columns << ",\n  \"width_um\": " << number << ",\n";
-  std::snprintf(number, sizeof number, "%.1f", layout.stats.seconds);
-  out << "  \"z3\": {\"random_seed\": " << options.seed << ", \"rlimit\": " << options.rlimit
-      << ", \"rlimit_used\": " << layout.stats.rlimitUsed << ", \"checks\": " << layout.stats.checks
-      << ", \"seconds\": " << number << "},\n";
-  out << "  \"lower_bound_columns\": " << layout.stats.lowerBound << ",\n";
+  out << headerJson(cell, layout.columns, layout.stats, options);
   out << "  \"access_required\": " << options.access << ",\n";
 
   out << "  \"gates\": [\n";
@@ -469,15 +476,7 @@ std::string placeJson(const Subckt &cell, const Layout &layout, const PlaceOptio
 
 std::string bankJson(const Subckt &cell, const BankLayout &bank, const PlaceOptions &options) {
   std::ostringstream out;
-  char number[64];
-  std::snprintf(number, sizeof number, "%.2f", bank.columns * sitePitch / 1000.0);
-  out << "{\n  \"cell\": \"" << cell.name << "\",\n  \"generator\": \"gorvel_place\",\n";
-  out << "  \"columns\": " << bank.columns << ",\n  \"width_um\": " << number << ",\n  \"height_um\": 5.44,\n";
-  std::snprintf(number, sizeof number, "%.1f", bank.stats.seconds);
-  out << "  \"z3\": {\"random_seed\": " << options.seed << ", \"rlimit\": " << options.rlimit
-      << ", \"rlimit_used\": " << bank.stats.rlimitUsed << ", \"checks\": " << bank.stats.checks
-      << ", \"seconds\": " << number << "},\n";
-  out << "  \"lower_bound_columns\": " << bank.stats.lowerBound << ",\n";
+  out << headerJson(cell, bank.columns, bank.stats, options) << "  \"height_um\": 5.44,\n";
   out << "  \"bits\": " << bank.bits << ",\n  \"spines\": {";
   bool first = true;
   for (const auto &[net, track] : bank.spines) {

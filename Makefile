@@ -32,7 +32,7 @@ MAGS := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all tools layouts views pilot place_time access recount check test signoff pending clean
+.PHONY: all tools layouts views pilot place_time access recount tour check test signoff pending clean
 .DELETE_ON_ERROR:
 
 all: layouts
@@ -90,13 +90,18 @@ recount: layouts
 	$(COUNT_ACCESS) --work $(BUILD)/access/recount --check reports/access.csv --pending signoff/pending; \
 	status=$$?; echo "recount: $$(( $$(date +%s) - start )) s"; exit $$status
 
+# the tour block: every drawn row cell placed and routed beside the kit's cells
+tour: layouts
+	flow/tour/run.sh $(BUILD)/tour $(JOBS)
+
 # ctest hides the output of cases that pass, so their listed misses are printed here
 test: tools
 	cd $(CMAKE) && ctest --output-on-failure -j $(JOBS)
 	@log=$(CMAKE)/Testing/Temporary/LastTest.log; test -f $$log || { echo "no ctest log at $$log"; exit 1; }; \
 	grep -h "listed miss" $$log | grep -v " 0 listed misses" || true
 
-signoff: layouts
+# the routed check judges the tour block, so the tour runs first
+signoff: layouts tour
 	signoff run signoff/gorvel.toml
 
 pending:

@@ -11,9 +11,9 @@ Gorvel design review
 The Gorvel plan (Gorvel architecture) went through one design review before
 any design work, and findings DR1 to DR8 come from it (Design review of the
 plan). DR9, DR10 and DR11 came later from a reading of the plan and the
-specification, in which nothing was simulated. DR12 to DR15 come from the
+specification, in which nothing was simulated. DR12 to DR16 come from the
 review of the revised plan for gorvel_place (Design review of the plan,
-DR12 to DR15). Each finding keys one row of
+DR12 to DR16). Each finding keys one row of
 the table below, and the table is kept up to date as the steps in the order
 of work (Gorvel architecture, section 14) land. gorvel__dfxtp_1 and the
 banks gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1 are drawn so far, and they
@@ -45,8 +45,11 @@ The findings, their fixes and the tests that cover them are listed below.
        27.6 um apart, which keeps the stock tap count and a tap distance of
        13.8 um. The specification's cell width limit is 20 um. DR11 later
        sets the pitch from the bank width.
-     - Not built yet. Step 4 places the widest bank in the tour block, which
-       must pass check_placement clean.
+     - Built with DR11's pitch of 65 sites (29.90 um). Test tour_floorplan
+       places the taps of 16 rows in OpenROAD and requires them at one x in
+       every row, 29.90 um apart. ``make tour`` places mbdfxtp4_1
+       (19.78 um) and two mbdfxtp2_1 between such taps, and the routed
+       block passes signoff's routed check (drc in Magic and KLayout, lvs).
    * - DR2
      - Magic extracts an nFET narrower than 0.42 um as
        sky130_fd_pr__special_nfet_01v8, which netgen does not merge with
@@ -166,7 +169,9 @@ The findings, their fixes and the tests that cover them are listed below.
        between taps within the specification's 15 um tap-distance limit
        (about 29.9 um for 14.72 um banks). The study reports placement
        failures apart from routing failures.
-     - Not built yet (steps 4 and 9). Listed in signoff/pending.
+     - The tap pitch of 65 sites is built in flow/tapcell.tcl (step 4,
+       test tour_floorplan). The study's placement failures wait for step
+       9 and are listed in signoff/pending.
    * - DR12
      - A gate contact needs 0.595 um of channel and a column with its poly
        cut needs 1.075 um. With the first generator's row extents (nFET from
@@ -245,3 +250,16 @@ The findings, their fixes and the tests that cover them are listed below.
      - Placer cases reference_rlimit_under (one count under the report's,
        must fail as unknown) and reference_rlimit_at (the report's count,
        must place), and tiny_rlimit_unknown.
+   * - DR16
+     - With ``-additional_sites gorvel_dbl`` the floorplan lists the 5.44 um
+       rows ahead of the unithd rows. Global placement takes its site from
+       the first row and counts every 2.72 um tap as 5.44 um tall.
+     - medium
+     - flow/rows_unithd_first.tcl, the tour's POST_FLOORPLAN_TCL, makes the
+       rows again with unithd first and stops the run when the first row is
+       on another site.
+     - Test tour_floorplan runs the hook in OpenROAD and runs a patched
+       copy that leaves gorvel_dbl first, which must stop. ``make tour``
+       requires the floorplan log to show unithd as the first row. The
+       equal density targets of the kit and bank versions wait for the
+       study (step 9).

@@ -4,7 +4,7 @@ Gorvel is a library of multi-bit flip-flops for SKY130 and the study that ranks 
 
 ## 1. Status
 
-Three cells are drawn: the single-height reference flop gorvel__dfxtp_1 and the first two double-height banks, gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1. All three pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks, and their pin access is counted in OpenROAD beside the kit's flop (section 5). The other banks, the Liberty and Verilog views, the routed block and the study are not built yet. signoff/pending lists every open item with its reason, and `make check` prints it.
+Three cells are drawn: the single-height reference flop gorvel__dfxtp_1 and the first two double-height banks, gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1. All three pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks, and their pin access is counted in OpenROAD beside the kit's flop (section 5). The tour block places and routes all three among the kit's cells and passes signoff's routed check (section 6). The other banks, the Liberty and Verilog views and the study are not built yet. signoff/pending lists every open item with its reason, and `make check` prints it.
 
 The table below compares the drawn cells with the kit's flop. The Gorvel figures come from `make` at this commit (build/place/CELL.json and signoff's lvs area figure). Every drawn cell is wider than the specification's limit, and signoff/pending holds a width row for each, with its reason.
 
@@ -26,7 +26,7 @@ The tools needed are CMake, a C++17 compiler, the Boost Graph Library headers, P
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-`make views` copies the built .mag and LEF files into views/, whose committed copies signoff's rebuilt check holds equal to a fresh build. `make access` counts pin access again and rewrites reports/access.csv.
+`make tour` places and routes the tour block under build/tour/ (section 6), and `make signoff` runs it first. `make views` copies the built .mag and LEF files into views/, whose committed copies signoff's rebuilt check holds equal to a fresh build. `make access` counts pin access again and rewrites reports/access.csv.
 
 signoff/gorvel.limits.toml is the specification's part of the sign-off configuration (kind, kit and corners). It is an equal copy of the locked file, which signoff/gorvel.toml includes and nobody edits. signoff's lock check compares the two on every run.
 
@@ -91,3 +91,29 @@ A bank is placed on gorvel_dbl rows made with `-additional_sites` from views/lef
 On each D, OpenROAD rejects the predicted li1 point on track 3 and takes a point on D's own met1 that the predictor does not list. On CLK it rejects two of the four predicted points and finds one off the grid, so both counts are 3 against a prediction of 4. reports/access.csv gives the points in each note.
 
 The kit's counts alone in R0 (CLK 7, D 5, Q 3) are checked on every run as an outside reference. `make check` counts every pin of the central cells and of the kit's flop again on the LEF it has just built. It fails when a count differs from reports/access.csv, when an input pin under two points has no `access:CELL:PIN` row in signoff/pending, or when such a row stands for a pin that has two.
+
+## 6. The tour block
+
+The tour block uses every drawn row cell, so that signoff's routed check sees each one as drawn, placed and routed by OpenROAD among the kit's cells.
+
+- rtl/tour.v: a 4-bit bank (stage 1) takes din. Two 2-bit banks (stage 2) take each bit of stage 1 XORed with its neighbour. The reference flop (stage 3) takes the parity of stage 2. Every pin of every drawn cell is on a net.
+- flow/tour/config.mk runs OpenROAD-flow-scripts on sky130hd with:
+  - the site and the built LEF and GDS of the drawn cells, and ADDITIONAL_SITES = gorvel_dbl;
+  - a fixed core of 16 unithd rows, 60.26 um wide;
+  - flow/tapcell.tcl as TAPCELL_TCL and flow/rows_unithd_first.tcl as POST_FLOORPLAN_TCL;
+  - OR_SEED = 1 and a detailed-route limit of 64 iterations.
+- flow/tapcell.tcl puts a tap in every unithd row, with the taps of all rows in the same columns, 65 sites (29.90 um) apart from the core's left edge.
+- flow/rows_unithd_first.tcl makes the rows again with unithd first and stops the run if the first row is on another site (design-review finding DR16).
+- `make tour` runs the flow in build/tour/ through flow/tour/run.sh. It fails with the step and the reason where the flow stops. flow/tour/judge.sh then requires:
+  - every final output (odb, GDS, Verilog and DEF);
+  - the floorplan log line that shows unithd as the first row;
+  - a last detailed-route violation count of zero;
+  - the final design area.
+- Last, tests/tour/bench.sh runs tests/tour/tour_tb.v on the routed netlist, with the kit's Verilog models. The bench drives 200 cycles of din from $random with a fixed seed. From the fifth cycle on, it compares dout and parity with a behavioural copy of the three stages. ctest runs the same bench on rtl/tour.v, and on a copy with a planted bug, which must fail.
+
+On this machine, `make tour` at this commit routed the block with 0 detailed-route violations in 84 s to 114 s of flow time (8 cores). The block holds 19 logic cells: the four drawn cells, 7 XOR and XNOR gates, 3 clock buffers and 5 output buffers. With taps and fill, signoff counts 292 instances in the routed block. The design area is 464 um2, 18% of the core.
+
+The drawn cells have no Liberty yet, so flow/tour/stubs.v gives Yosys black boxes of them, the flow places and routes them from their LEF, and no timing data is made up for them. In both runs of the bench, tests/tour/cell_functions.v stands in for the cells' Verilog models. It gives their functions from cells/CELL.func, with no timing.
+
+Until the Liberty lands, the flow cannot time any path into or out of a drawn cell: din to stage 1, stage 1 through the XORs to stage 2, stage 2 to dout and to stage 3, and stage 3 to parity. So the setup, hold and slew repairs have nothing to work on there. Clock tree synthesis finds the four CLK pins as sinks (CTS-0010), with no Liberty to give their pin capacitance. This ends when the Liberty lands and ADDITIONAL_LIBS names it. signoff/pending holds both waits (tour:timing and tour:cell_models).
+

@@ -32,7 +32,7 @@ MAGS := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all tools layouts views pilot place_time access recount tour check test signoff pending clean
+.PHONY: all tools layouts views libviews pilot place_time access recount tour char verilog check test signoff pending clean
 .DELETE_ON_ERROR:
 
 all: layouts
@@ -90,6 +90,32 @@ recount: layouts
 	$(COUNT_ACCESS) --work $(BUILD)/access/recount --check reports/access.csv --pending signoff/pending; \
 	status=$$?; echo "recount: $$(( $$(date +%s) - start )) s"; exit $$status
 
+# characterisation: signoff's extracted netlists, one ngspice session per cell and corner,
+# the kit's flop at tt as the outside reference, then one library per corner
+CHAR := $(CMAKE)/gorvel_char
+# the [spice] options of signoff/gorvel.toml and signoff/kitref.toml, so that the
+# sessions simulate as signoff does
+SPICE_OPTIONS := rshunt=1e12
+LIBS := $(BUILD)/lib/gorvel__tt_025C_1v80.lib $(BUILD)/lib/gorvel__ss_100C_1v80.lib
+
+char: layouts
+	signoff extract signoff/gorvel.toml $(CELLS) $(KIT_FLOP) > $(BUILD)/extract.log
+	SPICE_OPTIONS="$(SPICE_OPTIONS)" scripts/char.sh $(CHAR) $(JOBS) $(BUILD) $(KIT_LEF) $(KIT_FLOP) $(CELLS)
+
+# Verilog models: bodies from the .func files, specify values from the tt library
+verilog: char
+	@mkdir -p $(BUILD)/verilog
+	for cell in $(CELLS); do \
+	  $(CMAKE)/gorvel_views --func cells/$$cell.func --lib $(BUILD)/lib/gorvel__tt_025C_1v80.lib \
+	    --out $(BUILD)/verilog/$$cell.v || exit 1; done
+
+# committed copies of the libraries and models
+libviews: verilog
+	@mkdir -p views/lib views/verilog
+	cp $(LIBS) views/lib/
+	cp $(CELLS:%=$(BUILD)/verilog/%.v) views/verilog/
+	cp $(BUILD)/char/times.csv reports/char_time.csv
+
 # the tour block: every drawn row cell placed and routed beside the kit's cells
 tour: layouts
 	flow/tour/run.sh $(BUILD)/tour $(JOBS)
@@ -100,9 +126,10 @@ test: tools
 	@log=$(CMAKE)/Testing/Temporary/LastTest.log; test -f $$log || { echo "no ctest log at $$log"; exit 1; }; \
 	grep -h "listed miss" $$log | grep -v " 0 listed misses" || true
 
-# the routed check judges the tour block, so the tour runs first
-signoff: layouts tour
+# the routed check judges the tour block and the model checks the libraries, so both come first
+signoff: layouts tour verilog
 	signoff run signoff/gorvel.toml
+	signoff run signoff/kitref.toml
 
 pending:
 	@echo "signoff/pending:"; sed -n '/^[^#]/p' signoff/pending

@@ -84,9 +84,12 @@ The findings, their fixes and the tests that cover them are listed below.
        points with alter and alterparam. All bits of a bank share one
        transient, and a constraint search takes its bracket from one
        multi-cycle transient before secant steps to 1 ps.
-     - Not built yet. Step 5 runs a timed pilot on the extracted
-       gorvel__mbdfxtp4_1 and records it in reports/char_time.csv. CI prints
-       the wall time of each stage now.
+     - Built. Each session loads the models once and changes its sources
+       with alter. reports/char_time.csv holds every session's simulations
+       and wall time from ``make char``: mbdfxtp4_1 ran 509 simulations at
+       tt and 512 at ss in about 920 s, and all seven sessions ended in
+       919 s on 8 cores. Unit test char_search covers the bracket and the
+       steps.
    * - DR5
      - A clock node draws C VDD\ :sup:`2` once per cycle, which is half of
        that per edge, and a data node at 100% activity draws a quarter per
@@ -127,9 +130,13 @@ The findings, their fixes and the tests that cover them are listed below.
      - signoff/gorvel.toml sets rshunt=1e12 in the [spice] options now. This
        gives every net a defined DC level and moves no figure by a
        measurable amount.
-     - Not built yet. Step 5 adds the bit 3 fault, which must fail the bit 3
-       capture row while the bits 0 to 2 rows pass. If it does not, the miss
-       is listed.
+     - The patch tests/faults/cut_bit3_clock.patch and its test are in.
+       Under the cut bit 3 fails, but bits 0 to 2 fail too, and the bit 3
+       row already fails without the cut, because the library's hold of D
+       falling for mbdfxtp4_1 is a few ps short. The test is a listed miss,
+       and the [[fault]] entry waits in signoff/pending. The rshunt option
+       raises every leakage state of the library's cells by 150 to 200 pW,
+       so gorvel_char and signoff/kitref.toml run with it too.
    * - DR9
      - The plan calls gorvel__mbdfxtp4c_1 only a clocked-inverter (C2MOS)
        bank, which can be built dynamic. With CLK stopped, a master or slave

@@ -6,7 +6,7 @@ export DESIGN_NAME     = tour
 export DESIGN_NICKNAME = tour
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES = $(GORVEL_ROOT)/rtl/tour.v $(GORVEL_ROOT)/flow/tour/stubs.v
+export VERILOG_FILES = $(GORVEL_ROOT)/rtl/tour.v
 export SDC_FILE      = $(GORVEL_ROOT)/flow/tour/tour.sdc
 
 # the drawn cells: the double-height site, their LEF and GDS as built
@@ -14,6 +14,7 @@ GORVEL_CELLS     = gorvel__dfxtp_1 gorvel__mbdfxtp2_1 gorvel__mbdfxtp4_1
 export ADDITIONAL_LEFS  = $(GORVEL_ROOT)/views/lef/gorvel_site.lef \
                           $(foreach cell,$(GORVEL_CELLS),$(GORVEL_ROOT)/build/lef/$(cell).lef)
 export ADDITIONAL_GDS   = $(foreach cell,$(GORVEL_CELLS),$(GORVEL_ROOT)/build/gds/$(cell).gds)
+export ADDITIONAL_LIBS  = $(GORVEL_ROOT)/views/lib/gorvel__tt_025C_1v80.lib
 export ADDITIONAL_SITES = gorvel_dbl
 
 # A core of 16 unithd rows, tall enough for the platform's met5 straps, and two tap gaps:

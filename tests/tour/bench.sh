@@ -25,8 +25,13 @@ case "${1:-}" in
     echo "usage: $0 rtl [TOUR.v] | netlist ROUTED.v" >&2; exit 2
     ;;
 esac
+models=()
+for cell in gorvel__dfxtp_1 gorvel__mbdfxtp2_1 gorvel__mbdfxtp4_1; do
+  [ -s "$root/views/verilog/$cell.v" ] || { echo "bench: no model views/verilog/$cell.v" >&2; exit 1; }
+  models+=("$root/views/verilog/$cell.v")
+done
 iverilog -g2012 -o "$work/tour_tb" -s tour_tb "${sources[@]}" \
-  "$root/tests/tour/cell_functions.v" "$root/tests/tour/tour_tb.v" > "$work/compile.log" 2>&1 ||
+  "${models[@]}" "$root/tests/tour/tour_tb.v" > "$work/compile.log" 2>&1 ||
   { cat "$work/compile.log"; echo "bench: iverilog could not build the $1 bench" >&2; exit 1; }
 vvp -n "$work/tour_tb" > "$work/run.log" 2>&1
 status=$?

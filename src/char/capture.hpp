@@ -1,0 +1,86 @@
+// ----------------------------------------------------------------------------
+// capture.hpp  per-bit capture bench at the Liberty setup and hold
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "common/func.hpp"
+#include "views/liberty_reader.hpp"
+#include "views/specify_points.hpp"
+
+namespace gorvel::capture {
+
+class CaptureError : public std::runtime_error {
+public:
+  using std::runtime_error::runtime_error;
+};
+
+// One bit's setup and hold entries; rise and fall are D's edges.
+struct BitLimits {
+  std::string d, q;
+  TablePoint setupRise, setupFall, holdRise, holdFall;
+};
+
+struct Limits {
+  std::string clock;
+  double clockSlew = 0;  // ns, the same in every entry
+  std::vector<BitLimits> bits;
+};
+
+// the slew of an entry on one axis: related_pin_transition (CLK) or constrained_pin_transition (D)
+double slewOf(const TablePoint &entry, const std::string &variable, const std::string &what);
+
+// the entries that the Verilog models take too: nearest constraintSlewNs on both slews
+Limits pickLimits(const Liberty &liberty, const CellFunction &function);
+
+// a pin's waveform: a start level and edges given by their 50% times (ns)
+struct Wave {
+  bool high = false;
+  std::vector<std::pair<double, double>> edges;  // 50% time, 20 to 80% slew
+
+  void edge(double time, double slew) { edges.push_back({time, slew}); }
+  bool levelAt(double time) const;
+  std::string pwl(double vdd, const std::string &pin) const;
+};
+
+// Q of one bit at one time, and the level it must hold there
+struct Sample {
+  std::string name;
+  size_t bit = 0;
+  std::string q;
+  bool high = false;
+  double time = 0;
+};
+
+struct Plan {
+  std::map<std::string, Wave> waves;  // CLK and every D
+  std::vector<Sample> samples;
+  double half = 0;                    // each CLK phase
+  double stop = 0;
+};
+
+// each level once with D at its setup and once with D at its hold, all bits in one run
+Plan planCapture(const Limits &limits);
+
+struct DeckSetup {
+  std::string cell, corner;
+  std::string header, netlist;
+  double vdd = 0;
+  double loadPf = 0.002;  // as gorvel_char's constraint searches
+};
+
+std::string deckText(const CellFunction &function, const std::vector<std::string> &ports, const Plan &plan,
+                     const DeckSetup &setup);
+
+// The measured value of every sample from ngspice's batch output. Anything unread, repeated
+// or missing, any error line, or no end marker throws.
+std::map<std::string, double> readOutput(const std::string &text, const std::vector<Sample> &samples);
+
+// per bit: 1 where every sample sits within 10% of its rail
+std::vector<int> judge(const Plan &plan, const std::map<std::string, double> &values, size_t bits, double vdd);
+
+}  // namespace gorvel::capture

@@ -1,0 +1,125 @@
+// ----------------------------------------------------------------------------
+// main.cpp  gorvel_char: one session per cell and corner, or one library
+// ----------------------------------------------------------------------------
+#include <chrono>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "char/characterise.hpp"
+#include "char/liberty_writer.hpp"
+#include "char/results_json.hpp"
+#include "common/func.hpp"
+
+namespace {
+
+int usage() {
+  std::cerr << "usage: gorvel_char session --func FILE --netlist FILE --lef FILE --corner NAME --process P --vdd V --temp T\n"
+               "                          --work DIR --json OUT.json [--limit N] [--options \"NAME=VALUE ...\"]\n"
+               "       gorvel_char library --lib OUT.lib --json CELL.json ...\n";
+  return 2;
+}
+
+bool number(const std::string &text, double &value) {
+  char *end = nullptr;
+  value = std::strtod(text.c_str(), &end);
+  return !text.empty() && *end == '\0';
+}
+
+// the cell's area from its LEF: SIZE W BY H of its macro
+double lefArea(const std::string &path, const std::string &cell) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot open " + path);
+  std::string line;
+  bool inside = false;
+  while (std::getline(in, line)) {
+    std::istringstream words(line);
+    std::string keyword;
+    words >> keyword;
+    if (keyword == "MACRO") {
+      std::string name;
+      words >> name;
+      inside = name == cell;
+    } else if (inside && keyword == "SIZE") {
+      double width = 0, height = 0;
+      std::string by;
+      words >> width >> by >> height;
+      if (by != "BY" || !(width > 0) || !(height > 0)) throw std::runtime_error(path + ": cannot read '" + line + "'");
+      return width * height;
+    }
+  }
+  throw std::runtime_error(path + " gives no SIZE for " + cell);
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  if (argc < 2) return usage();
+  std::string mode = argv[1];
+  std::vector<std::string> jsons;
+  std::string funcPath, netlist, lef, work, jsonOut, libOut;
+  gorvel::chr::CharOptions options;
+  for (int i = 2; i < argc; ++i) {
+    std::string flag = argv[i];
+    if (i + 1 >= argc) return usage();
+    std::string value = argv[++i];
+    double parsed = 0;
+    if (flag == "--func") funcPath = value;
+    else if (flag == "--netlist") netlist = value;
+    else if (flag == "--lef") lef = value;
+    else if (flag == "--work") work = value;
+    else if (flag == "--corner") options.corner.name = value;
+    else if (flag == "--process") options.corner.process = value;
+    else if (flag == "--vdd" && number(value, parsed)) options.corner.vdd = parsed;
+    else if (flag == "--temp" && number(value, parsed)) options.corner.temp = parsed;
+    else if (flag == "--limit" && number(value, parsed) && parsed >= 1) options.simulationLimit = static_cast<unsigned long>(parsed);
+    else if (flag == "--json") jsons.push_back(value);
+    else if (flag == "--options") options.spiceOptions = value;
+    else if (flag == "--lib") libOut = value;
+    else return usage();
+  }
+
+  try {
+    if (mode == "session") {
+      if (funcPath.empty() || netlist.empty() || lef.empty() || work.empty() || jsons.size() != 1 || options.corner.name.empty() ||
+          options.corner.process.empty() || !(options.corner.vdd > 0))
+        return usage();
+      const char *pdk = std::getenv("PDK_ROOT");
+      if (!pdk || !*pdk) throw std::runtime_error("PDK_ROOT is not set");
+      options.pdkRoot = pdk;
+      auto started = std::chrono::steady_clock::now();
+      auto function = gorvel::readFunc(funcPath);
+      options.netlist = netlist;
+      options.folder = work;
+      options.area = lefArea(lef, function.cell);
+      auto result = gorvel::chr::characterise(function, options);
+      gorvel::chr::writeCellResult(jsons.front(), result);
+      double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+      char text[64];
+      std::snprintf(text, sizeof text, "%.0f", seconds);
+      std::cout << "gorvel_char: " << function.cell << " at " << options.corner.name << ", " << result.simulations
+                << " simulations in " << text << " s\n";
+      return 0;
+    }
+    if (mode == "library") {
+      if (libOut.empty() || jsons.empty()) return usage();
+      std::vector<gorvel::chr::CellResult> cells;
+      std::vector<std::string> sources;
+      for (const auto &path : jsons) {
+        cells.push_back(gorvel::chr::readCellResult(path));
+        sources.push_back(path);
+      }
+      gorvel::chr::writeFileAtomically(libOut, gorvel::chr::libertyText(cells, sources));
+      std::cout << "gorvel_char: " << cells.size() << " cells in " << libOut << "\n";
+      return 0;
+    }
+    return usage();
+  } catch (const std::exception &error) {
+    std::cerr << "gorvel_char: " << error.what() << "\n";
+    return 1;
+  }
+}

@@ -4,7 +4,7 @@ Gorvel is a library of multi-bit flip-flops for SKY130 and the study that ranks 
 
 ## 1. Status
 
-Three cells are drawn: the single-height reference flop gorvel__dfxtp_1 and the first two double-height banks, gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1. All three pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks, and their pin access is counted in OpenROAD beside the kit's flop (section 5). The tour block places and routes all three among the kit's cells and passes signoff's routed check (section 6). The other banks, the Liberty and Verilog views and the study are not built yet. signoff/pending lists every open item with its reason, and `make check` prints it.
+Three cells are drawn: the single-height reference flop gorvel__dfxtp_1 and the first two double-height banks, gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1. All three pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks, and their pin access is counted in OpenROAD beside the kit's flop (section 5). The tour block places and routes all three among the kit's cells and passes signoff's routed check (section 6). gorvel_char characterises them at tt_025C_1v80 and ss_100C_1v80, and their Liberty and Verilog views pass signoff's logic, liberty and arcs checks at both corners (section 7). The other banks, the datasheets and the study are not built yet. signoff/pending lists every open item with its reason, and `make check` prints it.
 
 The table below compares the drawn cells with the kit's flop. The Gorvel figures come from `make` at this commit (build/place/CELL.json and signoff's lvs area figure). Every drawn cell is wider than the specification's limit, and signoff/pending holds a width row for each, with its reason.
 
@@ -26,7 +26,7 @@ The tools needed are CMake, a C++17 compiler, the Boost Graph Library headers, P
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-`make tour` places and routes the tour block under build/tour/ (section 6), and `make signoff` runs it first. `make views` copies the built .mag and LEF files into views/, whose committed copies signoff's rebuilt check holds equal to a fresh build. `make access` counts pin access again and rewrites reports/access.csv.
+`make tour` places and routes the tour block under build/tour/ (section 6). `make char` characterises every cell and writes the libraries under build/lib/, and `make verilog` writes the models under build/verilog/ (section 7). `make signoff` runs all three first. `make views` copies the built .mag and LEF files into views/, and `make libviews` the libraries and models, whose committed copies signoff's rebuilt check holds equal to a fresh build. `make access` counts pin access again and rewrites reports/access.csv.
 
 signoff/gorvel.limits.toml is the specification's part of the sign-off configuration (kind, kit and corners). It is an equal copy of the locked file, which signoff/gorvel.toml includes and nobody edits. signoff's lock check compares the two on every run.
 
@@ -109,11 +109,49 @@ The tour block uses every drawn row cell, so that signoff's routed check sees ea
   - the floorplan log line that shows unithd as the first row;
   - a last detailed-route violation count of zero;
   - the final design area.
-- Last, tests/tour/bench.sh runs tests/tour/tour_tb.v on the routed netlist, with the kit's Verilog models. The bench drives 200 cycles of din from $random with a fixed seed. From the fifth cycle on, it compares dout and parity with a behavioural copy of the three stages. ctest runs the same bench on rtl/tour.v, and on a copy with a planted bug, which must fail.
+- Last, tests/tour/bench.sh runs tests/tour/tour_tb.v on the routed netlist, with the kit's Verilog models and the drawn cells' models from views/verilog/. The bench drives 200 cycles of din from $random with a fixed seed. From the fifth cycle on, it compares dout and parity with a behavioural copy of the three stages. ctest runs the same bench on rtl/tour.v, and on a copy with a planted bug, which must fail.
 
-On this machine, `make tour` at this commit routed the block with 0 detailed-route violations in 84 s to 114 s of flow time (8 cores). The block holds 19 logic cells: the four drawn cells, 7 XOR and XNOR gates, 3 clock buffers and 5 output buffers. With taps and fill, signoff counts 292 instances in the routed block. The design area is 464 um2, 18% of the core.
+On this machine, `make tour` at this commit routed the block with 0 detailed-route violations in 98 s of flow time (8 cores). The block holds 24 logic cells: the four drawn cells, 7 XOR and XNOR gates, 4 clock buffers and 9 delay buffers (clkdlybuf4s50_1) that the flow puts on the ports and paths. The design area is 508 um2, 19% of the core.
 
-The drawn cells have no Liberty yet, so flow/tour/stubs.v gives Yosys black boxes of them, the flow places and routes them from their LEF, and no timing data is made up for them. In both runs of the bench, tests/tour/cell_functions.v stands in for the cells' Verilog models. It gives their functions from cells/CELL.func, with no timing.
+The flow reads the drawn cells' tt library (views/lib/gorvel__tt_025C_1v80.lib) through ADDITIONAL_LIBS, so synthesis keeps them as instantiated and the flow times every path through them at tt.
 
-Until the Liberty lands, the flow cannot time any path into or out of a drawn cell: din to stage 1, stage 1 through the XORs to stage 2, stage 2 to dout and to stage 3, and stage 3 to parity. So the setup, hold and slew repairs have nothing to work on there. Clock tree synthesis finds the four CLK pins as sinks (CTS-0010), with no Liberty to give their pin capacitance. This ends when the Liberty lands and ADDITIONAL_LIBS names it. signoff/pending holds both waits (tour:timing and tour:cell_models).
+## 7. Characterisation
+
+gorvel_char characterises the netlist that `signoff extract` writes for each cell (build/extracted/CELL.spice), with the kit's combined models, at the two corners of the specification: tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v80 (ss, 1.80 V, 100 C). `make char` runs one session for each cell and corner, and one for the kit's sky130_fd_sc_hd__dfxtp_1 at tt, all at once (scripts/char.sh). Each session is one ngspice process with one thread, driven through its pipe from build/char/CORNER/CELL/. The models load once. Each simulation then changes the input waveforms and loads with `alter` and runs a transient. All bits of a bank are driven in the same transient, each with its own data source, and each bit gets its own tables.
+
+Thresholds are the kit's: delays at 50%, slews from 20% to 80%, and a straight ramp driver whose 0 to 100% time is the slew over 0.6. The grids are given below.
+
+| Table | Index | Points |
+|---|---|---|
+| CLK to Q delay and slew, Q internal energy | CLK slew (ns) x Q load (pF) | 0.01, 0.05, 0.2, 0.6, 1.5 x 0.0005, 0.002, 0.008, 0.03, 0.16 |
+| Setup and hold | D slew x CLK slew (ns) | 0.01, 0.5, 1.5 on each |
+| Minimum CLK pulse, high and low | CLK slew (ns) | 0.01, 0.5, 1.5 |
+| CLK and D internal energy | slew (ns) | the delay table's slews |
+
+The measurements are made as follows.
+
+- Clock to Q: each Q takes 0, then 1, then 0 on three rising edges of CLK. The D edges fall in the middle of the low phases, with a 0.05 ns slew.
+- Setup and hold: a constraint is the D offset at which the CLK-to-Q delay has grown by 10% over its value with D far from the edge. Q must also end at the new level.
+  - Each search takes its bracket from one transient of six trials, with offsets spread from a sure pass to a sure failure.
+  - Secant steps then narrow the bracket. A step that does not halve it is followed by a halving step, until the bracket is 1 ps wide.
+  - The passing end is reported. The search steps are counted (24 at most), and a search that cannot bracket fails the cell.
+  - Searches run with a 25 ps largest time step, and the tables with 10 ps.
+- Pulse widths: the same search on CLK's high or low phase, storing 1 and storing 0. The wider of the two is reported, and all bits share one clock.
+- Pin capacitance: the charge that the pin's source delivers over its edge, over the swing, at 0.05 ns.
+- Internal energy, from the VPWR supply:
+  - CLK: a clock edge that changes no output.
+  - D: an edge while CLK is high.
+  - Q: the extra energy of a clock edge that switches Q, with the load's C VDD2 taken out on a rising Q, shared out over the bits.
+- Leakage: a DC operating point for each level of CLK and of the D pins (all D pins at one level), with the power taken from every source, the inputs included. A transient is no use here, because junction charge still flows at some nA after microseconds, far above the leakage.
+  - Where every Q settles at a rail, that state is reported, and its `when` condition names the Q levels found.
+  - A holding latch can settle on its metastable point instead. Every Q is then held to each rail in turn through 1 ohm, and each rail that the latch holds by itself is reported. Such a hold carries only the node's leakage, some pA. A hold that fights the latch carries tens of uA, so any hold over 100 nA does not count.
+  - An input level that leaves no state fails the cell.
+
+A failed ngspice command, a measure that does not parse, or an unswitched output where one is required fails the cell with its name and the reason. No table point is interpolated or left at zero.
+
+`gorvel_char library` writes one Liberty file for each corner: views/lib/gorvel__tt_025C_1v80.lib and views/lib/gorvel__ss_100C_1v80.lib. They use the kit's units and its constraint template order (related pin first). A bank has one ff group for each bit. gorvel_views writes views/verilog/CELL.v from cells/CELL.func. The specify block holds the tt table entries nearest a 0.05 ns slew and a 0.005 pF load. `make libviews` copies the built libraries and models into views/, and signoff's rebuilt check holds them equal to a fresh build.
+
+The kit's dfxtp_1 goes through the same session at tt on its extracted layout. Its library is build/lib/kitref__tt_025C_1v80.lib, and signoff/kitref.toml holds it to the kit's own tables through signoff's reference check. That run is the characteriser's test against an outside source.
+
+A capture bench, gorvel_capture, runs under signoff as a [[bench]] command for each bank at each corner. It reads the corner's library, drives each bit with D arriving at its setup before a rising CLK edge and, apart, leaving at its hold after one, for both data levels, and prints `bitK = 1` where the bit stores both levels at both limits. signoff/gorvel.toml holds one [[spec]] row a bit. Two planted faults guard the models: D0 and D3 exchanged in mbdfxtp4_1's schematic must fail logic, and bit 3's inverted clock cut in the layout (tests/faults/cut_bit3_clock.patch) must fail only the bit 3 row. signoff/pending says which of these do not hold yet, and why.
 

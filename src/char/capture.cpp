@@ -12,16 +12,10 @@
 
 namespace gorvel::capture {
 
+using chr::ramp;
+using chr::seconds;
+
 namespace {
-
-// full swing of a ramp whose 20 to 80% time is `slew`, as gorvel_char drives it
-double ramp(double slew) { return slew / 0.6; }
-
-std::string seconds(double ns) {
-  char text[40];
-  std::snprintf(text, sizeof text, "%.9e", ns * 1e-9);
-  return text;
-}
 
 std::string lower(std::string text) {
   for (auto &c : text) c = char(std::tolower(static_cast<unsigned char>(c)));
@@ -92,28 +86,12 @@ Limits pickLimits(const Liberty &liberty, const CellFunction &function) {
   return limits;
 }
 
-bool Wave::levelAt(double time) const {
-  bool level = high;
-  for (const auto &edge : edges)
-    if (edge.first <= time) level = !level;
-  return level;
-}
-
-std::string Wave::pwl(double vdd, const std::string &pin) const {
-  std::ostringstream out;
-  bool level = high;
-  double last = 0;
-  out << "PWL(0 " << (level ? vdd : 0.0);
-  for (const auto &[time, slew] : edges) {
-    double start = time - ramp(slew) / 2, end = time + ramp(slew) / 2;
-    if (start <= last) throw CaptureError("edges of " + pin + " overlap at " + std::to_string(time) + " ns");
-    out << " " << seconds(start) << " " << (level ? vdd : 0.0);
-    level = !level;
-    out << " " << seconds(end) << " " << (level ? vdd : 0.0);
-    last = end;
+std::string pwl(const Wave &wave, double vdd, const std::string &pin) {
+  try {
+    return "PWL(" + wave.points(vdd, pin) + ")";
+  } catch (const std::invalid_argument &error) {
+    throw CaptureError(error.what());
   }
-  out << ")";
-  return out.str();
 }
 
 Plan planCapture(const Limits &limits) {
@@ -204,7 +182,7 @@ std::string deckText(const CellFunction &function, const std::vector<std::string
     } else if (pin.kind == "input") {
       auto wave = plan.waves.find(pin.name);
       if (wave == plan.waves.end()) throw CaptureError(function.cell + ": no waveform for " + pin.name);
-      out << "vpin_" << lower(pin.name) << " " << pin.name << " 0 " << wave->second.pwl(setup.vdd, pin.name) << "\n";
+      out << "vpin_" << lower(pin.name) << " " << pin.name << " 0 " << pwl(wave->second, setup.vdd, pin.name) << "\n";
     } else {
       out << "cload_" << lower(pin.name) << " " << pin.name << " 0 " << setup.loadPf * 1e-12 << "\n";
     }

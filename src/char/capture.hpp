@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "char/waveform.hpp"
 #include "common/func.hpp"
 #include "views/liberty_reader.hpp"
 #include "views/specify_points.hpp"
@@ -37,15 +38,10 @@ double slewOf(const TablePoint &entry, const std::string &variable, const std::s
 // the entries that the Verilog models take too: nearest constraintSlewNs on both slews
 Limits pickLimits(const Liberty &liberty, const CellFunction &function);
 
-// a pin's waveform: a start level and edges given by their 50% times (ns)
-struct Wave {
-  bool high = false;
-  std::vector<std::pair<double, double>> edges;  // 50% time, 20 to 80% slew
+using chr::Wave;
 
-  void edge(double time, double slew) { edges.push_back({time, slew}); }
-  bool levelAt(double time) const;
-  std::string pwl(double vdd, const std::string &pin) const;
-};
+// a source's PWL(...) value; overlapping edges are a CaptureError
+std::string pwl(const Wave &wave, double vdd, const std::string &pin);
 
 // Q of one bit at one time, and the level it must hold there
 struct Sample {

@@ -15,6 +15,7 @@
 #include <stdexcept>
 
 #include "char/session.hpp"
+#include "char/waveform.hpp"
 
 namespace gorvel::chr {
 
@@ -65,45 +66,6 @@ std::string lower(std::string text) {
   for (auto &c : text) c = char(std::tolower(static_cast<unsigned char>(c)));
   return text;
 }
-
-std::string seconds(double ns) {
-  char text[40];
-  std::snprintf(text, sizeof text, "%.9e", ns * 1e-9);
-  return text;
-}
-
-// full swing of a ramp whose 20 to 80% time is `slew`
-double ramp(double slew) { return slew / 0.6; }
-
-// a pin's waveform: a start level and edges given by their 50% times
-struct Wave {
-  bool high = false;
-  std::vector<std::pair<double, double>> edges;  // 50% time, slew (ns)
-
-  void edge(double time, double slew) { edges.push_back({time, slew}); }
-  std::string pwl(double vdd, const std::string &pin) const {
-    std::ostringstream out;
-    bool level = high;
-    double last = 0;
-    out << "[ 0 " << (level ? vdd : 0.0);
-    for (const auto &[time, slew] : edges) {
-      double start = time - ramp(slew) / 2, end = time + ramp(slew) / 2;
-      if (start <= last) throw std::logic_error("edges of " + pin + " overlap at " + std::to_string(time) + " ns");
-      out << " " << seconds(start) << " " << (level ? vdd : 0.0);
-      level = !level;
-      out << " " << seconds(end) << " " << (level ? vdd : 0.0);
-      last = end;
-    }
-    out << " ]";
-    return out.str();
-  }
-  bool levelAt(double time) const {
-    bool level = high;
-    for (const auto &edge : edges)
-      if (edge.first <= time) level = !level;
-    return level;
-  }
-};
 
 struct BitPins {
   std::string d, q, state;
@@ -159,7 +121,7 @@ private:
   double vdd_;
   std::string clock_, power_;
   std::vector<BitPins> bits_;
-  std::vector<double> clockEnergyRise_, clockEnergyFall_;  // per slew, no output change
+  std::vector<double> clockEnergyRise_;  // per slew, no output change
   std::unique_ptr<Session> session_;
 };
 
@@ -203,7 +165,7 @@ std::map<std::string, double> Bench::transient(double stop, const std::map<std::
     if (pin.kind == "input") {
       auto found = waves.find(pin.name);
       if (found == waves.end()) throw std::logic_error("no waveform for " + pin.name);
-      commands.push_back("alter @" + source(pin.name) + "[pwl] = " + found->second.pwl(vdd_, pin.name));
+      commands.push_back("alter @" + source(pin.name) + "[pwl] = [ " + found->second.points(vdd_, pin.name) + " ]");
     } else if (pin.kind == "output") {
       char text[64];
       std::snprintf(text, sizeof text, "alter cload_%s %.6e", lower(pin.name).c_str(), load * 1e-12);
@@ -352,7 +314,6 @@ void Bench::inputPins(CellResult &result) {
 
     auto energy = [&](const std::string &name) { return -values.at(name) * vdd_ * 1e12; };
     clockEnergyRise_.push_back(energy("eckr"));
-    clockEnergyFall_.push_back(energy("eckf"));
     clock.riseEnergy.push_back(energy("eckr"));
     clock.fallEnergy.push_back(energy("eckf"));
     double bits = double(bits_.size());
@@ -579,7 +540,7 @@ std::vector<double> Bench::search(const TrialPlan &plan, double low, double high
       // a search judges a 10% pushout, so it takes coarser steps than the tables
       auto values = transient(stop, waves, load, measures, {}, optional, "25p");
       return plan_trials.read(values, offsets.size(), bits, vdd_);
-    } catch (const std::logic_error &error) {
+    } catch (const std::invalid_argument &error) {
       throw std::logic_error(function_.cell + ": " + what + ": " + error.what());
     }
   };

@@ -142,12 +142,12 @@ void largeLimits() {
   limits.bits[1].holdRise.value = -0.9;
   limits.bits[1].setupFall.value = -0.8;
   auto made = planCapture(limits);
-  for (const auto &[pin, wave] : made.waves) CHECK(!wave.pwl(1.8, pin).empty());
+  for (const auto &[pin, wave] : made.waves) CHECK(!pwl(wave, 1.8, pin).empty());
 
   Wave crossed;
   crossed.edge(1.0, 0.1);
   crossed.edge(1.1, 0.1);
-  CHECK_REFUSED(crossed.pwl(1.8, "D0"), "edges of D0 overlap");
+  CHECK_REFUSED(pwl(crossed, 1.8, "D0"), "edges of D0 overlap");
 }
 
 // one CLK serves all bits, so entries at two CLK slews are refused

@@ -4,7 +4,7 @@ Gorvel is a library of multi-bit flip-flops for SKY130 and the study that ranks 
 
 ## 1. Status
 
-Three cells are drawn: the single-height reference flop gorvel__dfxtp_1 and the first two double-height banks, gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1. All three pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks, and their pin access is counted in OpenROAD beside the kit's flop (section 5). The tour block places and routes all three among the kit's cells and passes signoff's routed check (section 6). gorvel_char characterises them at tt_025C_1v80 and ss_100C_1v80, and their Liberty and Verilog views pass signoff's logic, liberty and arcs checks at both corners (section 7). The other banks, the datasheets and the study are not built yet. signoff/pending lists every open item with its reason, and `make check` prints it.
+Three cells are drawn: the single-height reference flop gorvel__dfxtp_1 and the first two double-height banks, gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1. All three pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks, and their pin access is counted in OpenROAD beside the kit's flop (section 5). The tour block places and routes all three among the kit's cells and passes signoff's routed check (section 6). gorvel_char characterises them at tt_025C_1v80 and ss_100C_1v80. Their Liberty and Verilog views pass signoff's logic and liberty checks at both corners, and its arcs check except for eight hold items of gorvel__mbdfxtp4_1 (section 7). The other banks, the datasheets and the study are not built yet. signoff/pending lists every open item with its reason, and `make check` prints it.
 
 The table below compares the drawn cells with the kit's flop. The Gorvel figures come from `make` at this commit (build/place/CELL.json and signoff's lvs area figure). Every drawn cell is wider than the specification's limit, and signoff/pending holds a width row for each, with its reason.
 
@@ -20,9 +20,10 @@ The table below compares the drawn cells with the kit's flop. The Gorvel figures
 Two commands do everything on a fresh machine:
 
     make          # z3 venv, gorvel_place, and every cell's .mag, GDS and LEF under build/
-    make check    # unit tests (ctest), the pending list, the access recount, then signoff run signoff/gorvel.toml
+    make check    # unit tests (ctest), the pending list, the access recount, the tour block,
+                  # characterisation, then signoff run on signoff/gorvel.toml and signoff/kitref.toml
 
-The tools needed are CMake, a C++17 compiler, the Boost Graph Library headers, Python 3.11 (for a venv that holds the pinned z3-solver wheel, whose z3++.h and libz3.so the build links), Magic with the sky130A PDK under $PDK_ROOT, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (its sky130hd platform), tclsh with tcllib, and `signoff`. .ci/run installs the Debian packages and runs `make check`.
+The tools needed are CMake, a C++17 compiler, the Boost Graph Library headers, Python 3.11 (for a venv that holds the pinned z3-solver wheel, whose z3++.h and libz3.so the build links), Magic with the sky130A PDK under $PDK_ROOT, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (its sky130hd platform), ngspice, Icarus Verilog, Yosys and OpenSTA, tclsh with tcllib, and `signoff`. .ci/run installs the Debian packages and runs `make check`.
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 

@@ -19,7 +19,7 @@ PLACE  := $(CMAKE)/gorvel_place
 
 # z3's budget for one cell, the count that 30 s buys on one core (make pilot),
 # and three access points on every input, the library's aim
-PLACE_RLIMIT := 228600000
+PLACE_RLIMIT := 311000000
 PLACE_ACCESS := 3
 # a bank's bit slice takes its clocks as inputs, which a bank drives on met1, so two will do
 PILOTS := cells/gorvel__dfxtp_1.cdl:gorvel__dfxtp_1:$(PLACE_ACCESS) tests/cases/pilot/bit_slice.cdl:bit_slice:2

@@ -22,13 +22,15 @@ XN_MFB_0 mf_0 m2_0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP_MFB_0 mf_0 m2_0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN_MFTG_0 mf_0 clkp m1_0 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XP_MFTG_0 mf_0 clkn m1_0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* bit 0 slave: open while CLK is high, held through Q while CLK is low
+* bit 0 slave: open while CLK is high, held by clocked feedback while CLK is low
 XN_STG_0 m2_0 clkp s1_0 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XP_STG_0 m2_0 clkn s1_0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN_SINV_0 s2_0 s1_0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP_SINV_0 s2_0 s1_0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XN_SFTG_0 Q0 clkn s1_0 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XP_SFTG_0 Q0 clkp s1_0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN_SFB_0 sf_0 s2_0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP_SFB_0 sf_0 s2_0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN_SFTG_0 sf_0 clkn s1_0 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XP_SFTG_0 sf_0 clkp s1_0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * bit 0 output, at the kit's output widths
 XN_Q_0 Q0 s2_0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XP_Q_0 Q0 s2_0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
@@ -45,13 +47,15 @@ XN_MFB_1 mf_1 m2_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP_MFB_1 mf_1 m2_1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN_MFTG_1 mf_1 clkp m1_1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XP_MFTG_1 mf_1 clkn m1_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* bit 1 slave: open while CLK is high, held through Q while CLK is low
+* bit 1 slave: open while CLK is high, held by clocked feedback while CLK is low
 XN_STG_1 m2_1 clkp s1_1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XP_STG_1 m2_1 clkn s1_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN_SINV_1 s2_1 s1_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP_SINV_1 s2_1 s1_1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XN_SFTG_1 Q1 clkn s1_1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XP_SFTG_1 Q1 clkp s1_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN_SFB_1 sf_1 s2_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP_SFB_1 sf_1 s2_1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN_SFTG_1 sf_1 clkn s1_1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XP_SFTG_1 sf_1 clkp s1_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * bit 1 output, at the kit's output widths
 XN_Q_1 Q1 s2_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XP_Q_1 Q1 s2_1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
@@ -68,13 +72,15 @@ XN_MFB_2 mf_2 m2_2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP_MFB_2 mf_2 m2_2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN_MFTG_2 mf_2 clkp m1_2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XP_MFTG_2 mf_2 clkn m1_2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* bit 2 slave: open while CLK is high, held through Q while CLK is low
+* bit 2 slave: open while CLK is high, held by clocked feedback while CLK is low
 XN_STG_2 m2_2 clkp s1_2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XP_STG_2 m2_2 clkn s1_2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN_SINV_2 s2_2 s1_2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP_SINV_2 s2_2 s1_2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XN_SFTG_2 Q2 clkn s1_2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XP_SFTG_2 Q2 clkp s1_2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN_SFB_2 sf_2 s2_2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP_SFB_2 sf_2 s2_2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN_SFTG_2 sf_2 clkn s1_2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XP_SFTG_2 sf_2 clkp s1_2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * bit 2 output, at the kit's output widths
 XN_Q_2 Q2 s2_2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XP_Q_2 Q2 s2_2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
@@ -91,13 +97,15 @@ XN_MFB_3 mf_3 m2_3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP_MFB_3 mf_3 m2_3 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN_MFTG_3 mf_3 clkp m1_3 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XP_MFTG_3 mf_3 clkn m1_3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* bit 3 slave: open while CLK is high, held through Q while CLK is low
+* bit 3 slave: open while CLK is high, held by clocked feedback while CLK is low
 XN_STG_3 m2_3 clkp s1_3 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XP_STG_3 m2_3 clkn s1_3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN_SINV_3 s2_3 s1_3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP_SINV_3 s2_3 s1_3 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XN_SFTG_3 Q3 clkn s1_3 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XP_SFTG_3 Q3 clkp s1_3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN_SFB_3 sf_3 s2_3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP_SFB_3 sf_3 s2_3 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN_SFTG_3 sf_3 clkn s1_3 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XP_SFTG_3 sf_3 clkp s1_3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * bit 3 output, at the kit's output widths
 XN_Q_3 Q3 s2_3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XP_Q_3 Q3 s2_3 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15

@@ -13,12 +13,12 @@ any design work, and findings DR1 to DR8 come from it (Design review of the
 plan). DR9, DR10 and DR11 came later from a reading of the plan and the
 specification, in which nothing was simulated. DR12 to DR16 come from the
 review of the revised plan for gorvel_place (Design review of the plan,
-DR12 to DR16). Each finding keys one row of
-the table below, and the table is kept up to date as the steps in the order
-of work (Gorvel architecture, section 14) land. gorvel__dfxtp_1 and the
-banks gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1 are drawn so far, and they
-pass signoff's drc, abutment, lvs, pex, lef and original checks. Nothing has
-been simulated yet.
+DR12 to DR16). DR23 comes from a probe at the third review (Design review of
+the plan, DR23). Each finding keys one row of the table below, and the table
+is kept up to date as the steps in the order of work (Gorvel architecture,
+section 14) land. gorvel__dfxtp_1 and the banks gorvel__mbdfxtp2_1 and
+gorvel__mbdfxtp4_1 are drawn, pass signoff's drawn checks, and are
+characterised by gorvel_char at both corners.
 
 --------------
 1. Findings
@@ -48,7 +48,7 @@ The findings, their fixes and the tests that cover them are listed below.
      - Built with DR11's pitch of 65 sites (29.90 um). Test tour_floorplan
        places the taps of 16 rows in OpenROAD and requires them at one x in
        every row, 29.90 um apart. ``make tour`` places mbdfxtp4_1
-       (19.78 um) and two mbdfxtp2_1 between such taps, and the routed
+       (21.62 um) and two mbdfxtp2_1 between such taps, and the routed
        block passes signoff's routed check (drc in Magic and KLayout, lvs).
    * - DR2
      - Magic extracts an nFET narrower than 0.42 um as
@@ -230,11 +230,11 @@ The findings, their fixes and the tests that cover them are listed below.
        minimum distances (0.21 um gate to contact, 0.475 um across a width
        step, 0.56 um between chains), pins and crossings on site-column
        centres. The width search starts at a counting lower bound per row
-       in these distances (13 sites for the reference). The reference is
-       drawn in 19 sites, and signoff/pending holds the width.
+       in these distances (14 sites for the reference). The reference is
+       drawn in 21 sites, and signoff/pending holds the width.
      - Unit test lower_bound: hand counts, a case at a column boundary and
        one a width step past it, rows given in both orders, and the
-       reference's rows (bound 13). Placer case reference_16_sites (the
+       reference's rows (bound 14). Placer case reference_16_sites (the
        reference held to 16 sites) is a listed miss.
    * - DR15
      - The first generator took 51 to 70 s on the reference in 46 checks,
@@ -246,14 +246,14 @@ The findings, their fixes and the tests that cover them are listed below.
        pilot runs. A cell over it stops the build as unknown. ``make
        place_time`` writes each cell's time and count to
        reports/place_time.csv. The solve is not staged by blocking clauses.
-       Each width is tried first without the routing groups, and the full
-       model then starts from that placement. The bit slice, which has
-       three input pins, took 26 to 35 s in the pilots, once over the
-       budget that its own cells will be held to. In the banks the bit
-       slice's spines stand on fixed tracks (2 and 5), and each bank
-       places its bit slice and clock slice in 222.8 million counts of
-       the 228.6 million budget. With the tracks left to z3 the same bank
-       took 469.4 million.
+       Each width is tried first without the met1 groups, and from the
+       first width that places so, only the full model. Each check runs in
+       a solver of its own with its groups asserted as facts, and the pilot
+       was run again for that: the slowest of three runs bought 311.0
+       million counts in 30 s, which is the budget. The reference places
+       in 158.6 million counts (12.7 to 15.3 s) and each bank in 248.7
+       million (19.2 and 20.5 s in one build). In the banks the bit slice's
+       spines stand on fixed tracks (2 and 5).
      - Placer cases reference_rlimit_under (one count under the report's,
        must fail as unknown) and reference_rlimit_at (the report's count,
        must place), and tiny_rlimit_unknown.
@@ -270,3 +270,29 @@ The findings, their fixes and the tests that cover them are listed below.
        requires the floorplan log to show unithd as the first row. The
        equal density targets of the kit and bank versions wait for the
        study (step 9).
+   * - DR23
+     - Every drawn cell closed its slave loop through Q: the slave's
+       feedback gate joined Q to s1 while CLK was low. On the extracted
+       gorvel__dfxtp_1 at tt (CLK slew 0.01 ns, one CLK high pulse after a
+       stored 0) the cell stored 1 with the Liberty's min_pulse_width high
+       of 0.176 ns at 0.0005 and 0.03 pF, but kept its 0 at 0.08 pF, and at
+       the Liberty's max_capacitance of 0.16 pF it kept its 0 with pulses up
+       to 0.60 ns. A half-swung Q was fed back into s1 when CLK fell.
+     - high
+     - Built. The slave of every cell holds s1 through its own feedback
+       inverter (XN_SFB, XP_SFB) and gate, and Q is driven from s2 by the
+       output inverter, outside every loop (Gorvel library specification,
+       section 4). gorvel_char searches each min_pulse_width with every Q at
+       the lightest table load and at max_capacitance and writes the wider.
+     - Test pulse_transient: a plain ngspice transient of the extracted
+       reference at tt with Q at 0.16 pF stores 1 with the Liberty's
+       min_pulse_width high (0.186 ns) and keeps its 0 at 70% of it. Test
+       pulse_probe: on the redrawn reference every entry of the table
+       above stores 1. The maxload benches (one [[bench]] a cell, rows
+       bitK_pulse and bitK_capture at both corners) pass every pulse row;
+       the capture rows of mbdfxtp4_1 fail at the library's hold of D
+       falling and are listed in signoff/pending. Test
+       fault_slave_loop_through_q: a copy with the loop through Q again
+       fails bit0_pulse at max_capacitance and passes it at 0.0005 pF.
+       Unit test char_search picks the wider of two loads' widths given in
+       both orders.

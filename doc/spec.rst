@@ -126,7 +126,37 @@ thesis, section 5.2.2.
 
 Every cell is static. Each storage node has a keeper or a feedback path that
 holds its state with CLK stopped at either level. The transmission-gate
-flops use clocked feedback. For gorvel__mbdfxtp4c_1 this means a clocked
+flops use clocked feedback in both latches. The master holds m1 through an
+inverter (m2 to mf) and a transmission gate that closes while CLK is high.
+The slave holds s1 through its own feedback inverter (s2 to sf) and a
+transmission gate that closes while CLK is low, and Q is driven from s2 by
+the output inverter, which no storage loop passes through. A load on Q
+therefore never reaches a stored node, so the minimum pulse widths hold up
+to max_capacitance and noise coupled onto a routed Q net cannot overwrite
+the state. The output stage costs one inverter a bit.
+
+The table below gives the devices of one bit in the order data passes them.
+
+================  =====================  ============================================
+Stage             Devices                Nets
+================  =====================  ============================================
+Input inverter    XN_DIN, XP_DIN         D to db
+Master gate       XN_MTG, XP_MTG         db to m1, open while CLK is low
+Master latch      XN_MINV, XP_MINV       m1 to m2
+Master keeper     XN_MFB, XP_MFB,        m2 to mf, and mf to m1 while CLK is high
+                  XN_MFTG, XP_MFTG
+Slave gate        XN_STG, XP_STG         m2 to s1, open while CLK is high
+Slave latch       XN_SINV, XP_SINV       s1 to s2
+Slave keeper      XN_SFB, XP_SFB,        s2 to sf, and sf to s1 while CLK is low
+                  XN_SFTG, XP_SFTG
+Output            XN_Q, XP_Q             s2 to Q
+================  =====================  ============================================
+
+Every minimum pulse width in the Liberty is the wider of the widths found
+with every Q at the lightest table load and at max_capacitance. A bench of
+each cell stores 0 and 1 in every bit with CLK at its min_pulse_width high
+and low, and at its setup and hold, with every Q at max_capacitance, at
+both corners. For gorvel__mbdfxtp4c_1 this means a clocked
 keeper on every master and slave node, and its hold row stores 0 and 1 with
 CLK stopped at each level for 2 ms at ss_100C_1v80. That row runs without
 rshunt so that only the devices of the cell hold the node. The cell and its
@@ -156,16 +186,18 @@ DRT-0073, and that run is reported as a zero.
 
 sky130_fd_sc_hd__dfxtp_1 alone in R0 must give CLK 7, D 5 and Q 3, which
 checks the counter against the kit. The table below gives the fewest access
-points over the six contexts, from ``make access`` on the layout of commit
-2cdad22, which gorvel_place draws with ``--access 3`` (OpenROAD 26Q2). reports/access.csv
-holds every context.
+points over the six contexts, from ``make access`` on the layouts of this
+release, which gorvel_place draws with ``--access 3`` (OpenROAD 26Q2).
+reports/access.csv holds every context.
 
-========================  ===  ===  ====================
-Cell                      CLK  D    Q (via, planar)
-========================  ===  ===  ====================
-gorvel__dfxtp_1           4    3    3 (3, 0)
-sky130_fd_sc_hd__dfxtp_1  7    5    3 (3, 0)
-========================  ===  ===  ====================
+========================  ===  =======  =======
+Cell                      CLK  each D   each Q
+========================  ===  =======  =======
+gorvel__dfxtp_1           4    8        5
+gorvel__mbdfxtp2_1        4    3        4
+gorvel__mbdfxtp4_1        4    3        4
+sky130_fd_sc_hd__dfxtp_1  7    5        3
+========================  ===  =======  =======
 
 The counts do not change with the neighbours or the flip in this table.
 
@@ -181,8 +213,7 @@ site-column centre and the mcon's met1 landing keeps met1 and mcon spacing
 to other nets, and at every site-column centre of the pin's own met1.
 OpenROAD also tries points between tracks and off the site-column centres
 on a pin with few points on the grid, and the predictor does not. Every
-disagreement between the two point sets is noted in reports/access.csv. For
-gorvel__dfxtp_1 the sets are equal in every context.
+disagreement between the two point sets is noted in reports/access.csv.
 
 Two points are the limit. The library's aim is three, and gorvel_place draws
 every cell with ``--access 3``.

@@ -13,17 +13,7 @@ fail() { echo "FAIL: $1"; failed=1; }
 
 lib=views/lib/gorvel__tt_025C_1v80.lib
 [ -s "$lib" ] || { echo "FAIL: no tt library at $lib"; exit 1; }
-[ -d "${PDK_ROOT:-}/sky130A" ] || { echo "FAIL: PDK_ROOT does not hold sky130A"; exit 1; }
-options=$(sed -n '/^\[spice\]/,/^\[/s/^options *= *"\(.*\)"$/\1/p' signoff/gorvel.toml)
-[ -n "$options" ] || { echo "FAIL: no [spice] options in signoff/gorvel.toml"; exit 1; }
-
-# signoff's tt header: models, options, temperature and supply
-cat > "$work/header.spice" <<EOF
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.option seed=1 $options
-.temp 25
-.param vdd=1.8
-EOF
+tests/tt_header.sh "$work/header.spice" || exit 1
 
 # run CELL FOLDER NETLIST: gorvel_capture at tt into FOLDER/out
 run() {

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// capture.cpp  per-bit capture bench at the Liberty setup and hold
+// capture.cpp  per-bit capture and pulse bench from the Liberty
 // ----------------------------------------------------------------------------
 #include "char/capture.hpp"
 
@@ -7,6 +7,8 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <limits>
 #include <set>
 #include <sstream>
 
@@ -27,6 +29,32 @@ double dataSlew(const TablePoint &entry, const std::string &what) {
 }
 
 bool startsWith(const std::string &text, const std::string &head) { return text.compare(0, head.size(), head) == 0; }
+
+bool readNumber(const std::string &text, double &value) {
+  char *end = nullptr;
+  value = std::strtod(text.c_str(), &end);
+  return !text.empty() && *end == '\0' && std::isfinite(value);
+}
+
+std::string shown(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%g", value);
+  return text;
+}
+
+const LibertyGroup &pinGroup(const Liberty &liberty, const std::string &cell, const std::string &pin) {
+  const LibertyGroup *group = liberty.cell(cell);
+  if (!group) throw CaptureError(liberty.file + " has no cell " + cell);
+  const LibertyGroup *found = group->named("pin", pin);
+  if (!found) throw CaptureError(cell + " pin " + pin + ": not in " + liberty.file);
+  return *found;
+}
+
+std::string textOf(const Liberty &liberty, const LibertyGroup &group, const std::string &name) {
+  return group.attribute(name) ? liberty.simple(group, name) : "";
+}
+
+bool held(const Sample &sample, double value, double vdd) { return sample.high ? value > 0.9 * vdd : value < 0.1 * vdd; }
 
 // lines of ngspice's output that void a run
 bool voids(const std::string &line) {
@@ -86,6 +114,107 @@ Limits pickLimits(const Liberty &liberty, const CellFunction &function) {
   return limits;
 }
 
+Widths pickWidths(const Liberty &liberty, const CellFunction &function, const Limits &limits) {
+  const std::string &cell = function.cell;
+  const LibertyGroup &clock = pinGroup(liberty, cell, limits.clock);
+  std::string where = cell + " pin " + limits.clock;
+  try {
+    std::vector<const LibertyGroup *> found;
+    for (const auto *timing : clock.all("timing"))
+      if (textOf(liberty, *timing, "timing_type") == "min_pulse_width" &&
+          textOf(liberty, *timing, "related_pin") == limits.clock)
+        found.push_back(timing);
+    if (found.size() != 1)
+      throw CaptureError(where + ": " + std::to_string(found.size()) + " min_pulse_width groups, not one");
+
+    // the entry at exactly the CLK slew of the setup and hold entries
+    auto entryOf = [&](const std::string &kind, const std::string &what) {
+      auto tables = found[0]->all(kind);
+      if (tables.size() != 1)
+        throw CaptureError(where + ": " + std::to_string(tables.size()) + " " + kind + " tables, not one");
+      LibertyTable table = liberty.table(*tables[0]);
+      if (table.variables.size() != 1 || table.variables[0] != "related_pin_transition")
+        throw CaptureError(where + ": the " + what + " table is not on related_pin_transition alone");
+      const auto &index = table.indices[0];
+      size_t k = 0;
+      while (k < index.size() && std::fabs(index[k] * liberty.timeUnitNs - limits.clockSlew) > 1e-9) ++k;
+      if (k == index.size())
+        throw CaptureError(where + ": the " + what + " table has no entry at CLK slew " + shown(limits.clockSlew) +
+                           " ns");
+      TablePoint entry;
+      entry.value = table.values[k][0] * liberty.timeUnitNs;
+      entry.at.push_back(k);
+      entry.variables = table.variables;
+      entry.point.push_back(index[k] * liberty.timeUnitNs);
+      if (!(entry.value > 0)) throw CaptureError(where + ": the " + what + " is " + shown(entry.value) + " ns");
+      return entry;
+    };
+    return {entryOf("rise_constraint", "min_pulse_width high"), entryOf("fall_constraint", "min_pulse_width low")};
+  } catch (const LibertyError &error) {
+    throw CaptureError(where + ": " + error.what());
+  }
+}
+
+LoadSpan loadSpan(const Liberty &liberty, const std::string &cell, const std::string &pin) {
+  const LibertyGroup &group = pinGroup(liberty, cell, pin);
+  std::string where = cell + " pin " + pin;
+  LoadSpan span{-std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity()};
+  size_t tables = 0;
+  try {
+    for (const auto *timing : group.all("timing")) {
+      if (textOf(liberty, *timing, "timing_type") != "rising_edge") continue;
+      for (const char *kind : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+        for (const auto *found : timing->all(kind)) {
+          LibertyTable table = liberty.table(*found);
+          for (size_t axis = 0; axis < table.variables.size(); ++axis) {
+            if (table.variables[axis] != "total_output_net_capacitance") continue;
+            span.low = std::max(span.low, table.indices[axis].front() * liberty.capacitanceUnitPf);
+            span.high = std::min(span.high, table.indices[axis].back() * liberty.capacitanceUnitPf);
+            ++tables;
+          }
+        }
+    }
+  } catch (const LibertyError &error) {
+    throw CaptureError(where + ": " + error.what());
+  }
+  if (tables == 0) throw CaptureError(where + ": no rising_edge table has a total_output_net_capacitance axis");
+  if (span.low > span.high) throw CaptureError(where + ": the load indices of its rising_edge tables do not overlap");
+  return span;
+}
+
+double maxCapacitance(const Liberty &liberty, const std::string &cell, const std::string &pin) {
+  const LibertyGroup &group = pinGroup(liberty, cell, pin);
+  std::string where = cell + " pin " + pin;
+  std::vector<const LibertyAttribute *> found;
+  for (const auto &attribute : group.attributes)
+    if (attribute.name == "max_capacitance") found.push_back(&attribute);
+  if (found.empty()) throw CaptureError(where + ": no max_capacitance in " + liberty.file);
+  if (found.size() > 1) throw CaptureError(where + ": max_capacitance is given twice");
+  double value = 0;
+  const auto &text = found[0]->values;
+  if (found[0]->complex || text.size() != 1 || !readNumber(text[0], value) || !(value > 0))
+    throw CaptureError(where + ": max_capacitance '" + (text.empty() ? "" : text[0]) + "' is not a positive number");
+  return value * liberty.capacitanceUnitPf;
+}
+
+std::vector<double> outputLoads(const Liberty &liberty, const std::string &cell, const Limits &limits,
+                                std::optional<double> given) {
+  std::vector<double> loads;
+  for (const auto &bit : limits.bits) {
+    double load = given ? *given : maxCapacitance(liberty, cell, bit.q);
+    LoadSpan span = loadSpan(liberty, cell, bit.q);
+    // rounding slack only, so that a load equal to an index point is on it
+    const double slack = 1e-12;
+    if (load < span.low - slack || load > span.high + slack)
+      throw CaptureError(cell + " pin " + bit.q + ": load " + shown(load) + " pF lies outside its delay table index, " +
+                         shown(span.low) + " to " + shown(span.high) + " pF");
+    loads.push_back(load);
+  }
+  return loads;
+}
+
+double settleTime(double loadPf) { return 2.0 + 15.0 * loadPf; }
+
 std::string pwl(const Wave &wave, double vdd, const std::string &pin) {
   try {
     return "PWL(" + wave.points(vdd, pin) + ")";
@@ -94,8 +223,8 @@ std::string pwl(const Wave &wave, double vdd, const std::string &pin) {
   }
 }
 
-Plan planCapture(const Limits &limits) {
-  const double settle = 2.0, margin = 0.1;
+Plan planCapture(const Limits &limits, double settle) {
+  const double margin = 0.1;
   const double rampClock = ramp(limits.clockSlew);
   double reach = 0, rampData = 0;
   for (const auto &bit : limits.bits)
@@ -166,6 +295,61 @@ Plan planCapture(const Limits &limits) {
   return plan;
 }
 
+Plan planMaxLoad(const Limits &limits, const Widths &widths, double settle) {
+  Plan plan = planCapture(limits, settle);
+  const double margin = 0.1, half = plan.half;
+  const double rampClock = ramp(limits.clockSlew);
+  Wave &clock = plan.waves[limits.clock];
+
+  // The pulses follow the last capture phase with CLK low. Each case opens with a whole
+  // CLK cycle that stores the other level, so that one failed case leaves the next intact.
+  double time = plan.stop + rampClock / 2;
+  for (bool high : {true, false})
+    for (bool level : {true, false}) {
+      double width = (high ? widths.high : widths.low).value;
+      double init = time + half, fall = init + half;
+      double test, move, before, after, kept;
+      clock.edge(init, limits.clockSlew);
+      clock.edge(fall, limits.clockSlew);
+      if (high) {
+        // D moves early in the low phase; CLK then rises for the width and stays low
+        test = init + 2 * half;
+        clock.edge(test, limits.clockSlew);
+        clock.edge(test + width, limits.clockSlew);
+        move = fall + half / 4;
+        before = test - rampClock / 2 - margin;
+        after = test + width + half;
+        kept = after + half;
+      } else {
+        // D moves early in the high phase; CLK falls for the width and the test edge ends it
+        test = fall + width;
+        clock.edge(test, limits.clockSlew);
+        clock.edge(test + half, limits.clockSlew);
+        move = init + half / 4;
+        before = fall - rampClock / 2 - margin;
+        after = test + half - rampClock / 2 - margin;
+        kept = test + 2 * half;
+      }
+
+      for (size_t b = 0; b < limits.bits.size(); ++b) {
+        const auto &bit = limits.bits[b];
+        auto slewTo = [&](bool rise) { return dataSlew(rise ? bit.setupRise : bit.setupFall, bit.d); };
+        Wave &data = plan.waves[bit.d];
+        if (data.levelAt(init) == level) data.edge(time + half / 4, slewTo(!level));
+        data.edge(move, slewTo(level));
+
+        std::string name =
+            "bit" + std::to_string(b) + (level ? "_one" : "_zero") + (high ? "_pulse_high_" : "_pulse_low_");
+        plan.samples.push_back({name + "before", b, bit.q, !level, before, true});
+        plan.samples.push_back({name + "after", b, bit.q, level, after, true});
+        plan.samples.push_back({name + "kept", b, bit.q, level, kept, true});
+      }
+      time = kept;
+    }
+  plan.stop = time + margin;
+  return plan;
+}
+
 std::string deckText(const CellFunction &function, const std::vector<std::string> &ports, const Plan &plan,
                      const DeckSetup &setup) {
   std::ostringstream out;
@@ -184,7 +368,9 @@ std::string deckText(const CellFunction &function, const std::vector<std::string
       if (wave == plan.waves.end()) throw CaptureError(function.cell + ": no waveform for " + pin.name);
       out << "vpin_" << lower(pin.name) << " " << pin.name << " 0 " << pwl(wave->second, setup.vdd, pin.name) << "\n";
     } else {
-      out << "cload_" << lower(pin.name) << " " << pin.name << " 0 " << setup.loadPf * 1e-12 << "\n";
+      auto load = setup.loads.find(pin.name);
+      double pf = load == setup.loads.end() ? setup.loadPf : load->second;
+      out << "cload_" << lower(pin.name) << " " << pin.name << " 0 " << pf * 1e-12 << "\n";
     }
   }
   if (ports.size() != function.pins.size())
@@ -244,11 +430,26 @@ std::vector<int> judge(const Plan &plan, const std::map<std::string, double> &va
   for (const auto &sample : plan.samples) {
     auto found = values.find(sample.name);
     if (found == values.end()) throw CaptureError("no value for " + sample.name);
-    double v = found->second;
-    bool held = sample.high ? v > 0.9 * vdd : v < 0.1 * vdd;
-    if (!held) captured.at(sample.bit) = 0;
+    if (!held(sample, found->second, vdd)) captured.at(sample.bit) = 0;
   }
   return captured;
+}
+
+Figures judgeFigures(const Plan &plan, const std::map<std::string, double> &values, size_t bits, double vdd) {
+  Figures figures{std::vector<int>(bits, 1), std::vector<int>(bits, 1)};
+  std::vector<size_t> pulses(bits), captures(bits);
+  for (const auto &sample : plan.samples) {
+    auto found = values.find(sample.name);
+    if (found == values.end()) throw CaptureError("no value for " + sample.name);
+    if (sample.bit >= bits)
+      throw CaptureError(sample.name + " names bit " + std::to_string(sample.bit) + " of " + std::to_string(bits));
+    ++(sample.pulse ? pulses : captures)[sample.bit];
+    if (!held(sample, found->second, vdd)) (sample.pulse ? figures.pulse : figures.capture)[sample.bit] = 0;
+  }
+  for (size_t b = 0; b < bits; ++b)
+    if (pulses[b] == 0 || captures[b] == 0)
+      throw CaptureError("bit " + std::to_string(b) + " has no " + (pulses[b] == 0 ? "pulse" : "capture") + " sample");
+  return figures;
 }
 
 }  // namespace gorvel::capture

@@ -1,10 +1,11 @@
 // ----------------------------------------------------------------------------
-// capture_main.cpp  gorvel_capture: the capture bench of one cell
+// capture_main.cpp  gorvel_capture: capture and pulse bench of one cell
 // ----------------------------------------------------------------------------
 #include <fcntl.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -13,8 +14,10 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <optional>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "char/capture.hpp"
 #include "char/characterise.hpp"
@@ -24,10 +27,11 @@ namespace {
 using gorvel::capture::CaptureError;
 
 int usage() {
-  std::cerr << "usage: gorvel_capture --cell CELL [--func FILE] [--lib FILE] [--corner NAME] [--header FILE]\n"
-               "                      [--netlist FILE] [--dir DIR] [--vdd V] [--temp T]\n"
+  std::cerr << "usage: gorvel_capture --cell CELL [--max-load [--load PF]] [--func FILE] [--lib FILE] [--corner NAME]\n"
+               "                      [--header FILE] [--netlist FILE] [--dir DIR] [--vdd V] [--temp T]\n"
                "Unset options come from SIGNOFF_CORNER, _HEADER, _NETLIST, _DIR, _VDD and _TEMP; the Liberty\n"
-               "from views/lib/gorvel__CORNER.lib and the function from cells/CELL.func.\n";
+               "from views/lib/gorvel__CORNER.lib and the function from cells/CELL.func. --max-load loads every\n"
+               "Q with its max_capacitance, or with --load, and adds the CLK pulse cases.\n";
   return 2;
 }
 
@@ -97,8 +101,14 @@ int main(int argc, char **argv) {
   std::string corner = environment("SIGNOFF_CORNER"), header = environment("SIGNOFF_HEADER");
   std::string netlist = environment("SIGNOFF_NETLIST"), folder = environment("SIGNOFF_DIR");
   std::string vddText = environment("SIGNOFF_VDD"), tempText = environment("SIGNOFF_TEMP");
+  std::string loadText;
+  bool maxLoad = false;
   for (int i = 1; i < argc; ++i) {
     std::string flag = argv[i];
+    if (flag == "--max-load") {
+      maxLoad = true;
+      continue;
+    }
     if (i + 1 >= argc) return usage();
     std::string value = argv[++i];
     if (flag == "--cell") cell = value;
@@ -110,12 +120,19 @@ int main(int argc, char **argv) {
     else if (flag == "--dir") folder = value;
     else if (flag == "--vdd") vddText = value;
     else if (flag == "--temp") tempText = value;
+    else if (flag == "--load") loadText = value;
     else return usage();
   }
   double vdd = 0, temp = 0;
+  std::optional<double> load;
   if (cell.empty() || corner.empty() || header.empty() || netlist.empty() || folder.empty() || !number(vddText, vdd) ||
       !(vdd > 0) || !number(tempText, temp))
     return usage();
+  if (!loadText.empty()) {
+    double given = 0;
+    if (!maxLoad || !number(loadText, given)) return usage();
+    load = given;
+  }
   if (funcPath.empty()) funcPath = "cells/" + cell + ".func";
   if (libertyPath.empty()) libertyPath = "views/lib/gorvel__" + corner + ".lib";
 
@@ -125,7 +142,19 @@ int main(int argc, char **argv) {
     auto liberty = gorvel::readLiberty(libertyPath);
     checkCorner(liberty, vdd, temp);
     auto limits = gorvel::capture::pickLimits(liberty, function);
-    auto plan = gorvel::capture::planCapture(limits);
+
+    // every Q at its max_capacitance or the given load, and phases long enough for the heaviest
+    std::vector<double> loads;
+    gorvel::capture::Widths widths;
+    gorvel::capture::Plan plan;
+    if (maxLoad) {
+      loads = gorvel::capture::outputLoads(liberty, cell, limits, load);
+      widths = gorvel::capture::pickWidths(liberty, function, limits);
+      double heaviest = *std::max_element(loads.begin(), loads.end());
+      plan = gorvel::capture::planMaxLoad(limits, widths, gorvel::capture::settleTime(heaviest));
+    } else {
+      plan = gorvel::capture::planCapture(limits);
+    }
 
     // deck and run
     gorvel::capture::DeckSetup setup;
@@ -135,6 +164,7 @@ int main(int argc, char **argv) {
     setup.header = std::filesystem::absolute(header).string();
     setup.netlist = std::filesystem::absolute(netlist).string();
     setup.vdd = vdd;
+    for (size_t b = 0; b < loads.size(); ++b) setup.loads[limits.bits[b].q] = loads[b];
     auto ports = gorvel::chr::subcktPorts(netlist, cell);
     {
       std::ofstream out(folder + "/capture.sp");
@@ -142,7 +172,6 @@ int main(int argc, char **argv) {
       if (!out) throw CaptureError("cannot write " + folder + "/capture.sp");
     }
     auto values = gorvel::capture::readOutput(runNgspice(folder), plan.samples);
-    auto captured = gorvel::capture::judge(plan, values, limits.bits.size(), vdd);
 
     // the entries taken, then one figure a bit
     std::cout << "gorvel_capture: " << cell << " at " << corner << " from " << libertyPath << ", CLK slew "
@@ -154,7 +183,22 @@ int main(int argc, char **argv) {
                 << shown(bit.holdFall.value) << " ns at D slew "
                 << shown(gorvel::capture::slewOf(bit.setupRise, "constrained_pin_transition", bit.d)) << " ns\n";
     }
-    for (size_t b = 0; b < captured.size(); ++b) std::cout << "bit" << b << " = " << captured[b] << "\n";
+    if (!maxLoad) {
+      auto captured = gorvel::capture::judge(plan, values, limits.bits.size(), vdd);
+      for (size_t b = 0; b < captured.size(); ++b) std::cout << "bit" << b << " = " << captured[b] << "\n";
+      return 0;
+    }
+
+    // loads and pulses, then two figures a bit
+    for (size_t b = 0; b < limits.bits.size(); ++b)
+      std::cout << "  " << limits.bits[b].q << " load " << shown(loads[b]) << " pF"
+                << (load ? ", given by --load\n" : ", its max_capacitance\n");
+    std::cout << "  " << limits.clock << " pulse high " << shown(widths.high.value) << " ns, low "
+              << shown(widths.low.value) << " ns\n";
+    auto figures = gorvel::capture::judgeFigures(plan, values, limits.bits.size(), vdd);
+    for (size_t b = 0; b < limits.bits.size(); ++b)
+      std::cout << "bit" << b << "_pulse = " << figures.pulse[b] << "\nbit" << b << "_capture = " << figures.capture[b]
+                << "\n";
   } catch (const std::exception &error) {
     std::cerr << "gorvel_capture: " << error.what() << "\n";
     return 1;

@@ -58,6 +58,17 @@ size_t latestBit(const std::vector<Bracket> &brackets, double low) {
   return worst;
 }
 
+PulseAtLoad widestPulse(const std::vector<PulseAtLoad> &widths) {
+  if (widths.empty()) throw std::logic_error("no pulse widths");
+  const PulseAtLoad *widest = nullptr;
+  for (const auto &each : widths) {
+    if (!std::isfinite(each.width) || !(each.width > 0))
+      throw SimulationError("pulse width at Q load " + std::to_string(each.load) + " pF is " + std::to_string(each.width));
+    if (!widest || each.width > widest->width) widest = &each;
+  }
+  return *widest;
+}
+
 namespace {
 
 constexpr double nan = std::numeric_limits<double>::quiet_NaN();
@@ -112,9 +123,11 @@ private:
   void leakage(CellResult &result);
   void constraints(CellResult &result);
   void pulseWidths(CellResult &result);
-  std::vector<double> search(const struct TrialPlan &plan, double low, double high, bool sameForAllBits, const std::string &what);
+  std::vector<double> search(const struct TrialPlan &plan, double low, double high, bool sameForAllBits, const std::string &what,
+                             double load);
 
   double settle(double clockSlew, double load) const { return ramp(clockSlew) + 2.0 + 15.0 * load; }
+  double constraintLoad() const { return options_.loads[std::min<size_t>(1, options_.loads.size() - 1)]; }
 
   const CellFunction &function_;
   const CharOptions &options_;
@@ -139,12 +152,8 @@ std::string Bench::deck() const {
       out << "vsup_" << lower(pin.name) << " " << pin.name << " 0 " << (pin.kind == "power" ? vdd_ : 0.0) << "\n";
     else if (pin.kind == "input")
       out << source(pin.name) << " " << pin.name << " 0 PWL(0 0 1 0)\n";
-    else {
-      // the load, and a hold on the output that stays open until a leakage state needs it
+    else
       out << "cload_" << lower(pin.name) << " " << pin.name << " 0 1e-15\n";
-      out << "vhold_" << lower(pin.name) << " hold_" << lower(pin.name) << " 0 0\n";
-      out << "rhold_" << lower(pin.name) << " " << pin.name << " hold_" << lower(pin.name) << " 1e15\n";
-    }
   }
   if (ports.size() != function_.pins.size()) throw std::runtime_error(function_.cell + ": the netlist's ports are not the .func pins");
   out << "xcell";
@@ -342,66 +351,81 @@ void Bench::inputPins(CellResult &result) {
 // leakage
 // ----------------------------------------------------------------------------
 
-// A settled transient still carries junction charge of some nA after microseconds, far
-// above the leakage, so each state is a DC operating point: CLK and every D held at their
-// levels and the power of every source, the inputs included. A latch that holds can
-// settle on its metastable point there, so an output left between the rails is held to
-// each rail in turn through 1 ohm. The hold takes over the node's own leakage, some pA,
-// which the supplies still deliver; a hold that fights the latch instead carries the
-// current of an on transistor, some tens of uA, and that state does not count.
+// A transient with the trapezoidal rule still carries junction charge of some nA after
+// microseconds, far above the leakage, so each state is a DC operating point: CLK and every
+// D held at their levels and the power of every source, the inputs included. A latch that
+// holds can settle on its metastable point there, and Q, which stands outside every loop,
+// cannot pull it off. Each level is then written by a clock edge and held through 10 s of
+// gear integration, whose last point is the static state: its large steps carry no
+// capacitor current, where the trapezoidal rule would keep ringing.
 void Bench::leakage(CellResult &result) {
   std::string total;
   for (const auto &pin : function_.pins) {
     if (pin.kind == "power") total += " + " + std::to_string(vdd_) + " * i(vsup_" + lower(pin.name) + ")";
     if (pin.kind == "input") total += " + " + node(pin.name) + " * i(" + source(pin.name) + ")";
   }
-  const double holdLimit = 1e-7;  // A, between a node's leakage and a transistor's drive
+  std::vector<std::string> wanted = {"leakage"};
+  for (const auto &bit : bits_) wanted.push_back("level_" + lower(bit.q));
+  auto operatingPoint = [&](int clock, int data) {
+    std::vector<std::string> commands;
+    for (const auto &pin : function_.pins)
+      if (pin.kind == "input") {
+        double level = (pin.name == clock_ ? clock : data) ? vdd_ : 0.0;
+        commands.push_back("alter @" + source(pin.name) + "[pwl] = [ 0 " + std::to_string(level) + " 1 " + std::to_string(level) + " ]");
+      }
+    commands.push_back("op");
+    commands.push_back("let leakage = -(" + total.substr(3) + ")");
+    for (const auto &bit : bits_) commands.push_back("let level_" + lower(bit.q) + " = " + node(bit.q));
+    session_->count();
+    return session_->run(commands, wanted);
+  };
+  const double settleNs = 1e10, edgeSlew = 0.05;
+  auto written = [&](int clock, int data, bool stored) {
+    std::map<std::string, Wave> waves;
+    Wave &clockWave = waves[clock_];
+    clockWave.edge(1.0, edgeSlew);
+    if (!clock) clockWave.edge(2.0, edgeSlew);
+    for (const auto &bit : bits_) {
+      Wave &wave = waves[bit.d];
+      wave.high = stored;
+      if (bool(data) != stored) wave.edge(3.0, edgeSlew);
+    }
+    std::vector<std::string> lastPoint = {"let leakages = -(" + total.substr(3) + ")", "let lastpoint = length(leakages) - 1",
+                                          "let leakage = leakages[lastpoint]"};
+    for (const auto &bit : bits_) lastPoint.push_back("let level_" + lower(bit.q) + " = " + node(bit.q) + "[lastpoint]");
+    session_->run({"option method=gear"}, {});
+    auto values = transient(settleNs, waves, options_.loads.front(), lastPoint, wanted, {}, seconds(settleNs / 100));
+    session_->run({"option method=trap"}, {});
+    return values;
+  };
+  auto atRails = [&](const std::map<std::string, double> &values) {
+    for (const auto &bit : bits_) {
+      double level = values.at("level_" + lower(bit.q));
+      if (level > 0.1 * vdd_ && level < 0.9 * vdd_) return false;
+    }
+    return true;
+  };
   for (int clock = 0; clock < 2; ++clock)
     for (int data = 0; data < 2; ++data) {
       std::string inputs = std::string(clock ? "" : "!") + clock_;
       for (const auto &bit : bits_) inputs += std::string("&") + (data ? "" : "!") + bit.d;
-      auto solve = [&](int held) {  // held: -1 free, else the rail every Q is held to
-        std::vector<std::string> commands, wanted = {"leakage"};
-        for (const auto &pin : function_.pins)
-          if (pin.kind == "input") {
-            double level = (pin.name == clock_ ? clock : data) ? vdd_ : 0.0;
-            commands.push_back("alter @" + source(pin.name) + "[pwl] = [ 0 " + std::to_string(level) + " 1 " + std::to_string(level) + " ]");
-          }
-        for (const auto &bit : bits_) {
-          commands.push_back("alter rhold_" + lower(bit.q) + " " + (held < 0 ? "1e15" : "1"));
-          commands.push_back("alter vhold_" + lower(bit.q) + " " + std::to_string(held > 0 ? vdd_ : 0.0));
-        }
-        commands.push_back("op");
-        commands.push_back("let leakage = -(" + total.substr(3) + ")");
-        for (const auto &bit : bits_) {
-          commands.push_back("let level_" + lower(bit.q) + " = " + node(bit.q));
-          commands.push_back("let hold_" + lower(bit.q) + " = abs(i(vhold_" + lower(bit.q) + "))");
-          wanted.push_back("level_" + lower(bit.q));
-          wanted.push_back("hold_" + lower(bit.q));
-        }
-        session_->count();
-        return session_->run(commands, wanted);
-      };
-      auto settled = [&](const std::map<std::string, double> &values) {
-        for (const auto &bit : bits_) {
-          double level = values.at("level_" + lower(bit.q));
-          if (level > 0.1 * vdd_ && level < 0.9 * vdd_) return false;
-        }
-        return true;
-      };
       std::vector<std::map<std::string, double>> states;
-      auto free = solve(-1);
-      if (settled(free)) {
+      auto free = operatingPoint(clock, data);
+      if (atRails(free)) {
         states.push_back(free);
       } else {
-        for (int rail : {0, 1}) {
-          auto held = solve(rail);
-          bool natural = settled(held);
-          for (const auto &bit : bits_) natural = natural && held.at("hold_" + lower(bit.q)) < holdLimit;
-          if (natural) states.push_back(held);
+        for (bool stored : {false, true}) {
+          auto held = written(clock, data, stored);
+          bool kept = true;
+          for (const auto &bit : bits_) {
+            double level = held.at("level_" + lower(bit.q));
+            kept = kept && (stored ? level > 0.9 * vdd_ : level < 0.1 * vdd_);
+          }
+          if (!kept)
+            throw SimulationError(function_.cell + ": with " + inputs + ", a stored " + (stored ? "1" : "0") +
+                                  " does not hold for 10 s");
+          states.push_back(held);
         }
-        if (states.empty())
-          throw SimulationError(function_.cell + ": no output level holds by itself with " + inputs);
       }
       for (const auto &values : states) {
         std::string when = inputs;
@@ -411,10 +435,6 @@ void Bench::leakage(CellResult &result) {
         result.leakage.push_back({when, power});
       }
     }
-  // the holds open again
-  std::vector<std::string> open;
-  for (const auto &bit : bits_) open.push_back("alter rhold_" + lower(bit.q) + " 1e15");
-  session_->run(open, {});
 }
 
 // ----------------------------------------------------------------------------
@@ -523,8 +543,8 @@ private:
 
 // the least passing offset of every bit: a bracket from one transient of many trials,
 // then secant or halving steps, all bits in each transient
-std::vector<double> Bench::search(const TrialPlan &plan, double low, double high, bool sameForAllBits, const std::string &what) {
-  const double load = options_.loads[std::min<size_t>(1, options_.loads.size() - 1)];
+std::vector<double> Bench::search(const TrialPlan &plan, double low, double high, bool sameForAllBits, const std::string &what,
+                                  double load) {
   // the data ramp widens every phase, so that the data edges of a trial never meet
   const double half = settle(plan.clockSlew, load) + ramp(plan.dataSlew);
   const size_t bits = bits_.size(), trials = std::max(3u, options_.bracketTrials);
@@ -623,7 +643,7 @@ void Bench::constraints(CellResult &result) {
           double high = reach + 1.5;
           std::string what = std::string(kind == Kind::setup ? "setup" : "hold") + (rise ? " rise" : " fall") + " at data slew " +
                              std::to_string(slews[i]) + " ns, clock slew " + std::to_string(slews[j]) + " ns";
-          auto values = search(plan, low, high, false, what);
+          auto values = search(plan, low, high, false, what, constraintLoad());
           for (size_t b = 0; b < bits_.size(); ++b) {
             auto &tables = kind == Kind::setup ? result.bits[b].setup : result.bits[b].hold;
             (rise ? tables.rise : tables.fall)[i][j] = values[b];
@@ -631,24 +651,33 @@ void Bench::constraints(CellResult &result) {
         }
 }
 
+// Each width is searched with every Q at the lightest load and at max_capacitance, because a
+// heavy Q can slow the output stage enough to matter, and the Liberty takes the wider.
 void Bench::pulseWidths(CellResult &result) {
+  const std::vector<double> loads = {options_.loads.front(), options_.loads.back()};
   for (double slew : options_.constraintSlews) {
     for (Kind kind : {Kind::pulseHigh, Kind::pulseLow}) {
       // a pulse narrower than its own ramps never reaches a rail
       double low = ramp(slew) + 0.001, high = ramp(slew) + 3.0;
-      double width = low;
-      for (bool rise : {true, false}) {
-        TrialPlan plan{kind, rise, 0.05, slew};
-        std::string what = std::string(kind == Kind::pulseHigh ? "high" : "low") + " pulse storing " + (rise ? "1" : "0") +
-                           " at clock slew " + std::to_string(slew) + " ns";
-        try {
-          width = std::max(width, search(plan, low, high, true, what).front());
-        } catch (const SimulationError &error) {
-          // a cell that still works at the narrowest full-swing pulse is held to that pulse
-          if (std::string(error.what()).find("cannot bracket") == std::string::npos) throw;
+      std::vector<PulseAtLoad> found;
+      for (double load : loads) {
+        double width = low;
+        for (bool rise : {true, false}) {
+          TrialPlan plan{kind, rise, 0.05, slew};
+          char loadText[32];
+          std::snprintf(loadText, sizeof loadText, "%g", load);
+          std::string what = std::string(kind == Kind::pulseHigh ? "high" : "low") + " pulse storing " + (rise ? "1" : "0") +
+                             " at clock slew " + std::to_string(slew) + " ns, Q load " + loadText + " pF";
+          try {
+            width = std::max(width, search(plan, low, high, true, what, load).front());
+          } catch (const SimulationError &error) {
+            // a cell that still works at the narrowest full-swing pulse is held to that pulse
+            if (std::string(error.what()).find("cannot bracket") == std::string::npos) throw;
+          }
         }
+        found.push_back({load, width});
       }
-      (kind == Kind::pulseHigh ? result.minPulseHigh : result.minPulseLow).push_back(width);
+      (kind == Kind::pulseHigh ? result.minPulseHigh : result.minPulseLow).push_back(widestPulse(found).width);
     }
   }
 }

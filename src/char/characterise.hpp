@@ -58,4 +58,13 @@ Bracket bracketFromScan(const std::vector<SearchPoint> &scan, const std::string 
 // of several bits on one clock, the one whose passing end lies furthest from `low`
 size_t latestBit(const std::vector<Bracket> &brackets, double low);
 
+// one minimum pulse width, in ns, and the Q load in pF it was found at
+struct PulseAtLoad {
+  double load = 0;
+  double width = 0;
+};
+
+// the wider of the widths found at several loads; a width that is not a positive number fails
+PulseAtLoad widestPulse(const std::vector<PulseAtLoad> &widths);
+
 }  // namespace gorvel::chr

@@ -95,7 +95,15 @@ void drawFrame(Drawing &drawing, const Subckt &cell, int width, int rows, const 
         }
         pieces = next;
       }
+    // A piece short of li.6 is left out. One at an edge can meet its own mirror image in a
+    // flipped neighbour, so the two together must hold the area.
+    std::vector<std::pair<int, int>> kept;
     for (auto [left, right] : pieces) {
+      long area = long(right - left) * 2 * li1RailHalf;
+      bool atEdge = left == 0 || right == width;
+      if ((atEdge ? 2 * area : area) >= li1MinArea) kept.push_back({left, right});
+    }
+    for (auto [left, right] : kept) {
       drawing.add("locali", {left, y - li1RailHalf, right, y + li1RailHalf});
       bool tied = false;
       for (int column = 0; column < columns; ++column) {

@@ -21,6 +21,7 @@ constexpr int polyLiconDiff       = 190;  // licon.14
 constexpr int polyLiconPsdm       = 235;  // licon.9 with psdm.5a
 constexpr int li1Width            = 170;  // li.1
 constexpr int li1Spacing          = 170;  // li.3
+constexpr long li1MinArea         = 56100;  // li.6, in nm2
 constexpr int li1LiconEnclosure   = 80;   // li.5
 constexpr int mconSize            = 170;  // ct.1
 constexpr int mconSpacing         = 190;  // ct.2

@@ -120,8 +120,7 @@ std::pair<int, int> SliceModel::gatePlace(int g) const { return gatePlaces[g]; }
 std::pair<int, int> SliceModel::regionPlace(int r) const { return regionPlaces[r]; }
 
 z3::expr SliceModel::nm(const std::string &name) {
-  placementVariables.push_back(ctx.int_const(name.c_str()));
-  return 5 * placementVariables.back();
+  return 5 * ctx.int_const(name.c_str());
 }
 
 // two shapes that exist keep `spacing` apart in x or in y

@@ -113,7 +113,6 @@ struct SliceModel {
   z3::expr columns;
   z3::expr cellWidth;  // nm
   std::vector<z3::expr> flip;
-  std::vector<z3::expr> placementVariables;  // x of gates and contacts, in 5 nm steps
   std::vector<z3::expr> chainLeft, chainRight;  // x of each chain's end contacts
   std::vector<z3::expr> gateX, regionX;
   std::map<std::pair<int, int>, z3::expr> share;  // (N gate, P gate) on one poly line

@@ -105,40 +105,60 @@ z3::model SliceModel::search() {
   int lower = columnLowerBound({countRow(cell, rows.nChains), countRow(cell, rows.pChains)});
   int upper = widestColumns();
   layout.stats.lowerBound = lower;
-  std::string lastCore;
   unsigned checks = 0;
 
-  // relaxed: without the routing groups, a cheaper proof that a width cannot hold the placement
-  const std::set<std::string> routingGroups = {"met1_connect", "met1_spacing", "pin_access"};
-  auto bounded = [&](const std::vector<z3::expr> &bounds, bool relaxed = false) {
-    z3::expr_vector literals(ctx);
-    for (unsigned i = 0; i < assumptions.size(); ++i)
-      if (!relaxed || !routingGroups.count(assumptions[i].decl().name().str())) literals.push_back(assumptions[i]);
-    for (size_t i = 0; i < bounds.size(); ++i) {
-      z3::expr literal = ctx.bool_const(("bound" + std::to_string(checks) + "_" + std::to_string(i)).c_str());
-      solver.add(z3::implies(literal, bounds[i]));
-      literals.push_back(literal);
-    }
-    ++checks;
+  // relaxed: without met1, a cheaper proof that a width cannot hold the placement and its pins
+  const std::set<std::string> met1Groups = {"met1_connect", "met1_spacing"};
+  auto kept = [&](const z3::expr &group, bool relaxed) { return !relaxed || !met1Groups.count(group.decl().name().str()); };
+  auto budgetLeft = [&]() {
     unsigned long long used = rlimitCount(solver);
     if (used >= options.rlimit)
       throw PlaceError(cell.name, "z3 returned unknown (rlimit of " + std::to_string(options.rlimit) + " spent after " +
-                                      std::to_string(checks - 1) + " checks)");
+                                      std::to_string(checks) + " checks)");
     z3::params params(ctx);
     params.set("rlimit", unsigned(options.rlimit - used));
+    return params;
+  };
+  auto unknown = [&](const std::string &reason) {
+    return PlaceError(cell.name, "z3 returned unknown (" + reason + ") within an rlimit of " + std::to_string(options.rlimit) +
+                                     " for the slice");
+  };
+
+  // Each check gets a solver of its own, with its groups and bounds asserted as facts, so that
+  // z3 simplifies the rules before it searches. Kept behind assumption literals in one solver,
+  // the rules cost the reference about twice the count.
+  std::optional<z3::model> found;
+  auto bounded = [&](const std::vector<z3::expr> &bounds, bool relaxed = false) {
+    z3::params params = budgetLeft();
+    ++checks;
+    z3::solver single(ctx);
+    single.set(params);
+    for (const auto &rule : solver.assertions()) single.add(rule);
+    for (const auto &group : assumptions) single.add(kept(group, relaxed) ? group : !group);
+    for (const auto &bound : bounds) single.add(bound);
+    z3::check_result result = single.check();
+    if (result == z3::unknown) throw unknown(single.reason_unknown());
+    if (result == z3::sat) found.emplace(single.get_model());
+    return result == z3::sat;
+  };
+
+  // the groups that rule out a width, from the one solver's assumption literals
+  auto conflict = [&](int width, bool relaxed) {
+    z3::params params = budgetLeft();
+    z3::expr_vector literals(ctx);
+    for (const auto &group : assumptions)
+      if (kept(group, relaxed)) literals.push_back(group);
+    z3::expr bound = ctx.bool_const("bound");
+    solver.add(z3::implies(bound, columns <= width));
+    literals.push_back(bound);
     solver.set(params);
     z3::check_result result = solver.check(literals);
-    if (result == z3::unknown)
-      throw PlaceError(cell.name, "z3 returned unknown (" + solver.reason_unknown() + ") within an rlimit of " +
-                                      std::to_string(options.rlimit) + " for the slice");
-    if (result == z3::unsat) {
-      lastCore.clear();
-      for (auto literal : solver.unsat_core()) {
-        std::string name = literal.decl().name().str();
-        if (name.rfind("bound", 0) != 0) lastCore += (lastCore.empty() ? "" : " ") + name;
-      }
-    }
-    return result == z3::sat;
+    if (result == z3::unknown) throw unknown(solver.reason_unknown());
+    if (result == z3::sat) throw std::logic_error(cell.name + ": width " + std::to_string(width) + " placed on the second try");
+    std::string names;
+    for (const auto &literal : solver.unsat_core())
+      if (literal.decl().name().str() != "bound") names += (names.empty() ? "" : " ") + literal.decl().name().str();
+    return names;
   };
 
   // the chain order of this model, a mirrored P row following the N row
@@ -155,30 +175,33 @@ z3::model SliceModel::search() {
   }
   // the first order climbs from the lower bound; a later one only tries to beat the best
   int limit = options.beat > 0 ? options.beat - 1 : std::min(lower, upper);
-  // Each width is tried without routing first. Where that places, the full check starts from
-  // the relaxed placement, which z3 reaches far sooner than from nothing.
+  // The relaxed check climbs until it places; a width that holds the relaxed placement holds
+  // it wider too, so from there on only the full check runs.
+  bool relaxedPlaced = false;
   auto fits = [&](int width) {
-    if (!bounded({columns <= width}, true)) return false;
-    z3::model relaxed = solver.get_model();
-    for (auto &variable : placementVariables) solver.set_initial_value(variable, relaxed.eval(variable, true));
+    if (!relaxedPlaced && !bounded({columns <= width}, true)) return false;
+    relaxedPlaced = true;
     return bounded({columns <= width});
   };
   bool placed = limit >= lower && fits(limit);
   while (!placed && options.beat == 0 && limit < upper) placed = fits(++limit);
-  layout.stats.rlimitUsed = rlimitCount(solver);
-  layout.stats.checks = checks;
-  if (!placed) throw UnsatError(cell.name, "unsat; conflicting groups: " + lastCore);
-  z3::model solution = solver.get_model();
+  if (!placed) {
+    std::string groups = limit >= lower && options.beat == 0 ? conflict(limit, !relaxedPlaced) : "";
+    layout.stats.rlimitUsed = rlimitCount(solver);
+    layout.stats.checks = checks;
+    throw UnsatError(cell.name, "unsat; conflicting groups: " + groups);
+  }
+  z3::model solution = *found;
   // a climb has proved every narrower width already; a later order may still descend
   int width = solution.eval(columns, true).get_numeral_int();
   int proven = options.beat > 0 ? lower : limit;
   while (width > proven && bounded({columns <= width - 1})) {
-    solution = solver.get_model();
+    solution = *found;
     width = solution.eval(columns, true).get_numeral_int();
   }
   int segmentsUsed = solution.eval(segmentCount, true).get_numeral_int();
   while (segmentsUsed > segmentFloor && bounded({columns <= width, segmentCount <= segmentsUsed - 1})) {
-    solution = solver.get_model();
+    solution = *found;
     segmentsUsed = solution.eval(segmentCount, true).get_numeral_int();
   }
   layout.stats.rlimitUsed = rlimitCount(solver);

@@ -1,10 +1,12 @@
 // ----------------------------------------------------------------------------
-// test_capture.cpp  capture bench: entries, plan and ngspice output
+// test_capture.cpp  capture bench: entries, loads, plans and ngspice output
 // ----------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <set>
 #include <sstream>
 #include <string>
 
@@ -65,6 +67,55 @@ std::string goodOutput(const Plan &plan, double high, double low) {
   for (const auto &sample : plan.samples)
     text += "@@value " + sample.name + " " + std::to_string(sample.high ? high : low) + "\n";
   return text + "@@end\n";
+}
+
+// the max-load case library, whole or with one piece of text replaced
+std::string maxLoadText() {
+  std::ifstream in(casesFolder + "/capture/gorvel__mbdfxtp2_1.lib");
+  std::stringstream read;
+  read << in.rdbuf();
+  return read.str();
+}
+
+gorvel::Liberty maxLoadLiberty(const std::string &from = "", const std::string &to = "") {
+  std::string text = maxLoadText();
+  if (!from.empty()) {
+    auto at = text.find(from);
+    check::record(at != std::string::npos, __FILE__, __LINE__, "no '" + from + "' to replace");
+    if (at != std::string::npos) text.replace(at, from.size(), to);
+  }
+  return gorvel::parseLiberty(text, "edited.lib");
+}
+
+gorvel::CellFunction bank2() { return gorvel::readFunc(cellsPath("gorvel__mbdfxtp2_1.func")); }
+
+// the D level at each rising CLK edge's 50% point, as an ideal flop stores it
+bool idealQ(const Plan &plan, const std::string &d, double time, bool &known) {
+  const Wave &clock = plan.waves.at("CLK"), &data = plan.waves.at(d);
+  bool level = clock.high, stored = false;
+  known = false;
+  for (const auto &edge : clock.edges) {
+    if (edge.first > time) break;
+    level = !level;
+    if (level) {
+      stored = data.levelAt(edge.first);
+      known = true;
+    }
+  }
+  return stored;
+}
+
+// the pulses of CLK: pairs of edges closer than a phase, as (starts high, width)
+std::vector<std::pair<bool, double>> clockPulses(const Plan &plan) {
+  const Wave &clock = plan.waves.at("CLK");
+  std::vector<std::pair<bool, double>> pulses;
+  bool level = clock.high;
+  for (size_t k = 0; k + 1 < clock.edges.size(); ++k) {
+    level = !level;
+    double gap = clock.edges[k + 1].first - clock.edges[k].first;
+    if (gap < plan.half / 2) pulses.push_back({level, gap});
+  }
+  return pulses;
 }
 
 // entries from the views case library: nearest 0.05 ns on both slews
@@ -169,7 +220,7 @@ void clockSlewsDisagree() {
 void deck() {
   auto function = gorvel::readFunc(cellsPath("gorvel__mbdfxtp2_1.func"));
   auto made = planCapture(twoBits());
-  DeckSetup setup{"gorvel__mbdfxtp2_1", "tt_025C_1v80", "header.spice", "cells.spice", 1.8};
+  DeckSetup setup{"gorvel__mbdfxtp2_1", "tt_025C_1v80", "header.spice", "cells.spice", 1.8, 0.002, {}};
   std::vector<std::string> ports = {"CLK", "D0", "D1", "VGND", "VNB", "VPB", "VPWR", "Q0", "Q1"};
   auto text = deckText(function, ports, made, setup);
   for (const std::string line :
@@ -234,6 +285,220 @@ void garbledOutput() {
     CHECK_REFUSED(readOutput(line + "\n" + good, made.samples), "ngspice: line 1");
 }
 
+
+// every Q at its own max_capacitance, each on an index point
+void maxCapacitances() {
+  auto liberty = maxLoadLiberty();
+  auto limits = pickLimits(liberty, bank2());
+  auto loads = outputLoads(liberty, "gorvel__mbdfxtp2_1", limits);
+  if (!CHECK_EQ(loads.size(), size_t(2))) return;
+  CHECK_NEAR(loads[0], 0.02, tolerance);
+  CHECK_NEAR(loads[1], 0.0055, tolerance);
+  CHECK_NEAR(maxCapacitance(liberty, "gorvel__mbdfxtp2_1", "Q1"), 0.0055, tolerance);
+  auto span = loadSpan(liberty, "gorvel__mbdfxtp2_1", "Q1");
+  CHECK_NEAR(span.low, 0.001, tolerance);
+  CHECK_NEAR(span.high, 0.015, tolerance);
+  CHECK_NEAR(settleTime(0.16), 4.4, tolerance);
+
+  // in fF, the same loads
+  auto femto = maxLoadLiberty("capacitive_load_unit (1, \"pf\");", "capacitive_load_unit (1, \"ff\");");
+  CHECK_NEAR(outputLoads(femto, "gorvel__mbdfxtp2_1", limits)[1], 0.0055e-3, 1e-15);
+}
+
+// a missing, garbled or out-of-index max_capacitance fails, naming cell and pin
+void badMaxCapacitance() {
+  auto function = bank2();
+  auto limits = pickLimits(maxLoadLiberty(), function);
+  auto refusedWith = [&](const std::string &from, const std::string &to) {
+    return outputLoads(maxLoadLiberty(from, to), "gorvel__mbdfxtp2_1", limits);
+  };
+  CHECK_REFUSED(refusedWith("      max_capacitance : 0.0055;\n", ""), "gorvel__mbdfxtp2_1 pin Q1: no max_capacitance");
+  CHECK_REFUSED(refusedWith("max_capacitance : 0.02;", "max_capacitance : 0.02x;"),
+                "gorvel__mbdfxtp2_1 pin Q0: max_capacitance '0.02x' is not a positive number");
+  CHECK_REFUSED(refusedWith("max_capacitance : 0.02;", "max_capacitance : 0;"),
+                "gorvel__mbdfxtp2_1 pin Q0: max_capacitance '0' is not a positive number");
+  CHECK_REFUSED(refusedWith("max_capacitance : 0.0055;", "max_capacitance : -0.0055;"),
+                "gorvel__mbdfxtp2_1 pin Q1: max_capacitance '-0.0055' is not a positive number");
+  CHECK_REFUSED(refusedWith("max_capacitance : 0.0055;", "max_capacitance : 0.0055;\n      max_capacitance : 0.0055;"),
+                "gorvel__mbdfxtp2_1 pin Q1: max_capacitance is given twice");
+
+  // past the last index point and under the first
+  CHECK_REFUSED(refusedWith("max_capacitance : 0.02;", "max_capacitance : 0.020001;"),
+                "gorvel__mbdfxtp2_1 pin Q0: load 0.020001 pF lies outside its delay table index, 0.001 to 0.02 pF");
+  CHECK_REFUSED(refusedWith("max_capacitance : 0.0055;", "max_capacitance : 0.000999;"),
+                "gorvel__mbdfxtp2_1 pin Q1: load 0.000999 pF lies outside");
+
+  // Q1's own span ends where its cell_fall index does
+  CHECK_REFUSED(refusedWith("max_capacitance : 0.0055;", "max_capacitance : 0.02;"),
+                "gorvel__mbdfxtp2_1 pin Q1: load 0.02 pF lies outside its delay table index, 0.001 to 0.015 pF");
+
+  // no load axis at all
+  CHECK_REFUSED(outputLoads(maxLoadLiberty("timing_type : \"rising_edge\";", "timing_type : \"falling_edge\";"),
+                            "gorvel__mbdfxtp2_1", limits),
+                "gorvel__mbdfxtp2_1 pin Q0: no rising_edge table has a total_output_net_capacitance axis");
+}
+
+// a load in place of max_capacitance: on each index point, and just off the ends
+void givenLoad() {
+  auto liberty = maxLoadLiberty();
+  auto limits = pickLimits(liberty, bank2());
+  for (double load : {0.001, 0.0035, 0.0055, 0.015}) {
+    auto loads = outputLoads(liberty, "gorvel__mbdfxtp2_1", limits, load);
+    CHECK(loads.size() == 2 && loads[0] == load && loads[1] == load);
+  }
+  CHECK_REFUSED(outputLoads(liberty, "gorvel__mbdfxtp2_1", limits, 0.001 - 1e-6),
+                "gorvel__mbdfxtp2_1 pin Q0: load 0.000999 pF lies outside");
+  CHECK_REFUSED(outputLoads(liberty, "gorvel__mbdfxtp2_1", limits, 0.015 + 1e-6),
+                "gorvel__mbdfxtp2_1 pin Q1: load 0.015001 pF lies outside");
+  CHECK_REFUSED(outputLoads(liberty, "gorvel__mbdfxtp2_1", limits, 0.02 + 1e-6),
+                "gorvel__mbdfxtp2_1 pin Q0: load 0.020001 pF lies outside");
+  CHECK_REFUSED(outputLoads(liberty, "gorvel__mbdfxtp2_1", limits, -0.0055),
+                "gorvel__mbdfxtp2_1 pin Q0: load -0.0055 pF lies outside");
+}
+
+// the pulse entries sit at the setup and hold entries' CLK slew, not at 0.05 ns
+void pulseWidths() {
+  auto function = bank2();
+  auto liberty = maxLoadLiberty();
+  auto limits = pickLimits(liberty, function);
+  CHECK_NEAR(limits.clockSlew, 0.02, tolerance);
+  auto widths = pickWidths(liberty, function, limits);
+  CHECK_NEAR(widths.high.value, 0.210, tolerance);
+  CHECK_NEAR(widths.low.value, 0.250, tolerance);
+  CHECK_NEAR(widths.high.point.at(0), 0.02, tolerance);
+
+  auto views = gorvel::readLiberty(casesFolder + "/views/gorvel__mbdfxtp2_1.lib");
+  CHECK_REFUSED(pickWidths(views, function, pickLimits(views, function)),
+                "gorvel__mbdfxtp2_1 pin CLK: the min_pulse_width high table has no entry at CLK slew 0.02 ns");
+  auto noLow = maxLoadLiberty("fall_constraint (\"width_3\") {\n          index_1 (\"0.02, 0.05, 0.5\");",
+                              "fall_constraint (\"width_3\") {\n          index_1 (\"0.01, 0.05, 0.5\");");
+  CHECK_REFUSED(pickWidths(noLow, function, limits), "the min_pulse_width low table has no entry at CLK slew 0.02 ns");
+  CHECK_REFUSED(pickWidths(maxLoadLiberty("timing_type : \"min_pulse_width\";", "timing_type : \"minimum_period\";"),
+                           function, limits),
+                "gorvel__mbdfxtp2_1 pin CLK: 0 min_pulse_width groups, not one");
+  CHECK_REFUSED(pickWidths(maxLoadLiberty("values (\"0.210, 0.220, 0.230\");", "values (\"0, 0.220, 0.230\");"), function,
+                           limits),
+                "the min_pulse_width high is 0 ns");
+}
+
+// CLK pulses of exactly the Liberty widths, each bit storing both levels in both kinds
+void maxLoadPlan() {
+  auto function = bank2();
+  auto liberty = maxLoadLiberty();
+  auto limits = pickLimits(liberty, function);
+  auto widths = pickWidths(liberty, function, limits);
+  const double settle = settleTime(0.02);
+  auto made = planMaxLoad(limits, widths, settle);
+  auto capture = planCapture(limits, settle);
+  CHECK_NEAR(made.half, capture.half, 1e-12);
+  CHECK_NEAR(made.half, 2.3 + 0.02 / 0.6 + 2 * (0.181 + 0.04 / 0.6), 1e-9);
+  for (const auto &[pin, wave] : made.waves) CHECK(!pwl(wave, 1.8, pin).empty());
+
+  // the capture cases come first, unchanged
+  if (!CHECK_EQ(made.samples.size(), capture.samples.size() + 2 * 12)) return;
+  for (size_t k = 0; k < capture.samples.size(); ++k) {
+    CHECK_EQ(made.samples[k].name, capture.samples[k].name);
+    CHECK_NEAR(made.samples[k].time, capture.samples[k].time, 1e-12);
+    CHECK(!made.samples[k].pulse);
+  }
+  for (const auto &[pin, wave] : capture.waves)
+    for (size_t k = 0; k < wave.edges.size(); ++k)
+      CHECK_NEAR(made.waves.at(pin).edges.at(k).first, wave.edges[k].first, 1e-12);
+
+  // high, high, low, low; widths between 50% points
+  auto pulses = clockPulses(made);
+  if (!CHECK_EQ(pulses.size(), size_t(4))) return;
+  for (size_t k = 0; k < 4; ++k) {
+    CHECK_EQ(pulses[k].first, k < 2);
+    CHECK_NEAR(pulses[k].second, k < 2 ? 0.210 : 0.250, 1e-12);
+  }
+
+  // every pulse sample reads what an ideal flop holds, and each bit stores both levels in both kinds
+  for (size_t b = 0; b < 2; ++b) {
+    std::set<std::string> stored;
+    for (const auto &sample : made.samples) {
+      if (!sample.pulse || sample.bit != b) continue;
+      CHECK_EQ(sample.q, b == 0 ? "Q0" : "Q1");
+      bool known = false;
+      bool level = idealQ(made, b == 0 ? "D0" : "D1", sample.time, known);
+      CHECK(known);
+      if (!CHECK_EQ(level, sample.high)) std::cout << "  at " << sample.name << "\n";
+      CHECK(sample.time < made.stop);
+      auto cut = sample.name.rfind('_');
+      std::string suffix = sample.name.substr(cut + 1);
+      if (suffix != "before") stored.insert(sample.name.substr(0, cut) + (sample.high ? " 1" : " 0"));
+      CHECK(suffix == "before" || suffix == "after" || suffix == "kept");
+    }
+    std::string bit = "bit" + std::to_string(b);
+    std::set<std::string> expected = {bit + "_one_pulse_high 1", bit + "_zero_pulse_high 0", bit + "_one_pulse_low 1",
+                                      bit + "_zero_pulse_low 0"};
+    CHECK(stored == expected);
+  }
+
+  // before each pulse the bit holds the other level, stored by a whole cycle
+  for (const auto &sample : made.samples)
+    if (sample.pulse && sample.name.find("_before") != std::string::npos) {
+      bool level = sample.name.find("_one_") != std::string::npos;
+      CHECK_EQ(sample.high, !level);
+    }
+
+  // loads go to the deck by pin
+  DeckSetup setup{"gorvel__mbdfxtp2_1", "tt_025C_1v80", "header.spice", "cells.spice", 1.8, 0.002, {}};
+  setup.loads = {{"Q0", 0.02}, {"Q1", 0.0055}};
+  auto text = deckText(function, {"CLK", "D0", "D1", "VGND", "VNB", "VPB", "VPWR", "Q0", "Q1"}, made, setup);
+  CHECK(text.find("\ncload_q0 Q0 0 2e-14\n") != std::string::npos);
+  CHECK(text.find("\ncload_q1 Q1 0 5.5e-15\n") != std::string::npos);
+  CHECK(text.find("\nmeas tran bit1_zero_pulse_low_kept find v(q1) at=") != std::string::npos);
+
+  // a width inside its own CLK ramps never reaches a rail
+  widths.high.value = 0.02;
+  CHECK_REFUSED(pwl(planMaxLoad(limits, widths, settle).waves.at("CLK"), 1.8, "CLK"), "edges of CLK overlap");
+}
+
+// pulse and capture figures apart, with the failing bit in each place and the samples in each order
+void maxLoadJudge() {
+  auto function = bank2();
+  auto liberty = maxLoadLiberty();
+  auto limits = pickLimits(liberty, function);
+  auto made = planMaxLoad(limits, pickWidths(liberty, function, limits), settleTime(0.02));
+  auto good = readOutput(goodOutput(made, 1.79, 0.01), made.samples);
+  auto reversed = made;
+  std::reverse(reversed.samples.begin(), reversed.samples.end());
+
+  for (const Plan *plan : {&made, &reversed}) {
+    auto figures = judgeFigures(*plan, good, 2, 1.8);
+    CHECK(figures.pulse == std::vector<int>({1, 1}) && figures.capture == std::vector<int>({1, 1}));
+
+    auto values = good;
+    values.at("bit1_zero_pulse_low_after") = 0.5;
+    figures = judgeFigures(*plan, values, 2, 1.8);
+    CHECK(figures.pulse == std::vector<int>({1, 0}));
+    CHECK(figures.capture == std::vector<int>({1, 1}));
+
+    values = good;
+    values.at("bit0_one_pulse_high_kept") = 1.6;
+    figures = judgeFigures(*plan, values, 2, 1.8);
+    CHECK(figures.pulse == std::vector<int>({0, 1}));
+    CHECK(figures.capture == std::vector<int>({1, 1}));
+
+    values = good;
+    values.at("bit0_one_hold_low") = 1.6;
+    figures = judgeFigures(*plan, values, 2, 1.8);
+    CHECK(figures.pulse == std::vector<int>({1, 1}));
+    CHECK(figures.capture == std::vector<int>({0, 1}));
+  }
+
+  // a plan with no pulses, a bit with no samples, or a missing value gives no figure
+  auto capture = planCapture(limits);
+  CHECK_REFUSED(judgeFigures(capture, readOutput(goodOutput(capture, 1.79, 0.01), capture.samples), 2, 1.8),
+                "bit 0 has no pulse sample");
+  CHECK_REFUSED(judgeFigures(made, good, 3, 1.8), "bit 2 has no pulse sample");
+  CHECK_REFUSED(judgeFigures(made, good, 1, 1.8), "names bit 1 of 1");
+  auto missing = good;
+  missing.erase("bit1_one_pulse_low_before");
+  CHECK_REFUSED(judgeFigures(made, missing, 2, 1.8), "no value for bit1_one_pulse_low_before");
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -249,5 +514,11 @@ int main(int argc, char **argv) {
   check::run("deck", deck);
   check::run("good_run", goodRun);
   check::run("garbled_output", garbledOutput);
+  check::run("max_capacitances", maxCapacitances);
+  check::run("bad_max_capacitance", badMaxCapacitance);
+  check::run("given_load", givenLoad);
+  check::run("pulse_widths", pulseWidths);
+  check::run("max_load_plan", maxLoadPlan);
+  check::run("max_load_judge", maxLoadJudge);
   return check::finish("test_capture");
 }

@@ -296,7 +296,7 @@ void referenceFlop() {
   check::run("gorvel__dfxtp_1", [] {
     auto cell = gorvel::readCdl(casesFolder + "/../../cells/gorvel__dfxtp_1.cdl");
     CHECK_EQ(cell.name, "gorvel__dfxtp_1");
-    CHECK_EQ(cell.devices.size(), 22u);
+    CHECK_EQ(cell.devices.size(), 24u);
 
     const std::vector<std::string> ports{"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"};
     CHECK(cell.ports == ports);
@@ -308,7 +308,7 @@ void referenceFlop() {
       if (device.kind == DeviceKind::nmos) ++nCount;
       if (device.model == "sky130_fd_pr__special_nfet_01v8") ++specialCount;
     }
-    CHECK_EQ(nCount, 11);
+    CHECK_EQ(nCount, 12);
     CHECK_EQ(specialCount, 4);
   });
 }

@@ -110,5 +110,19 @@ int main(int argc, char **argv) {
     CHECK_EQ(gorvel::chr::latestBit({narrow, narrow, wide, narrow}, 0.1), size_t(2));
   });
 
+  // the Liberty takes the wider of the pulses at the lightest load and at max_capacitance
+  check::run("wider pulse of two loads, in both orders", [] {
+    using gorvel::chr::PulseAtLoad;
+    PulseAtLoad light{0.0005, 0.176}, heavy{0.16, 0.1761};
+    CHECK_NEAR(gorvel::chr::widestPulse({light, heavy}).load, 0.16, 1e-12);
+    CHECK_NEAR(gorvel::chr::widestPulse({heavy, light}).width, 0.1761, 1e-12);
+    PulseAtLoad slowLight{0.0005, 0.2}, fastHeavy{0.16, 0.19};
+    CHECK_NEAR(gorvel::chr::widestPulse({slowLight, fastHeavy}).load, 0.0005, 1e-12);
+    CHECK_NEAR(gorvel::chr::widestPulse({fastHeavy, slowLight}).load, 0.0005, 1e-12);
+    CHECK(throws([] { gorvel::chr::widestPulse({}); }));
+    CHECK(throws([&] { gorvel::chr::widestPulse({light, {0.16, notSwitched}}); }));
+    CHECK(throws([&] { gorvel::chr::widestPulse({{0.16, 0.0}, light}); }));
+  });
+
   return check::finish("char_search");
 }

@@ -195,8 +195,8 @@ void referenceRows() {
     auto cell = gorvel::readCdl(casesFolder + "/../../cells/gorvel__dfxtp_1.cdl");
     auto plan = gorvel::planRows(cell);
     auto edges = rowEdges(cell);
-    CHECK_EQ(edges.n.size(), 11u);
-    CHECK_EQ(edges.p.size(), 11u);
+    CHECK_EQ(edges.n.size(), 12u);
+    CHECK_EQ(edges.p.size(), 12u);
     checkRow(plan.nChains, edges.n, "VGND");
     checkRow(plan.pChains, edges.p, "VPWR");
 

@@ -58,18 +58,18 @@ int main(int argc, char **argv) {
     auto plan = gorvel::planRows(cell);
     auto nRow = gorvel::countRow(cell, plan.nChains);
     auto pRow = gorvel::countRow(cell, plan.pChains);
-    CHECK_EQ(nRow.devices, 11);
-    CHECK_EQ(pRow.devices, 11);
-    CHECK_EQ(nRow.widthSteps, 4);  // 0.36 um pass gates beside 0.42 and 0.65 um devices
-    CHECK_EQ(pRow.widthSteps, 1);  // the 1.00 um output pFET
-    CHECK_EQ(nRow.chains, 5);
-    CHECK_EQ(pRow.chains, 5);
-    CHECK_EQ(nRow.powerEnds, 7);  // three joins, one break
-    CHECK_EQ(pRow.powerEnds, 7);
+    CHECK_EQ(nRow.devices, 12);
+    CHECK_EQ(pRow.devices, 12);
+    CHECK_EQ(nRow.widthSteps, 4);  // 0.36 um pass gates beside 0.42 um devices, in two chains
+    CHECK_EQ(pRow.widthSteps, 0);  // the 1.00 um output pFET stands in a chain of its own
+    CHECK_EQ(nRow.chains, 6);      // two trails cut at four inner rail regions
+    CHECK_EQ(pRow.chains, 6);
+    CHECK_EQ(nRow.powerEnds, 8);  // four joins, one break
+    CHECK_EQ(pRow.powerEnds, 8);
 
-    // The N row is the longer, 5960 nm against 5795 nm, though both round up to 13 columns.
-    CHECK_EQ(gorvel::rowLowerBound(nRow), 13);  // 560 + 4620 + 220 + 560 = 5960
-    CHECK_EQ(gorvel::rowLowerBound(pRow), 13);  // 560 + 4620 + 55 + 560 = 5795
+    // The N row is the longer, 6380 nm against 6160 nm, though both round up to 14 columns.
+    CHECK_EQ(gorvel::rowLowerBound(nRow), 14);  // 560 + 5040 + 220 + 560 = 6380
+    CHECK_EQ(gorvel::rowLowerBound(pRow), 14);  // 560 + 5040 + 0 + 560 = 6160
     CHECK_EQ(gorvel::columnLowerBound({nRow, pRow}), gorvel::rowLowerBound(nRow));
     CHECK_EQ(gorvel::columnLowerBound({pRow, nRow}), gorvel::rowLowerBound(nRow));
   });

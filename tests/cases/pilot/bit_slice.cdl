@@ -23,8 +23,10 @@ XN_STG m2 CLKP s1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XP_STG m2 CLKN s1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN_SINV s2 s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP_SINV s2 s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XN_SFTG Q CLKN s1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XP_SFTG Q CLKP s1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN_SFB sf s2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP_SFB sf s2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN_SFTG sf CLKN s1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XP_SFTG sf CLKP s1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * output
 XN_Q Q s2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -4,16 +4,16 @@ Gorvel is a library of multi-bit flip-flops for SKY130 and the study that ranks 
 
 ## 1. Status
 
-Three cells are drawn: the single-height reference flop gorvel__dfxtp_1 and the first two double-height banks, gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1. All three pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks, and their pin access is counted in OpenROAD beside the kit's flop (section 5). The tour block places and routes all three among the kit's cells and passes signoff's routed check (section 6). gorvel_char characterises them at tt_025C_1v80 and ss_100C_1v80. Their Liberty and Verilog views pass signoff's logic and liberty checks at both corners, and its arcs check except for eight hold items of gorvel__mbdfxtp4_1 (section 7). The other banks, the datasheets and the study are not built yet. signoff/pending lists every open item with its reason, and `make check` prints it.
+Three cells are drawn: the single-height reference flop gorvel__dfxtp_1 and the first two double-height banks, gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1. All three pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks, and their pin access is counted in OpenROAD beside the kit's flop (section 5). The tour block places and routes all three among the kit's cells and passes signoff's routed check (section 6). gorvel_char characterises them at tt_025C_1v80 and ss_100C_1v80. Their Liberty and Verilog views pass signoff's logic, liberty and arcs checks at both corners (section 7). The other banks, the datasheets and the study are not built yet. signoff/pending lists every open item with its reason, and `make check` prints it.
 
-The table below compares the drawn cells with the kit's flop. The Gorvel figures come from `make` at this commit (build/place/CELL.json and signoff's lvs area figure). Every drawn cell is wider than the specification's limit, and signoff/pending holds a width row for each, with its reason.
+The table below compares the drawn cells with the kit's flop. The Gorvel figures come from `make` at this commit (build/place/CELL.json and signoff's lvs area figure). Every drawn cell is wider than the specification's limit, and signoff/pending holds a width row for each, with its reason. Each bit holds its slave through a feedback inverter of its own and drives Q from an output inverter outside every loop (design-review finding DR23), and that inverter took the bit from 19 to 21 sites.
 
 | Cell                     | Bits | Sites | Width (um) | Height (um) | Area (um2) | Area a bit (um2) |
 |--------------------------|-----:|------:|-----------:|------------:|-----------:|-----------------:|
 | sky130_fd_sc_hd__dfxtp_1 |    1 |    16 |       7.36 |        2.72 |      20.02 |            20.02 |
-| gorvel__dfxtp_1          |    1 |    19 |       8.74 |        2.72 |      23.77 |            23.77 |
-| gorvel__mbdfxtp2_1       |    2 |    24 |      11.04 |        5.44 |      60.06 |            30.03 |
-| gorvel__mbdfxtp4_1       |    4 |    43 |      19.78 |        5.44 |     107.60 |            26.90 |
+| gorvel__dfxtp_1          |    1 |    21 |       9.66 |        2.72 |      26.28 |            26.28 |
+| gorvel__mbdfxtp2_1       |    2 |    26 |      11.96 |        5.44 |      65.06 |            32.53 |
+| gorvel__mbdfxtp4_1       |    4 |    47 |      21.62 |        5.44 |     117.61 |            29.40 |
 
 ## 2. Building
 
@@ -48,9 +48,9 @@ Each row is split into Euler trails (Hierholzer's walk on a Boost multigraph) an
 
 A net with drains in both rows crosses the channel once, on an li1 stripe from an N contact to a P contact in line. Other contacts reach met1 through an li1 stub up or down to a track. A gate's poly pad sits in the channel at a height set by its own device, or raised clear of a wider neighbour's diffusion, and joins its net along its own height on li1 or through an mcon on a met1 track. An input pin is an li1 stub at a site-column centre over met1 tracks 2 to 5, and an output's crossing stands on a site-column centre.
 
-The solve runs in three stages, each in its own file: the placement model (chains, gates, pads and their rules), the routing model (li1 shapes, crossings, met1 tracks, mcons and pin access) and the search. Each rule family is a named constraint group (diffusion, chain_order, gate_alignment, channel, poly_spacing, crossing, li1_spacing, track_reach, met1_connect, met1_spacing, pin_access, fixed_geometry), and an unsat result names the groups in conflict. The channel group holds a shared line's pad between the diffusions (0.595 um) and the two pads of a cut column (1.075 um, so a cut column's widths sum to 1.175 um or less). The chain order and flips come from a ranking by net span, and only the best is solved, because the next two placed the reference no narrower. The width climbs from a counting lower bound per row (0.28 um at each edge, 0.42 um a device, 0.055 um more for each width step, 0.56 um for each break no shared rail can close). At each width the placement is first tried without the routing groups, which proves most widths too narrow at little cost, and where it places the full model starts from it. The number of met1 segments is then lowered one bound at a time. z3 runs its older arithmetic solver without relevancy propagation, which placed the reference in half the time of its defaults.
+The solve runs in three stages, each in its own file: the placement model (chains, gates, pads and their rules), the routing model (li1 shapes, crossings, met1 tracks, mcons and pin access) and the search. Each rule family is a named constraint group (diffusion, chain_order, gate_alignment, channel, poly_spacing, crossing, li1_spacing, track_reach, met1_connect, met1_spacing, pin_access, fixed_geometry), and an unsat result names the groups in conflict. The channel group holds a shared line's pad between the diffusions (0.595 um) and the two pads of a cut column (1.075 um, so a cut column's widths sum to 1.175 um or less). The chain order and flips come from a ranking by net span, and only the best is solved, because the next two placed the reference no narrower. The width climbs from a counting lower bound per row (0.28 um at each edge, 0.42 um a device, 0.055 um more for each width step, 0.56 um for each break no shared rail can close). At each width the placement and its pins are first tried without the two met1 groups, which proves most widths too narrow at little cost. From the first width where that relaxed check places, every wider width would place too, so only the full model is tried from there on. The number of met1 segments is then lowered one bound at a time. Each check runs in a solver of its own, with its groups and bounds asserted as facts, so that z3 simplifies the rules before it searches. The unsat core that names the groups in conflict comes from one more check, on assumption literals, after the last width fails. z3 runs its older arithmetic solver without relevancy propagation, which placed the reference in half the time of its defaults when every check shared one solver. That setting was not timed again for one solver a check.
 
-Every check runs with a fixed random seed. --rlimit is z3's resource count for the whole cell, so a cell over budget stops as unknown with the slice's name. `make pilot` times the reference and one bit slice of a bank (tests/cases/pilot/bit_slice.cdl) on one core, and the Makefile sets the budget under the count that 30 s bought in the slowest of three runs. The three pilot runs on this machine bought 312.4, 255.7 and 228.7 million counts in 30 s, and the Makefile sets 228.6 million. The reference uses 202.0 million of it, in 19 s to 27 s. The bit slice, with its three input pins, took 26 s to 35 s. `make place_time` writes each cell's width, lower bound, seconds and rlimit count to reports/place_time.csv. A failed run writes nothing.
+Every check runs with a fixed random seed. --rlimit is z3's resource count for the whole cell, so a cell over budget stops as unknown with the slice's name. `make pilot` times the reference and one bit slice of a bank (tests/cases/pilot/bit_slice.cdl) on one core, and the Makefile sets the budget under the count that 30 s bought in the slowest of three runs. A count buys a different time when the solver is used differently, so the pilot was run again when each check got a solver of its own. The three runs on this machine bought 311.0, 374.7 and 374.7 million counts in 30 s, and the Makefile sets 311.0 million. The earlier calibration, with every check in one solver, had bought 228.7 million. The reference uses 158.6 million, in 12.7 s to 15.3 s. The pilot's bit slice, with its three input pins and no spines, used 386.3 million in 22.8 s to 24.2 s, over the budget in counts but not in time. It is not a cell of the library. `make place_time` writes each cell's width, lower bound, seconds and rlimit count to reports/place_time.csv. A failed run writes nothing.
 
 ### Banks
 
@@ -61,7 +61,7 @@ Every check runs with a fixed random seed. --rlimit is z3's resource count for t
 - The first half of the bits stands beside the clock slice in the bottom half-row, and the other half stands over them in the top half-row, mirrored about the middle rail. The top half-row over the clock slice holds only the two risers.
 - A bank with a width bound (`width_columns` in the fixed-geometry file) passes each slice the width that is left, so a bank asked for less than it needs stops as unsat and names the slice. A bank whose clocks need a third spine stops before any solve.
 
-With a fixed choice of spine tracks, z3 needed half the count that a free choice cost for mbdfxtp2_1, and it took the same tracks at the same width. A bank's budget is the same single count as a cell's, so both banks place within 228.6 million (222.8 million each, since both solve the same bit slice).
+With a fixed choice of spine tracks, z3 needed half the count that a free choice cost for mbdfxtp2_1, and it took the same tracks at the same width. A bank's budget is the same single count as a cell's, so both banks place within 311.0 million (248.7 million each, since both solve the same bit slice).
 
 The optional fixed-geometry file bounds a placement, one item a line:
 
@@ -75,21 +75,21 @@ The optional fixed-geometry file bounds a placement, one item a line:
 
 scripts/access/count.tcl counts each signal pin's OpenROAD access points one pin at a time. Every run has its own folder under build/access/, with a copy of the cell's LEF in which only the counted pin stays a PIN and the other signal pins are OBS on the same layers. The cell is placed alone and between two neighbours (itself, then the kit's dfxtp_1), in R0 and MX, on the sky130hd technology LEF and tracks, and `pin_access` runs with met1 to met5 as routing layers. The via and planar counts are read from the log. A point can be counted under both, so a pin's access points are the larger of the two. A pin with none stops OpenROAD with DRT-0073 and is reported as a zero.
 
-The fewest access points of each pin over the six contexts are given below, from `make access` on the layout of this commit, drawn with `--access 3` (OpenROAD 26Q2). reports/access.csv holds every context, with gorvel_place's prediction beside each count. CLK's and Q's point sets equal the prediction. On D, OpenROAD rejects eight of the fifteen predicted points, seven of them on D's own met1 on track 2 and one on its li1 stub. The predictor's landing rule is looser than OpenROAD's there, and that difference is not explained yet.
+The fewest access points of each pin over the six contexts are given below, from `make access` on the layout of this commit, drawn with `--access 3` (OpenROAD 26Q2). reports/access.csv holds every context, with gorvel_place's prediction beside each count. CLK's and Q's point sets equal the prediction. On D, OpenROAD finds 9 of the 20 predicted points, 8 of them through a via. It rejects the ten predicted on D's own met1 on track 5 and one on its li1 stub. The predictor's landing rule is looser than OpenROAD's there, and that difference is not explained yet.
 
-| Cell                     | CLK | D         | Q         |
-|--------------------------|----:|-----------|-----------|
-| gorvel__dfxtp_1          |   4 | 7 (7 via) | 2 (2 via) |
-| sky130_fd_sc_hd__dfxtp_1 |   7 | 5 (5 via) | 3 (3 via) |
+| Cell                     | CLK | D                   | Q         |
+|--------------------------|----:|---------------------|-----------|
+| gorvel__dfxtp_1          |   4 | 8 (8 via, 4 planar) | 5 (5 via) |
+| sky130_fd_sc_hd__dfxtp_1 |   7 | 5 (5 via)           | 3 (3 via) |
 
-A bank is placed on gorvel_dbl rows made with `-additional_sites` from views/lef/gorvel_site.lef, in the same six contexts. Beside the kit's dfxtp_1, the kit's cells stand in the unithd row at the bank's lower edge. Every pin of both banks has the same count in all six contexts, given below as the fewest for each pin name. In both banks every D pin and CLK has 3, and every Q pin has 2.
+A bank is placed on gorvel_dbl rows made with `-additional_sites` from views/lef/gorvel_site.lef, in the same six contexts. Beside the kit's dfxtp_1, the kit's cells stand in the unithd row at the bank's lower edge. Every pin of both banks has the same count in all six contexts, given below as the fewest for each pin name. In both banks CLK and every Q have 4, and every D has 3.
 
-| Cell               | CLK                 | each D              | each Q    |
-|--------------------|---------------------|---------------------|-----------|
-| gorvel__mbdfxtp2_1 | 3 (3 via, 1 planar) | 3 (3 via, 2 planar) | 2 (2 via) |
-| gorvel__mbdfxtp4_1 | 3 (3 via, 1 planar) | 3 (3 via, 2 planar) | 2 (2 via) |
+| Cell               | CLK                 | each D    | each Q    |
+|--------------------|---------------------|-----------|-----------|
+| gorvel__mbdfxtp2_1 | 4 (4 via, 2 planar) | 3 (3 via) | 4 (4 via) |
+| gorvel__mbdfxtp4_1 | 4 (4 via, 2 planar) | 3 (3 via) | 4 (4 via) |
 
-On each D, OpenROAD rejects the predicted li1 point on track 3 and takes a point on D's own met1 that the predictor does not list. On CLK it rejects two of the four predicted points and finds one off the grid, so both counts are 3 against a prediction of 4. reports/access.csv gives the points in each note.
+Each D is drawn with the two points that a bit slice asks for, and OpenROAD finds a third on D's li1 stub between the tracks. On CLK it rejects three of the six predicted points and finds one off the grid, so its count is 4 against a prediction of 6. reports/access.csv gives the points in each note.
 
 The kit's counts alone in R0 (CLK 7, D 5, Q 3) are checked on every run as an outside reference. `make check` counts every pin of the central cells and of the kit's flop again on the LEF it has just built. It fails when a count differs from reports/access.csv, when an input pin under two points has no `access:CELL:PIN` row in signoff/pending, or when such a row stands for a pin that has two.
 
@@ -112,7 +112,7 @@ The tour block uses every drawn row cell, so that signoff's routed check sees ea
   - the final design area.
 - Last, tests/tour/bench.sh runs tests/tour/tour_tb.v on the routed netlist, with the kit's Verilog models and the drawn cells' models from views/verilog/. The bench drives 200 cycles of din from $random with a fixed seed. From the fifth cycle on, it compares dout and parity with a behavioural copy of the three stages. ctest runs the same bench on rtl/tour.v, and on a copy with a planted bug, which must fail.
 
-On this machine, `make tour` at this commit routed the block with 0 detailed-route violations in 98 s of flow time (8 cores). The block holds 24 logic cells: the four drawn cells, 7 XOR and XNOR gates, 4 clock buffers and 9 delay buffers (clkdlybuf4s50_1) that the flow puts on the ports and paths. The design area is 508 um2, 19% of the core.
+On this machine, `make tour` at this commit routed the block with 0 detailed-route violations in 88 s of flow time (8 cores). The block holds 24 logic cells: the four drawn cells, 7 XOR and XNOR gates, 4 clock buffers and 9 delay buffers (clkdlybuf4s50_1) that the flow puts on the ports and paths. The design area is 531 um2, 20% of the core.
 
 The flow reads the drawn cells' tt library (views/lib/gorvel__tt_025C_1v80.lib) through ADDITIONAL_LIBS, so synthesis keeps them as instantiated and the flow times every path through them at tt.
 
@@ -137,16 +137,16 @@ The measurements are made as follows.
   - Secant steps then narrow the bracket. A step that does not halve it is followed by a halving step, until the bracket is 1 ps wide.
   - The passing end is reported. The search steps are counted (24 at most), and a search that cannot bracket fails the cell.
   - Searches run with a 25 ps largest time step, and the tables with 10 ps.
-- Pulse widths: the same search on CLK's high or low phase, storing 1 and storing 0. The wider of the two is reported, and all bits share one clock.
+- Pulse widths: the same search on CLK's high or low phase, storing 1 and storing 0, once with every Q at the lightest table load (0.0005 pF) and once at max_capacitance (0.16 pF). The widest of the four is reported, and all bits share one clock.
 - Pin capacitance: the charge that the pin's source delivers over its edge, over the swing, at 0.05 ns.
 - Internal energy, from the VPWR supply:
   - CLK: a clock edge that changes no output.
   - D: an edge while CLK is high.
   - Q: the extra energy of a clock edge that switches Q, with the load's C VDD2 taken out on a rising Q, shared out over the bits.
-- Leakage: a DC operating point for each level of CLK and of the D pins (all D pins at one level), with the power taken from every source, the inputs included. A transient is no use here, because junction charge still flows at some nA after microseconds, far above the leakage.
+- Leakage: a DC operating point for each level of CLK and of the D pins (all D pins at one level), with the power taken from every source, the inputs included. A transient with the trapezoidal rule is no use here, because junction charge still flows at some nA after microseconds, far above the leakage.
   - Where every Q settles at a rail, that state is reported, and its `when` condition names the Q levels found.
-  - A holding latch can settle on its metastable point instead. Every Q is then held to each rail in turn through 1 ohm, and each rail that the latch holds by itself is reported. Such a hold carries only the node's leakage, some pA. A hold that fights the latch carries tens of uA, so any hold over 100 nA does not count.
-  - An input level that leaves no state fails the cell.
+  - A holding latch can settle on its metastable point instead, and Q stands outside every loop, so it cannot pull the latch off. Each level is then written by a clock edge and held, at the same input levels, through 10 s of gear integration in steps of up to 0.1 s. The last point is the static state, and both levels are reported. Gear's large steps carry no capacitor current, where the trapezoidal rule would keep ringing. On gorvel__dfxtp_1 at tt, with CLK low and D high, the DC operating point and such a transient gave the same 0.284 nW.
+  - A written level that does not hold fails the cell.
 
 A failed ngspice command, a measure that does not parse, or an unswitched output where one is required fails the cell with its name and the reason. No table point is interpolated or left at zero.
 
@@ -156,3 +156,14 @@ The kit's dfxtp_1 goes through the same session at tt on its extracted layout. I
 
 A capture bench, gorvel_capture, runs under signoff as a [[bench]] command for each bank at each corner. It reads the corner's library, drives each bit with D arriving at its setup before a rising CLK edge and, apart, leaving at its hold after one, for both data levels, and prints `bitK = 1` where the bit stores both levels at both limits. signoff/gorvel.toml holds one [[spec]] row a bit. Two planted faults guard the models: D0 and D3 exchanged in mbdfxtp4_1's schematic must fail logic, and bit 3's inverted clock cut in the layout (tests/faults/cut_bit3_clock.patch) must fail only the bit 3 row. signoff/pending says which of these do not hold yet, and why.
 
+The max-load bench, `gorvel_capture --max-load`, runs under signoff for every drawn cell at each corner. Each Q is loaded with its own max_capacitance from the corner's library, and the capture cases above are run again at that load. Four CLK pulse cases follow, at the CLK slew of the setup and hold entries: a high pulse of exactly the min_pulse_width high and a low pulse of exactly the min_pulse_width low, each storing 0 and storing 1. A pulse width is measured between the 50% points of CLK's two edges, as in gorvel_char. Each pulse case begins with a whole CLK cycle that stores the other level, and D moves early in the phase before the pulse. Every phase leaves 2 ns plus 15 ns for each pF of the heaviest Q before a sample. The bench prints two figures for each bit K, and signoff/gorvel.toml holds a [[spec]] row with a minimum of 1 for each.
+
+| Figure | 1 where |
+|---|---|
+| bitK_pulse | after each of the four pulses, Q reads the new level and still reads it a phase later |
+| bitK_capture | the bit stores both levels at its setup and at its hold |
+
+A Q with no max_capacitance, or with a value that is not a positive number or lies outside the load index of its rising_edge tables, fails the bench with the cell and pin named. `--load PF` puts one load on every Q in place of max_capacitance, within the same index, for runs at the lightest table load.
+
+
+Two tests hold the bench and the pulse widths to a second simulation. tests/faults/slave_loop_through_q.patch, a deliberate test bug, closes the reference's slave loop through Q again, and ctest's `fault_slave_loop_through_q` draws and extracts that copy: with Q at max_capacitance `bit0_pulse` must be 0, and at the lightest table load it must be 1. `pulse_transient` runs a plain ngspice transient of the extracted reference, apart from gorvel_char and the bench, with Q at max_capacitance and one CLK high pulse after a stored 0. At the Liberty's min_pulse_width high the cell must store 1, and 30% short of it, it must keep its 0. `pulse_probe` runs the same stimulus over Q loads of 0.0005 to 0.16 pF and CLK high pulses of 0.176 to 0.70 ns, and requires every pulse at or above the Liberty's width to store. `scripts/pulse_probe.sh CELL NETLIST` prints that table for any extracted flop.

@@ -9,29 +9,16 @@ trap 'rm -rf "$work"' EXIT
 copy=$work/copy
 cell=gorvel__mbdfxtp4_1
 bench=capture_mbdfxtp4_1
-jobs=2
-z3=build/venv/lib/python3.11/site-packages/z3
 
 failed=0
 fail() { echo "FAIL: $1"; failed=1; }
 stop() { echo "FAIL: $1"; exit 1; }
 
-[ -f "$root/$z3/include/z3++.h" ] || stop "no z3 in $root/build/venv; run make tools first"
 [ -s "$root/views/lib/gorvel__tt_025C_1v80.lib" ] || stop "no tt library in views/lib"
 
-# a copy of the project's files, tracked and new, with the z3 of its build
-mkdir -p "$copy/build"
-(cd "$root" && git ls-files -z -co --exclude-standard | tar --null -T - -cf -) | tar -xf - -C "$copy" ||
-  stop "cannot copy the project's files"
-ln -s "$root/build/venv" "$copy/build/venv"
+cd "$root"
+tests/faults/patched_layout.sh "$root/tests/faults/cut_bit3_clock.patch" $cell "$copy" "$work" || exit 1
 cd "$copy"
-patch -p1 < tests/faults/cut_bit3_clock.patch > "$work/patch.log" 2>&1 || { cat "$work/patch.log"; stop "the patch does not apply"; }
-
-# gorvel_place and the bench, then the bank's layout
-{ cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release -DZ3_ROOT="$copy/$z3" &&
-  cmake --build build/cmake --target gorvel_place gorvel_capture -j $jobs; } > "$work/build.log" 2>&1 ||
-  { tail -n 30 "$work/build.log"; stop "the tools do not build in the copy"; }
-make build/mag/$cell.mag build/gds/$cell.gds > "$work/layout.log" 2>&1 || { tail -n 30 "$work/layout.log"; stop "no layout of $cell"; }
 
 # signoff extract refuses a layout whose nets differ from the schematic's, as this one must
 if signoff extract signoff/gorvel.toml $cell --to "$work/extracted" --out "$work/extract" > "$work/extract.log" 2>&1; then

@@ -16,30 +16,17 @@ work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 copy=$work/copy
 cell=gorvel__dfxtp_1
-jobs=2
-z3=build/venv/lib/python3.11/site-packages/z3
 
 failed=0
 fail() { echo "FAIL: $1"; failed=1; }
 stop() { echo "FAIL: $1"; exit 1; }
 
 cd "$root"
-[ -f "$z3/include/z3++.h" ] || stop "no z3 in $root/build/venv; run make tools first"
 [ -s "$lib" ] || stop "no tt library at $lib"
 lib=$(realpath "$lib")
 
-# a copy of the project's files, tracked and new, with the z3 of its build
-mkdir -p "$copy/build"
-git ls-files -z -co --exclude-standard | tar --null -T - -cf - | tar -xf - -C "$copy" || stop "cannot copy the project's files"
-ln -s "$root/build/venv" "$copy/build/venv"
+tests/faults/patched_layout.sh "$root/tests/faults/slave_loop_through_q.patch" $cell "$copy" "$work" || exit 1
 cd "$copy"
-patch -p1 < tests/faults/slave_loop_through_q.patch > "$work/patch.log" 2>&1 || { cat "$work/patch.log"; stop "the patch does not apply"; }
-
-# gorvel_place and the bench, then the cell's layout and its extraction
-{ cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release -DZ3_ROOT="$copy/$z3" &&
-  cmake --build build/cmake --target gorvel_place gorvel_capture -j $jobs; } > "$work/build.log" 2>&1 ||
-  { tail -n 30 "$work/build.log"; stop "the tools do not build in the copy"; }
-make build/mag/$cell.mag build/gds/$cell.gds > "$work/layout.log" 2>&1 || { tail -n 30 "$work/layout.log"; stop "no layout of $cell"; }
 signoff extract signoff/gorvel.toml $cell --to "$work/extracted" --out "$work/extract" > "$work/extract.log" 2>&1 ||
   { cat "$work/extract.log"; stop "signoff extract refused the patched $cell"; }
 [ -s "$work/extracted/$cell.spice" ] || stop "signoff extract wrote no $cell"

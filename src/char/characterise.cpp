@@ -58,6 +58,8 @@ size_t latestBit(const std::vector<Bracket> &brackets, double low) {
   return worst;
 }
 
+bool holdsLevel(double level, bool stored, double vdd) { return stored ? level > 0.9 * vdd : level < 0.1 * vdd; }
+
 PulseAtLoad widestPulse(const std::vector<PulseAtLoad> &widths) {
   if (widths.empty()) throw std::logic_error("no pulse widths");
   const PulseAtLoad *widest = nullptr;
@@ -417,10 +419,7 @@ void Bench::leakage(CellResult &result) {
         for (bool stored : {false, true}) {
           auto held = written(clock, data, stored);
           bool kept = true;
-          for (const auto &bit : bits_) {
-            double level = held.at("level_" + lower(bit.q));
-            kept = kept && (stored ? level > 0.9 * vdd_ : level < 0.1 * vdd_);
-          }
+          for (const auto &bit : bits_) kept = kept && holdsLevel(held.at("level_" + lower(bit.q)), stored, vdd_);
           if (!kept)
             throw SimulationError(function_.cell + ": with " + inputs + ", a stored " + (stored ? "1" : "0") +
                                   " does not hold for 10 s");

@@ -58,6 +58,9 @@ Bracket bracketFromScan(const std::vector<SearchPoint> &scan, const std::string 
 // of several bits on one clock, the one whose passing end lies furthest from `low`
 size_t latestBit(const std::vector<Bracket> &brackets, double low);
 
+// a Q that holds `stored` within 10% of its rail; an unread level (NaN) holds nothing
+bool holdsLevel(double level, bool stored, double vdd);
+
 // one minimum pulse width, in ns, and the Q load in pF it was found at
 struct PulseAtLoad {
   double load = 0;

@@ -124,5 +124,16 @@ int main(int argc, char **argv) {
     CHECK(throws([&] { gorvel::chr::widestPulse({{0.16, 0.0}, light}); }));
   });
 
+  // a written leakage state holds only within 10% of its rail
+  check::run("written level, just inside and past 10%", [] {
+    CHECK(gorvel::chr::holdsLevel(1.6201, true, 1.8));
+    CHECK(!gorvel::chr::holdsLevel(1.6199, true, 1.8));
+    CHECK(gorvel::chr::holdsLevel(0.1799, false, 1.8));
+    CHECK(!gorvel::chr::holdsLevel(0.1801, false, 1.8));
+    CHECK(!gorvel::chr::holdsLevel(1.8, false, 1.8));
+    CHECK(!gorvel::chr::holdsLevel(notSwitched, true, 1.8));
+    CHECK(!gorvel::chr::holdsLevel(notSwitched, false, 1.8));
+  });
+
   return check::finish("char_search");
 }

@@ -11,10 +11,12 @@ Gorvel design review
 The Gorvel plan (Gorvel architecture) went through one design review before
 any design work, and findings DR1 to DR8 come from it (Design review of the
 plan). DR9, DR10 and DR11 came later from a reading of the plan and the
-specification, in which nothing was simulated. DR12 to DR16 come from the
-review of the revised plan for gorvel_place (Design review of the plan,
-DR12 to DR16). DR23 comes from a probe at the third review (Design review of
-the plan, DR23). Each finding keys one row of the table below, and the table
+specification; that reading simulated nothing, and each row says what has
+been simulated for it since. DR12 to DR16 come from the review of the
+revised plan for gorvel_place (Design review of the plan, DR12 to DR16).
+DR19 and DR20 come from the review of the characterisation budget, and DR23
+from a probe at the third review (Design review of the plan, DR19, DR20 and
+DR23). Each finding keys one row of the table below, and the table
 is kept up to date as the steps in the order of work (Gorvel architecture,
 section 14) land. gorvel__dfxtp_1 and the banks gorvel__mbdfxtp2_1 and
 gorvel__mbdfxtp4_1 are drawn, pass signoff's drawn checks, and are
@@ -127,16 +129,23 @@ The findings, their fixes and the tests that cover them are listed below.
        floating net near 0.36 V and coupling moves it to about 0.73 V by
        3 ns. Whether bit 3 fails then depends on that voltage.
      - medium
-     - signoff/gorvel.toml sets rshunt=1e12 in the [spice] options now. This
-       gives every net a defined DC level and moves no figure by a
-       measurable amount.
-     - The patch tests/faults/cut_bit3_clock.patch and its test are in.
-       Under the cut bit 3 fails, but bits 0 to 2 fail too, and the bit 3
-       row already fails without the cut, because the library's hold of D
-       falling for mbdfxtp4_1 is a few ps short. The test is a listed miss,
-       and the [[fault]] entry waits in signoff/pending. The rshunt option
-       raises every leakage state of the library's cells by 150 to 200 pW,
-       so gorvel_char and signoff/kitref.toml run with it too.
+     - signoff/gorvel.toml sets rshunt=1e12 in the [spice] options now,
+       which gives every net a defined DC level. It is not free: one DC
+       operating point of the extracted gorvel__dfxtp_1 at tt, CLK low and
+       D high, run for this row on this commit's layout, draws 283.9 pW
+       with it and 76.5 pW without, so the shunts to ground of the nodes at
+       VDD add about 207 pW, more than the cell's own leakage. gorvel_char
+       and signoff/kitref.toml run with it too, so that the Liberty's
+       leakage matches signoff's simulation; the Liberty's leakage states
+       include that current.
+     - The patch tests/faults/cut_bit3_clock.patch is a [[fault]] entry
+       whose check is the bit 3 capture row, which it fails. Test
+       fault_cut_bit3_clock requires bits 0 to 2 to pass under the cut and
+       bit 3 to fail; bits 0 to 2 fail too, a listed miss. The cut takes
+       two P gates off the shared clkn spine, which the minimum clock
+       inverter pair then switches earlier, and their setup of D falling
+       at tt and 0.01 ns slews moves from -254.5 to -222 ps (gorvel_char
+       point on the cut netlist). signoff/pending keeps the row.
    * - DR9
      - The plan calls gorvel__mbdfxtp4c_1 only a clocked-inverter (C2MOS)
        bank, which can be built dynamic. With CLK stopped, a master or slave
@@ -270,6 +279,48 @@ The findings, their fixes and the tests that cover them are listed below.
        requires the floorplan log to show unithd as the first row. The
        equal density targets of the kit and bank versions wait for the
        study (step 9).
+   * - DR19
+     - The 4-bit tt session ran 505 transients in 850 s, 475 of them in 48
+       searches of about 310 ns each, with a 10 ps step bound everywhere.
+       Searching each bank bit alone as well would have taken about
+       2,700 s a session, against the plan's 300 s.
+     - high
+     - Built in part. Every transient but the leakage's runs with
+       chgtol=1e-16 and trtol=1 and a largest step of 1 ns, so the step
+       follows the edges. The all-bits search of each grid point after the
+       first starts from a window round a guess from the points before it,
+       and Illinois steps narrow it. Each bit alone then takes at most
+       three transients, bit 0 first and the other bits round bit 0's
+       value. Pulse widths other than the first are tried at the widest
+       width found before they are searched. The 4-bit sessions are still
+       over 300 s, and signoff/pending gives their times.
+     - reports/char_time.csv and phases.csv in each session's folder give
+       every session's time; test char_point_step compares CLK to Q and a
+       setup of mbdfxtp2_1 with a run at a 10 ps bound and ngspice's own
+       tolerances (within 0.5 ps and 1 ps).
+   * - DR20
+     - A bank's constraints searched with all bits moving differ from
+       those of a bit alone with the other bits still, which is how
+       signoff re-simulates them: setup is later with the bits moving,
+       hold later alone. On mbdfxtp4_1 at tt the all-bits hold of D
+       falling at 0.01 ns slews is 249 ps, and every bit alone needs 278
+       ps (12% more), so the capture rows failed at the library's hold.
+       Across the tt grid a bit alone holds up to 48 ps later (D rising,
+       1.5 ns CLK slew: 251 against 299 ps, 19%), and sets up about 10 ps
+       earlier.
+     - high
+     - Built. Each setup and hold is the later of the all-bits value and
+       the bit's own value alone, searched within 10% of its all-bits value
+       or of its CLK to Q, the larger. The plan's window of 10% of the
+       value alone is too narrow for this bank, as the figures above show.
+       A boundary outside the window fails the cell.
+     - Test char_point_alone prints both values of every bit of
+       mbdfxtp4_1 at one grid point (setup of D rising and hold of D
+       falling, 0.01 ns slews) and requires the table's value no earlier
+       than the later of each pair. Unit test char_search picks the later
+       of two values given in both orders and fails a per-bit bracket just
+       outside its window. The capture and max-load rows of every bank bit
+       pass at both corners.
    * - DR23
      - Every drawn cell closed its slave loop through Q: the slave's
        feedback gate joined Q to s1 while CLK was low. On the extracted
@@ -289,9 +340,9 @@ The findings, their fixes and the tests that cover them are listed below.
        min_pulse_width high (0.186 ns) and keeps its 0 at 70% of it. Test
        pulse_probe: on the redrawn reference every entry of the table
        above stores 1. The maxload benches (one [[bench]] a cell, rows
-       bitK_pulse and bitK_capture at both corners) pass every pulse row;
-       the capture rows of mbdfxtp4_1 fail at the library's hold of D
-       falling and are listed in signoff/pending. Test
+       bitK_pulse and bitK_capture at both corners) pass every row, the
+       capture rows of mbdfxtp4_1 since its constraints take each bit alone
+       as well (DR20). Test
        fault_slave_loop_through_q: a copy with the loop through Q again
        fails bit0_pulse at max_capacitance and passes it at 0.0005 pF.
        Unit test char_search picks the wider of two loads' widths given in

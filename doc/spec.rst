@@ -238,8 +238,14 @@ are listed in signoff/pending.
 ---------------------------------
 
 The figures below are reported for each cell and for
-sky130_fd_sc_hd__dfxtp_1 at both corners, after extraction. None has been
-measured in this release.
+sky130_fd_sc_hd__dfxtp_1 at both corners, after extraction. In this release
+the area per bit and the access points are measured for the three drawn
+cells (the README's status table and section 5), and the clock pin
+capacitance, clock-to-Q, setup and hold of each bit are in the Liberty files
+that gorvel_char writes at both corners (views/lib). The energy per clock
+edge at 10% and 100% data activity, and the study's one table of all the
+figures side by side, wait for the proof step (signoff/pending,
+study:proof).
 
 ==============================  ===============================================
 Figure                          Definition
@@ -267,8 +273,10 @@ included.
 -----------------
 
 Each fault below is a ``[[fault]]`` entry that signoff applies as a patch to
-a copy of the project, and each must fail the check named. Only the two li1
-spacing faults are in this release.
+a copy of the project, and each must fail the check named. The two li1
+spacing faults, the cut of bit 3's inverted clock and the exchange of D0 and
+D3 are in this release; the two faults of gorvel__dedfxtp2_1 wait for that
+cell. Each fault build places only the cell that shows its fault.
 
 +------------------------------------+-------------------------------------+-------------+
 | Fault                              | Must fail                           | In release  |
@@ -279,7 +287,7 @@ spacing faults are in this release.
 | li1_spacing group dropped from     | The layout build, which finds a pin | yes         |
 | gorvel_place                       | shorted away                        |             |
 +------------------------------------+-------------------------------------+-------------+
-| Inverted-clock node cut to bit 3   | The bit 3 capture row, while the    | no (step 5) |
+| Inverted-clock node cut to bit 3   | The bit 3 capture row, while the    | yes         |
 | of gorvel__mbdfxtp4_1              | bits 0 to 2 rows still pass         |             |
 +------------------------------------+-------------------------------------+-------------+
 | Falling-edge setup of              | The dual-edge setup and hold rows   | no (step 8) |
@@ -289,6 +297,6 @@ spacing faults are in this release.
 | Second latch of gorvel__dedfxtp2_1 | logic                               | no (step 8) |
 | capturing on the rising phase      |                                     |             |
 +------------------------------------+-------------------------------------+-------------+
-| D0 and D3 exchanged in the CDL of  | logic                               | no (step 5) |
+| D0 and D3 exchanged in the CDL of  | logic                               | yes         |
 | gorvel__mbdfxtp4_1                 |                                     |             |
 +------------------------------------+-------------------------------------+-------------+

@@ -5,7 +5,8 @@
 # usage: char.sh CHAR JOBS BUILD KIT_LEF KIT_CELL CELL...
 # SPICE_OPTIONS, if set, goes to every session as ngspice options.
 # Each drawn cell is characterised at both corners and the kit's flop at tt, each in
-# one ngspice session with one thread in build/char/CORNER/CELL/.
+# one ngspice session with one thread in build/char/CORNER/CELL/. The Makefile names the
+# cells in order of bits, so the last named take longest.
 set -euo pipefail
 [ $# -ge 6 ] || { echo "usage: $0 CHAR JOBS BUILD KIT_LEF KIT_CELL CELL..." >&2; exit 2; }
 char=$1 jobs=$2 build=$3 kit_lef=$4 kit_cell=$5
@@ -42,9 +43,13 @@ add() {  # CELL CORNER PROCESS VDD TEMP FUNC LEF
   rm -rf "$folder" && mkdir -p "$folder"
   echo "$char session --func $6 --netlist $root/$build/extracted/$1.spice --lef $7 --corner $2 --process $3 --vdd $4 --temp $5 --work $folder --json $build/char/$2/$1.json${SPICE_OPTIONS:+ --options \"$SPICE_OPTIONS\"}" >> "$jobs_file"
 }
-for corner in "${corners[@]}"; do
-  read -r name process vdd temp <<< "$corner"
-  for cell in "${cells[@]}"; do add "$cell" "$name" "$process" "$vdd" "$temp" "cells/$cell.func" "build/lef/$cell.lef"; done
+# the cells last named first, which are the banks with the most bits, so that on few cores the
+# longest sessions start at once
+for (( c = ${#cells[@]} - 1; c >= 0; --c )); do
+  for corner in "${corners[@]}"; do
+    read -r name process vdd temp <<< "$corner"
+    add "${cells[$c]}" "$name" "$process" "$vdd" "$temp" "cells/${cells[$c]}.func" "build/lef/${cells[$c]}.lef"
+  done
 done
 read -r name process vdd temp <<< "${corners[0]}"
 add "$kit_cell" "$name" "$process" "$vdd" "$temp" "kitref/$kit_cell.func" "$kit_lef"

@@ -4,6 +4,7 @@
 #include "char/characterise.hpp"
 
 #include <algorithm>
+#include <chrono>
 #include <functional>
 #include <memory>
 #include <cmath>
@@ -11,6 +12,7 @@
 #include <fstream>
 #include <limits>
 #include <map>
+#include <optional>
 #include <sstream>
 #include <stdexcept>
 
@@ -26,21 +28,29 @@ bool Bracket::done(double resolution) const { return std::fabs(pass.x - fail.x) 
 double Bracket::next(double resolution) const {
   double width = pass.x - fail.x;
   double middle = fail.x + width / 2;
-  // halve where a secant step failed to halve the bracket, as with one end stuck
-  bool slow = before > 0 && std::fabs(width) > before / 2;
-  if (slow || !std::isfinite(fail.margin) || !std::isfinite(pass.margin) || pass.margin == fail.margin) return middle;
-  double guess = fail.x + width * (0 - fail.margin) / (pass.margin - fail.margin);
-  // a tenth of the bracket inside either end, so that every step shrinks it
-  double inset = std::max(std::fabs(width) / 10, resolution / 2);
-  double low = std::min(fail.x, pass.x) + inset, high = std::max(fail.x, pass.x) - inset;
+  // within two resolution steps the middle ends the search in one step
+  if (std::fabs(width) <= 2 * resolution) return middle;
+  if (!std::isfinite(fail.margin) || !std::isfinite(pass.margin) || pass.margin == fail.margin) return middle;
+  // Illinois: an end kept twice running has its margin halved for each further step, so that
+  // a margin that bends sharply near failure, as a pushout does, cannot hold the guess on one side
+  double failMargin = fail.margin, passMargin = pass.margin;
+  if (kept >= 2) failMargin *= std::pow(0.5, kept - 1);
+  if (kept <= -2) passMargin *= std::pow(0.5, -kept - 1);
+  double guess = fail.x + width * (0 - failMargin) / (passMargin - failMargin);
+  // half the resolution inside either end, so that every step shrinks the bracket
+  double low = std::min(fail.x, pass.x) + resolution / 2, high = std::max(fail.x, pass.x) - resolution / 2;
   if (low > high) return middle;
   return std::clamp(guess, low, high);
 }
 
 void Bracket::take(const SearchPoint &point) {
-  before = std::fabs(pass.x - fail.x);
-  if (point.passes()) pass = point;
-  else fail = point;
+  if (point.passes()) {
+    pass = point;
+    kept = kept > 0 ? kept + 1 : 1;
+  } else {
+    fail = point;
+    kept = kept < 0 ? kept - 1 : -1;
+  }
 }
 
 Bracket bracketFromScan(const std::vector<SearchPoint> &scan, const std::string &what) {
@@ -71,6 +81,53 @@ PulseAtLoad widestPulse(const std::vector<PulseAtLoad> &widths) {
   return *widest;
 }
 
+double aloneWindow(double together, double clockToQ) {
+  if (!std::isfinite(together) || !std::isfinite(clockToQ) || !(clockToQ > 0))
+    throw std::logic_error("aloneWindow: " + std::to_string(together) + ", " + std::to_string(clockToQ));
+  return 0.1 * std::max(std::fabs(together), clockToQ);
+}
+
+Bracket bracketOfPoints(std::vector<SearchPoint> points, const std::string &what) {
+  const SearchPoint *fail = nullptr, *pass = nullptr;
+  for (const auto &point : points)
+    if (!point.passes() && (!fail || point.x > fail->x)) fail = &point;
+  if (!fail) throw std::runtime_error(what + ": passes at every offset tried, down to the window's end");
+  for (const auto &point : points)
+    if (point.passes() && point.x > fail->x && (!pass || point.x < pass->x)) pass = &point;
+  if (!pass) throw std::runtime_error(what + ": fails at every offset tried, up to the window's end");
+  return {*fail, *pass, 0};
+}
+
+std::optional<Bracket> bracketBelow(const SearchPoint &together, const SearchPoint &windowBefore) {
+  if (windowBefore.x >= together.x) throw std::logic_error("bracketBelow: the window's end is not below the all-bits value");
+  if (!together.passes()) return std::nullopt;
+  if (windowBefore.passes()) throw std::runtime_error("passes at the window's end,");
+  return Bracket{windowBefore, together, 0};
+}
+
+std::vector<double> pointsInside(const Bracket &bracket, unsigned count, double resolution) {
+  double low = std::min(bracket.fail.x, bracket.pass.x), width = std::fabs(bracket.pass.x - bracket.fail.x);
+  if (count == 0) count = static_cast<unsigned>(std::max(0.0, std::ceil(width / resolution - 1e-9) - 1));
+  std::vector<double> inside;
+  for (unsigned k = 1; k <= count; ++k) inside.push_back(low + width * k / (count + 1));
+  return inside;
+}
+
+double laterOf(double together, double alone) {
+  if (!std::isfinite(together) || !std::isfinite(alone))
+    throw std::logic_error("laterOf: " + std::to_string(together) + ", " + std::to_string(alone));
+  return std::max(together, alone);
+}
+
+std::optional<GridGuess> gridGuess(const std::vector<std::vector<double>> &found, size_t i, size_t j) {
+  auto known = [&](size_t a, size_t b) { return a < found.size() && b < found[a].size() && std::isfinite(found[a][b]); };
+  if (i > 0 && j > 0 && known(i, j - 1) && known(i - 1, j) && known(i - 1, j - 1))
+    return GridGuess{found[i][j - 1] + found[i - 1][j] - found[i - 1][j - 1], 0.015};
+  if (j > 0 && known(i, j - 1)) return GridGuess{found[i][j - 1], 0.200};
+  if (i > 0 && known(i - 1, j)) return GridGuess{found[i - 1][j], 0.200};
+  return std::nullopt;
+}
+
 namespace {
 
 constexpr double nan = std::numeric_limits<double>::quiet_NaN();
@@ -82,6 +139,18 @@ std::string lower(std::string text) {
 
 struct BitPins {
   std::string d, q, state;
+};
+
+// a guess of each bit's value, and the half-width of the window to try round it
+struct Guess {
+  std::vector<double> values;
+  double window = 0;
+};
+
+// one grid point of a constraint, per bit: with the bits together, alone (NaN in a single
+// flop) and the table's value
+struct ConstraintPoint {
+  std::vector<double> together, alone, table;
 };
 
 class Bench {
@@ -98,18 +167,23 @@ public:
     }
     for (const auto &flop : function.flops)
       if (flop.clock != clock_) throw std::runtime_error(function.cell + ": more than one clock");
+    for (const auto &pin : function.pins)
+      if (pin.kind == "power" && pin.name == "VPWR") power_ = pin.name;
+    if (power_.empty()) throw std::runtime_error(function.cell + ": no VPWR pin");
     session_ = std::make_unique<Session>(options.folder, deck(), options.simulationLimit);
     session_->run({"set num_threads=1"}, {});
     if (!options.spiceOptions.empty()) session_->run({"option " + options.spiceOptions}, {});
+    if (!options.stepOptions.empty()) session_->run({"option " + options.stepOptions}, {});
   }
 
   CellResult measure();
+  std::vector<std::string> point(const std::vector<std::pair<bool, bool>> &asked, double dataSlew, double clockSlew);
 
 private:
   std::string deck() const;
   std::map<std::string, double> transient(double stop, const std::map<std::string, Wave> &waves, double load,
                                           const std::vector<std::string> &measures, const std::vector<std::string> &wanted,
-                                          const std::vector<std::string> &optional = {}, const std::string &maxStep = "10p");
+                                          const std::vector<std::string> &optional = {}, const std::string &maxStep = "");
   std::string source(const std::string &pin) const { return "vpin_" + lower(pin); }
   std::string node(const std::string &pin) const { return "v(" + lower(pin) + ")"; }
   std::string supply() const { return "vsup_" + lower(power_); }
@@ -126,7 +200,17 @@ private:
   void constraints(CellResult &result);
   void pulseWidths(CellResult &result);
   std::vector<double> search(const struct TrialPlan &plan, double low, double high, bool sameForAllBits, const std::string &what,
-                             double load);
+                             double load, std::vector<double> *references = nullptr, const Guess &guess = {},
+                             std::vector<Bracket> *found = nullptr);
+  ConstraintPoint constraintAt(bool setup, bool rise, double dataSlew, double clockSlew, const Guess &guess = {},
+                               std::optional<bool> laterBefore = std::nullopt);
+  bool storesAt(const struct TrialPlan &plan, double high, double load, double x, const std::string &what);
+  std::vector<Bracket> searchAlone(const struct TrialPlan &plan, double high, const std::vector<double> &together,
+                                   const std::vector<double> &clockToQ, const std::vector<std::vector<double>> &probes,
+                                   const std::vector<size_t> &which, const std::string &what, double load,
+                                   std::vector<double> &references);
+  std::vector<struct TrialResult> runTrials(const struct TrialPlan &plan, double high, double load,
+                                                         const std::vector<std::vector<double>> &offsets, const std::string &what);
 
   double settle(double clockSlew, double load) const { return ramp(clockSlew) + 2.0 + 15.0 * load; }
   double constraintLoad() const { return options_.loads[std::min<size_t>(1, options_.loads.size() - 1)]; }
@@ -138,6 +222,8 @@ private:
   std::vector<BitPins> bits_;
   std::vector<double> clockEnergyRise_;  // per slew, no output change
   std::unique_ptr<Session> session_;
+  double simulatedNs_ = 0;  // transient time simulated so far
+  std::ofstream constraintLog_;  // every grid point's values, in the session's folder
 };
 
 std::string Bench::deck() const {
@@ -183,9 +269,10 @@ std::map<std::string, double> Bench::transient(double stop, const std::map<std::
       commands.push_back(text);
     }
   }
-  commands.push_back("tran 10p " + seconds(stop) + " 0 " + maxStep);
+  commands.push_back("tran 10p " + seconds(stop) + " 0 " + (maxStep.empty() ? seconds(options_.maxStep) : maxStep));
   commands.insert(commands.end(), measures.begin(), measures.end());
   session_->count();
+  simulatedNs_ += stop;
   return session_->run(commands, wanted, optional);
 }
 
@@ -395,9 +482,12 @@ void Bench::leakage(CellResult &result) {
     std::vector<std::string> lastPoint = {"let leakages = -(" + total.substr(3) + ")", "let lastpoint = length(leakages) - 1",
                                           "let leakage = leakages[lastpoint]"};
     for (const auto &bit : bits_) lastPoint.push_back("let level_" + lower(bit.q) + " = " + node(bit.q) + "[lastpoint]");
-    session_->run({"option method=gear"}, {});
+    // ngspice's own step tolerances here: with the tight ones of the other transients, 10 s of
+    // gear steps end on a point that still carries capacitor current
+    session_->run({"option method=gear chgtol=1e-14 trtol=7"}, {});
     auto values = transient(settleNs, waves, options_.loads.front(), lastPoint, wanted, {}, seconds(settleNs / 100));
     session_->run({"option method=trap"}, {});
+    if (!options_.stepOptions.empty()) session_->run({"option " + options_.stepOptions}, {});
     return values;
   };
   auto atRails = [&](const std::map<std::string, double> &values) {
@@ -478,8 +568,12 @@ public:
       for (size_t b = 0; b < bits.size(); ++b) {
         Wave &data = waves[bits[b].d];
         double offset = offsets[t][b];
+        if (std::isnan(offset)) continue;  // a bit held still keeps its level
         if (data.levelAt(init - half_ / 2) != oldValue) data.edge(init - half_ / 2, plan_.dataSlew);
-        double prepare = init + rampClock / 2 + rampData / 2 + 0.3;
+        // D takes the new level halfway through the high phase after the init edge, clear of that
+        // edge's own hold: at ss the 4-bit bank's hold reaches 0.3 ns, and a D edge that close
+        // stored the new level at the init edge, so that the test edge changed nothing
+        double prepare = init + half_ / 2;
         switch (plan_.kind) {
           case Kind::setup: data.edge(test - offset, plan_.dataSlew); break;
           case Kind::hold:
@@ -508,6 +602,7 @@ public:
         end = test + testHigh;
       }
       for (size_t b = 0; b < bits.size(); ++b) {
+        if (std::isnan(offsets[t][b])) continue;
         std::string name = "t" + std::to_string(t) + "b" + std::to_string(b);
         measures.push_back(delayMeasure("c" + name, test, bits[b].q, qRises, test - rampClock / 2));
         measures.push_back(finalMeasure("f" + name, bits[b].q, end - rampClock / 2 - 0.01));
@@ -540,51 +635,70 @@ private:
   std::vector<double> tests_;
 };
 
+// Trials in sequence, in one transient; an offset of NaN holds that bit still in that trial.
+std::vector<TrialResult> Bench::runTrials(const TrialPlan &plan, double high, double load,
+                                         const std::vector<std::vector<double>> &offsets, const std::string &what) {
+  // the data ramp widens every phase, so that the data edges of a trial never meet
+  const double half = settle(plan.clockSlew, load) + ramp(plan.dataSlew);
+  Trials trials(plan, half, high);
+  std::map<std::string, Wave> waves;
+  std::vector<std::string> measures, optional;
+  double stop = trials.build(
+      offsets, clock_, bits_, waves, measures, optional,
+      [&](const std::string &n, double at, const std::string &q, bool rise, double from) { return delayMeasure(n, at, q, rise, from); },
+      [&](const std::string &n, const std::string &q, double at) { return finalMeasure(n, q, at); });
+  try {
+    auto values = transient(stop, waves, load, measures, {}, optional);
+    return trials.read(values, offsets.size(), bits_.size(), vdd_);
+  } catch (const std::invalid_argument &error) {
+    throw std::logic_error(function_.cell + ": " + what + ": " + error.what());
+  }
+}
+
 // the least passing offset of every bit: a bracket from one transient of many trials,
 // then secant or halving steps, all bits in each transient
 std::vector<double> Bench::search(const TrialPlan &plan, double low, double high, bool sameForAllBits, const std::string &what,
-                                  double load) {
-  // the data ramp widens every phase, so that the data edges of a trial never meet
-  const double half = settle(plan.clockSlew, load) + ramp(plan.dataSlew);
+                                  double load, std::vector<double> *references, const Guess &guess,
+                                  std::vector<Bracket> *found) {
   const size_t bits = bits_.size(), trials = std::max(3u, options_.bracketTrials);
-  auto run = [&](const std::vector<std::vector<double>> &offsets) {
-    Trials plan_trials(plan, half, high);
-    std::map<std::string, Wave> waves;
-    std::vector<std::string> measures, optional;
-    double stop = plan_trials.build(
-        offsets, clock_, bits_, waves, measures, optional,
-        [&](const std::string &n, double at, const std::string &q, bool rise, double from) { return delayMeasure(n, at, q, rise, from); },
-        [&](const std::string &n, const std::string &q, double at) { return finalMeasure(n, q, at); });
-    try {
-      // a search judges a 10% pushout, so it takes coarser steps than the tables
-      auto values = transient(stop, waves, load, measures, {}, optional, "25p");
-      return plan_trials.read(values, offsets.size(), bits, vdd_);
-    } catch (const std::invalid_argument &error) {
-      throw std::logic_error(function_.cell + ": " + what + ": " + error.what());
-    }
-  };
-
-  // bracket: the far end first, which gives the reference delay
-  std::vector<std::vector<double>> grid;
-  for (size_t t = 0; t < trials; ++t) {
-    double x = high - (high - low) * double(t) / double(trials - 1);
-    grid.push_back(std::vector<double>(bits, x));
-  }
-  auto scan = run(grid);
+  auto run = [&](const std::vector<std::vector<double>> &offsets) { return runTrials(plan, high, load, offsets, what); };
   std::vector<double> reference(bits);
   std::vector<Bracket> brackets(bits);
   auto marginOf = [&](double delay, size_t b) { return std::isfinite(delay) ? (1 + options_.pushout) * reference[b] - delay : nan; };
-  for (size_t b = 0; b < bits; ++b) {
-    reference[b] = scan[0].delay[b];
-    if (!std::isfinite(reference[b]))
-      throw SimulationError(function_.cell + ": " + what + ": " + bits_[b].q + " does not switch even at " + std::to_string(high) + " ns");
-    std::vector<SearchPoint> points;
-    for (size_t t = 0; t < trials; ++t) points.push_back({grid[t][b], marginOf(scan[t].delay[b], b)});
-    try {
-      brackets[b] = bracketFromScan(points, what + ", " + bits_[b].q);
-    } catch (const std::runtime_error &error) {
-      throw SimulationError(function_.cell + ": " + error.what());
+
+  // bracket: the far end first, which gives the reference delay, then either a window round
+  // each bit's guess or an even scan of the whole range; a bit whose window passes at both
+  // ends sends every bit to the scan
+  auto bracketFrom = [&](const std::vector<std::vector<double>> &grid, bool whole) {
+    auto scan = run(grid);
+    for (size_t b = 0; b < bits; ++b) {
+      reference[b] = scan[0].delay[b];
+      if (!std::isfinite(reference[b]))
+        throw SimulationError(function_.cell + ": " + what + ": " + bits_[b].q + " does not switch even at " + std::to_string(high) + " ns");
+      std::vector<SearchPoint> points;
+      for (size_t t = 0; t < grid.size(); ++t) points.push_back({grid[t][b], marginOf(scan[t].delay[b], b)});
+      try {
+        brackets[b] = bracketFromScan(points, what + ", " + bits_[b].q);
+      } catch (const std::runtime_error &error) {
+        if (!whole) return false;
+        throw SimulationError(function_.cell + ": " + error.what());
+      }
     }
+    return true;
+  };
+  bool bracketed = false;
+  if (!guess.values.empty() && !sameForAllBits) {
+    std::vector<double> above(bits), below(bits);
+    for (size_t b = 0; b < bits; ++b) {
+      above[b] = std::min(guess.values[b] + guess.window, high - options_.resolution);
+      below[b] = std::max(std::min(guess.values[b] - guess.window, above[b] - options_.resolution), low);
+    }
+    bracketed = bracketFrom({std::vector<double>(bits, high), above, below}, false);
+  }
+  if (!bracketed) {
+    std::vector<std::vector<double>> grid;
+    for (size_t t = 0; t < trials; ++t) grid.push_back(std::vector<double>(bits, high - (high - low) * double(t) / double(trials - 1)));
+    bracketFrom(grid, true);
   }
   if (sameForAllBits) {
     // one clock for every bit: the bracket that fails latest holds them all
@@ -622,9 +736,248 @@ std::vector<double> Bench::search(const TrialPlan &plan, double low, double high
   }
   std::vector<double> answer;
   for (const auto &bracket : brackets) answer.push_back(bracket.pass.x);
+  if (references) *references = reference;
+  if (found) *found = brackets;
   return answer;
 }
 
+// Whether every bit stores at one offset, all bits together, each within the pushout of its
+// own delay at the far end: two trials in one transient.
+bool Bench::storesAt(const TrialPlan &plan, double high, double load, double x, const std::string &what) {
+  const size_t bits = bits_.size();
+  auto results = runTrials(plan, high, load, {std::vector<double>(bits, high), std::vector<double>(bits, x)}, what);
+  for (size_t b = 0; b < bits; ++b) {
+    double reference = results[0].delay[b];
+    if (!std::isfinite(reference))
+      throw SimulationError(function_.cell + ": " + what + ": " + bits_[b].q + " does not switch even at " + std::to_string(high) + " ns");
+    double delay = results[1].delay[b];
+    if (!std::isfinite(delay) || delay > (1 + options_.pushout) * reference) return false;
+  }
+  return true;
+}
+
+// Some bits alone, the other bits still, each in at most three transients round its all-bits
+// value. The first transient holds the bit's far end, which gives its own reference delay, its
+// all-bits value and the probes given for it. A bit that stores at its all-bits value is done,
+// as the table takes the later value (in refineEarlier mode its own value is searched below).
+// Otherwise the second transient closes the bracket, with the window's far end where nothing
+// passed yet, and the third tries every resolution step left; a bracket of four steps or less
+// is filled at once. A boundary outside the window fails the cell.
+std::vector<Bracket> Bench::searchAlone(const TrialPlan &plan, double high, const std::vector<double> &together,
+                                        const std::vector<double> &clockToQ, const std::vector<std::vector<double>> &probes,
+                                        const std::vector<size_t> &which, const std::string &what, double load,
+                                        std::vector<double> &references) {
+  const size_t bits = bits_.size();
+  const double resolution = options_.resolution;
+  std::vector<double> window(bits, nan);
+  std::vector<Bracket> brackets(bits);
+  std::vector<std::vector<SearchPoint>> points(bits);
+  std::vector<bool> done(bits, true);
+  references.resize(bits, nan);
+  auto name = [&](size_t b) { return function_.cell + ": " + what + ", bit " + bits_[b].d + " with the other bits still"; };
+  auto outside = [&](size_t b, const std::string &text) {
+    char figures[96];
+    std::snprintf(figures, sizeof figures, " (window %.1f ps round the all-bits value of %.1f ps)", window[b] * 1000, together[b] * 1000);
+    return SimulationError(name(b) + ": " + text + figures);
+  };
+  // one transient; each entry is a bit and the offset it alone moves at, and a bit's far end
+  // (an entry past `bits`) comes before its other offsets, so that its reference is read first
+  const size_t far = bits;
+  auto run = [&](const std::vector<std::pair<size_t, double>> &trials) {
+    std::vector<std::vector<double>> offsets;
+    for (const auto &[entry, x] : trials) {
+      offsets.push_back(std::vector<double>(bits, nan));
+      offsets.back()[entry % far] = x;
+    }
+    auto results = runTrials(plan, high, load, offsets, what);
+    for (size_t t = 0; t < trials.size(); ++t) {
+      auto [entry, x] = trials[t];
+      size_t bit = entry % far;
+      double delay = results[t].delay[bit];
+      if (entry >= far) {
+        if (!std::isfinite(delay)) throw SimulationError(name(bit) + ": " + bits_[bit].q + " does not switch at the far end");
+        references[bit] = delay;
+      } else {
+        double margin = std::isfinite(delay) ? (1 + options_.pushout) * references[bit] - delay : nan;
+        points[bit].push_back({x, margin});
+      }
+    }
+  };
+  // every point tried inside the window above the all-bits value; the window's far end stands
+  // as an untried pass where nothing there passed yet
+  auto above = [&](size_t b) {
+    std::vector<SearchPoint> tried;
+    for (const auto &point : points[b])
+      if (point.x >= together[b]) tried.push_back(point);
+    bool passed = false;
+    for (const auto &point : tried) passed = passed || point.passes();
+    if (!passed) {
+      double fail = together[b];
+      for (const auto &point : tried) fail = std::max(fail, point.x);
+      return std::make_pair(Bracket{{fail, nan}, {together[b] + window[b], nan}, 0}, false);
+    }
+    try {
+      return std::make_pair(bracketOfPoints(tried, name(b)), true);
+    } catch (const std::runtime_error &error) {
+      throw outside(b, error.what());
+    }
+  };
+
+  // the first transient: the far end, the all-bits value unless probes are given, and the probes
+  std::vector<std::pair<size_t, double>> first;
+  for (size_t b : which) {
+    window[b] = aloneWindow(together[b], clockToQ[b]);
+    done[b] = false;
+    first.push_back({far + b, high});
+    bool probed = false;
+    if (b < probes.size() && !options_.refineEarlier)
+      for (double x : probes[b])
+        if (x > together[b] && x < together[b] + window[b]) {
+          first.push_back({b, x});
+          probed = true;
+        }
+    if (!probed) {
+      first.push_back({b, together[b]});
+      if (options_.refineEarlier) first.push_back({b, together[b] - window[b]});
+    }
+  }
+  run(first);
+
+  // the second: what closes each bracket
+  auto triedAt = [&](size_t b, double x) -> const SearchPoint * {
+    for (const auto &point : points[b])
+      if (point.x == x) return &point;
+    return nullptr;
+  };
+  auto spread = [&](size_t b, std::vector<std::pair<size_t, double>> &into) {
+    double width = std::fabs(brackets[b].pass.x - brackets[b].fail.x);
+    // as many points now as the last transient will need between two of them, or every step
+    unsigned count = width <= 4 * resolution ? 0 : static_cast<unsigned>(std::ceil(std::sqrt(width / resolution))) - 1;
+    for (double x : pointsInside(brackets[b], count, resolution)) into.push_back({b, x});
+  };
+  std::vector<std::pair<size_t, double>> second;
+  for (size_t b : which) {
+    const SearchPoint *atTogether = triedAt(b, together[b]);
+    bool anyFail = false;
+    double leastPass = std::numeric_limits<double>::infinity();
+    for (const auto &point : points[b]) {
+      anyFail = anyFail || (!point.passes() && point.x >= together[b]);
+      if (point.passes()) leastPass = std::min(leastPass, point.x);
+    }
+    if (atTogether && atTogether->passes()) {
+      // its own boundary lies below, untried; the bracket's failing end is left unknown
+      brackets[b] = {{nan, nan}, *atTogether, 0};
+      done[b] = !options_.refineEarlier;
+      if (done[b]) continue;
+      try {
+        brackets[b] = *bracketBelow(*atTogether, points[b][1]);
+      } catch (const std::runtime_error &error) {
+        throw outside(b, error.what());
+      }
+    } else if (!anyFail) {
+      // every probe passed: the all-bits value comes next, with points up to the least pass
+      second.push_back({b, together[b]});
+      brackets[b] = {{together[b], nan}, {leastPass, 1}, 0};
+    } else {
+      auto [bracket, closed] = above(b);
+      brackets[b] = bracket;
+      if (!closed) second.push_back({b, together[b] + window[b]});
+    }
+    if (brackets[b].done(resolution * (1 + 1e-9))) {
+      done[b] = true;
+      continue;
+    }
+    spread(b, second);
+  }
+  if (second.empty()) return brackets;
+  run(second);
+  std::vector<std::pair<size_t, double>> third;
+  for (size_t b : which) {
+    if (done[b]) continue;
+    const SearchPoint *atTogether = triedAt(b, together[b]);
+    if (atTogether && atTogether->passes() && !options_.refineEarlier) {
+      brackets[b] = {{nan, nan}, *atTogether, 0};
+      done[b] = true;
+      continue;
+    }
+    try {
+      brackets[b] = bracketOfPoints(points[b], name(b));
+    } catch (const std::runtime_error &error) {
+      throw outside(b, error.what());
+    }
+    for (double x : pointsInside(brackets[b], 0, resolution)) third.push_back({b, x});
+  }
+  if (!third.empty()) run(third);
+  for (size_t b : which) {
+    if (done[b]) continue;
+    brackets[b] = bracketOfPoints(points[b], name(b));
+    if (!brackets[b].done(resolution * (1 + 1e-9)))
+      throw SimulationError(name(b) + ": not within " + std::to_string(resolution * 1000) + " ps after three transients");
+  }
+  return brackets;
+}
+
+// One grid point of one constraint: every bit's value with the bits moving together, then,
+// in a bank, each bit alone with the others still, and the later of the two for the table.
+// Every grid point goes to constraints.csv in the session's folder.
+ConstraintPoint Bench::constraintAt(bool setup, bool rise, double dataSlew, double clockSlew, const Guess &guess,
+                                    std::optional<bool> laterBefore) {
+  if (!constraintLog_.is_open()) {
+    constraintLog_.open(options_.folder + "/constraints.csv");
+    constraintLog_ << "# ps; alone_fail and alone_pass bracket the bit searched alone with the other bits still (alone_fail\n"
+                      "# is nan where the bit stores at the all-bits value, which the table then takes, and its own value\n"
+                      "# is not searched); the references are each CLK to Q at the far end, the bits together and alone\n"
+                      "kind,edge,data_slew_ns,clock_slew_ns,pin,together,alone_fail,alone_pass,table,together_reference,"
+                      "alone_reference\n";
+  }
+  TrialPlan plan{setup ? Kind::setup : Kind::hold, rise, dataSlew, clockSlew};
+  double reach = ramp(dataSlew) / 2 + ramp(clockSlew) / 2;
+  double low = -(reach + 0.5);
+  double high = reach + 1.5;
+  std::string what = std::string(setup ? "setup" : "hold") + (rise ? " rise" : " fall") + " at data slew " + std::to_string(dataSlew) +
+                     " ns, clock slew " + std::to_string(clockSlew) + " ns";
+  ConstraintPoint point;
+  std::vector<double> clockToQ, aloneReference;
+  point.together = search(plan, low, high, false, what, constraintLoad(), &clockToQ, guess);
+  // Bit 0 goes first, with probes at an eighth, a quarter and three eighths of its window after
+  // its all-bits value where the bits were later alone at the last point of this table (or
+  // nothing is known yet). The other bits, copies of bit 0 under a renaming, then go together;
+  // where bit 0 was later alone, each tries bit 0's value, one and two steps before it and one
+  // after it, in place of its all-bits value.
+  std::vector<Bracket> alone;
+  if (bits_.size() > 1) {
+    const size_t bits = bits_.size();
+    std::vector<std::vector<double>> probes(bits);
+    if (!laterBefore || *laterBefore) {
+      double window = aloneWindow(point.together[0], clockToQ[0]);
+      probes[0] = {point.together[0] + window / 8, point.together[0] + window / 4, point.together[0] + 3 * window / 8};
+    }
+    alone = searchAlone(plan, high, point.together, clockToQ, probes, {0}, what, constraintLoad(), aloneReference);
+    const Bracket &lead = alone[0];
+    if (std::isfinite(lead.fail.x) && lead.pass.x > point.together[0]) {
+      const double step = options_.resolution;
+      for (size_t b = 1; b < bits; ++b) probes[b] = {lead.pass.x - 2 * step, lead.pass.x - step, lead.pass.x, lead.pass.x + step};
+    }
+    std::vector<size_t> rest;
+    for (size_t b = 1; b < bits; ++b) rest.push_back(b);
+    auto others = searchAlone(plan, high, point.together, clockToQ, probes, rest, what, constraintLoad(), aloneReference);
+    for (size_t b = 1; b < bits; ++b) alone[b] = others[b];
+  }
+  for (size_t b = 0; b < bits_.size(); ++b) {
+    point.alone.push_back(alone.empty() ? nan : alone[b].pass.x);
+    point.table.push_back(alone.empty() ? point.together[b] : laterOf(point.together[b], alone[b].pass.x));
+    char line[240];
+    std::snprintf(line, sizeof line, "%s,%s,%g,%g,%s,%.4f,%.4f,%.4f,%.4f,%.4f,%.4f\n", setup ? "setup" : "hold", rise ? "rise" : "fall",
+                  dataSlew, clockSlew, bits_[b].d.c_str(), point.together[b] * 1000, alone.empty() ? nan : alone[b].fail.x * 1000,
+                  alone.empty() ? nan : alone[b].pass.x * 1000, point.table.back() * 1000, clockToQ[b] * 1000,
+                  alone.empty() ? nan : aloneReference[b] * 1000);
+    constraintLog_ << line << std::flush;
+  }
+  return point;
+}
+
+// The grid in rows of data slew: each point's all-bits search starts from a guess of the
+// points before it, and its per-bit search knows whether the bits were later alone before.
 void Bench::constraints(CellResult &result) {
   const auto &slews = options_.constraintSlews;
   for (auto &bit : result.bits) {
@@ -632,33 +985,65 @@ void Bench::constraints(CellResult &result) {
     bit.setup = {empty, empty};
     bit.hold = {empty, empty};
   }
-  for (Kind kind : {Kind::setup, Kind::hold})
-    for (bool rise : {true, false})
+  for (bool setup : {true, false})
+    for (bool rise : {true, false}) {
+      std::vector<Table> together(bits_.size(), Table(slews.size(), std::vector<double>(slews.size(), nan)));
+      std::optional<bool> later;  // whether bit 0 was later alone at the last point
       for (size_t i = 0; i < slews.size(); ++i)
         for (size_t j = 0; j < slews.size(); ++j) {
-          TrialPlan plan{kind, rise, slews[i], slews[j]};
-          double reach = ramp(slews[i]) / 2 + ramp(slews[j]) / 2;
-          double low = -(reach + 0.5);
-          double high = reach + 1.5;
-          std::string what = std::string(kind == Kind::setup ? "setup" : "hold") + (rise ? " rise" : " fall") + " at data slew " +
-                             std::to_string(slews[i]) + " ns, clock slew " + std::to_string(slews[j]) + " ns";
-          auto values = search(plan, low, high, false, what, constraintLoad());
+          Guess guess;
+          for (size_t b = 0; b < bits_.size(); ++b)
+            if (auto each = gridGuess(together[b], i, j)) {
+              guess.values.push_back(each->value);
+              guess.window = std::max(guess.window, each->window);
+            }
+          if (guess.values.size() != bits_.size()) guess = {};
+          auto point = constraintAt(setup, rise, slews[i], slews[j], guess, later);
+          later = point.alone[0] > point.together[0];
           for (size_t b = 0; b < bits_.size(); ++b) {
-            auto &tables = kind == Kind::setup ? result.bits[b].setup : result.bits[b].hold;
-            (rise ? tables.rise : tables.fall)[i][j] = values[b];
+            together[b][i][j] = point.together[b];
+            auto &tables = setup ? result.bits[b].setup : result.bits[b].hold;
+            (rise ? tables.rise : tables.fall)[i][j] = point.table[b];
           }
         }
+    }
 }
 
-// Each width is searched with every Q at the lightest load and at max_capacitance, because a
-// heavy Q can slow the output stage enough to matter, and the Liberty takes the wider.
+// One grid point, for tests and probes: CLK to Q of every bit at the first slew and load, then
+// each constraint asked for at one data and clock slew, as constraints.csv gives them.
+std::vector<std::string> Bench::point(const std::vector<std::pair<bool, bool>> &asked, double dataSlew, double clockSlew) {
+  CellResult result;
+  for (const auto &bit : bits_) result.bits.push_back({bit.d, bit.q, bit.state, {}, {}, {}, {}});
+  inputPins(result);
+  delayTables(result);
+  std::vector<std::string> lines;
+  char line[200];
+  for (const auto &bit : result.bits) {
+    std::snprintf(line, sizeof line, "clk_to_q %s rise %.4f fall %.4f ps", bit.q.c_str(), bit.clkToQ.cellRise[0][0] * 1000,
+                  bit.clkToQ.cellFall[0][0] * 1000);
+    lines.push_back(line);
+  }
+  for (auto [setup, rise] : asked) constraintAt(setup, rise, dataSlew, clockSlew);
+  constraintLog_.close();
+  std::ifstream in(options_.folder + "/constraints.csv");
+  for (std::string text; std::getline(in, text);)
+    if (!text.empty() && text[0] != '#' && text.rfind("kind,", 0) != 0) lines.push_back("constraint " + text);
+  return lines;
+}
+
+// Each width is found with every Q at max_capacitance and at the lightest load, because a
+// heavy Q can slow the output stage enough to matter, and the Liberty takes the wider. The
+// heavy load and storing 1 come first; a later load or level that stores with every bit at
+// the widest width found so far cannot need more, so one transient at that width stands in
+// for its search.
 void Bench::pulseWidths(CellResult &result) {
-  const std::vector<double> loads = {options_.loads.front(), options_.loads.back()};
+  const std::vector<double> loads = {options_.loads.back(), options_.loads.front()};
   for (double slew : options_.constraintSlews) {
     for (Kind kind : {Kind::pulseHigh, Kind::pulseLow}) {
       // a pulse narrower than its own ramps never reaches a rail
       double low = ramp(slew) + 0.001, high = ramp(slew) + 3.0;
       std::vector<PulseAtLoad> found;
+      double widest = 0;
       for (double load : loads) {
         double width = low;
         for (bool rise : {true, false}) {
@@ -667,12 +1052,17 @@ void Bench::pulseWidths(CellResult &result) {
           std::snprintf(loadText, sizeof loadText, "%g", load);
           std::string what = std::string(kind == Kind::pulseHigh ? "high" : "low") + " pulse storing " + (rise ? "1" : "0") +
                              " at clock slew " + std::to_string(slew) + " ns, Q load " + loadText + " pF";
+          if (widest > 0 && storesAt(plan, high, load, widest, what)) {
+            width = std::max(width, widest);
+            continue;
+          }
           try {
             width = std::max(width, search(plan, low, high, true, what, load).front());
           } catch (const SimulationError &error) {
             // a cell that still works at the narrowest full-swing pulse is held to that pulse
             if (std::string(error.what()).find("cannot bracket") == std::string::npos) throw;
           }
+          widest = std::max(widest, width);
         }
         found.push_back({load, width});
       }
@@ -689,18 +1079,29 @@ CellResult Bench::measure() {
   result.slews = options_.slews;
   result.loads = options_.loads;
   result.constraintSlews = options_.constraintSlews;
-  for (const auto &pin : function_.pins) {
-    if (pin.kind == "power" && power_.empty()) power_ = pin.name == "VPWR" ? pin.name : power_;
+  for (const auto &pin : function_.pins)
     if (pin.kind == "output") result.outputs.push_back(pin.name);
-  }
-  if (power_.empty()) throw std::runtime_error(function_.cell + ": no VPWR pin");
   for (const auto &bit : bits_) result.bits.push_back({bit.d, bit.q, bit.state, {}, {}, {}, {}});
 
-  inputPins(result);
-  delayTables(result);
-  constraints(result);
-  pulseWidths(result);
-  leakage(result);
+  // each phase's share of the session, for the budget of the plan's section 12
+  std::ofstream phases(options_.folder + "/phases.csv");
+  phases << "phase,simulations,simulated_ns,seconds\n";
+  auto timed = [&](const char *phase, void (Bench::*step)(CellResult &)) {
+    auto started = std::chrono::steady_clock::now();
+    unsigned long simulations = session_->simulations();
+    double simulated = simulatedNs_;
+    (this->*step)(result);
+    double spent = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    char line[160];
+    std::snprintf(line, sizeof line, "%s,%lu,%.0f,%.1f\n", phase, session_->simulations() - simulations, simulatedNs_ - simulated,
+                  spent);
+    phases << line << std::flush;
+  };
+  timed("input_pins", &Bench::inputPins);
+  timed("delay_tables", &Bench::delayTables);
+  timed("constraints", &Bench::constraints);
+  timed("pulse_widths", &Bench::pulseWidths);
+  timed("leakage", &Bench::leakage);
   result.simulations = session_->simulations();
   return result;
 }
@@ -726,6 +1127,12 @@ std::vector<std::string> subcktPorts(const std::string &path, const std::string 
 CellResult characterise(const CellFunction &function, const CharOptions &options) {
   Bench bench(function, options);
   return bench.measure();
+}
+
+std::vector<std::string> characterisePoint(const CellFunction &function, const CharOptions &options,
+                                           const std::vector<std::pair<bool, bool>> &asked, double dataSlew, double clockSlew) {
+  Bench bench(function, options);
+  return bench.point(asked, dataSlew, clockSlew);
 }
 
 }  // namespace gorvel::chr

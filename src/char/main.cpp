@@ -20,6 +20,10 @@ namespace {
 int usage() {
   std::cerr << "usage: gorvel_char session --func FILE --netlist FILE --lef FILE --corner NAME --process P --vdd V --temp T\n"
                "                          --work DIR --json OUT.json [--limit N] [--options \"NAME=VALUE ...\"]\n"
+               "                          [--max-step NS] [--step-options \"NAME=VALUE ...\"]\n"
+               "       gorvel_char point   --func FILE --netlist FILE --corner NAME --process P --vdd V --temp T --work DIR\n"
+               "                          --data-slew NS --clock-slew NS --load PF [--refine-earlier 1]\n"
+               "                          [--constraint setup:rise|setup:fall|hold:rise|hold:fall ...] [session options]\n"
                "       gorvel_char library --lib OUT.lib --json CELL.json ...\n";
   return 2;
 }
@@ -62,6 +66,8 @@ int main(int argc, char **argv) {
   std::string mode = argv[1];
   std::vector<std::string> jsons;
   std::string funcPath, netlist, lef, work, jsonOut, libOut;
+  double dataSlew = -1, clockSlew = -1, load = -1;
+  std::vector<std::pair<bool, bool>> asked;
   gorvel::chr::CharOptions options;
   for (int i = 2; i < argc; ++i) {
     std::string flag = argv[i];
@@ -79,7 +85,15 @@ int main(int argc, char **argv) {
     else if (flag == "--limit" && number(value, parsed) && parsed >= 1) options.simulationLimit = static_cast<unsigned long>(parsed);
     else if (flag == "--json") jsons.push_back(value);
     else if (flag == "--options") options.spiceOptions = value;
+    else if (flag == "--step-options") options.stepOptions = value;
+    else if (flag == "--max-step" && number(value, parsed) && parsed > 0) options.maxStep = parsed;
     else if (flag == "--lib") libOut = value;
+    else if (flag == "--data-slew" && number(value, parsed) && parsed > 0) dataSlew = parsed;
+    else if (flag == "--clock-slew" && number(value, parsed) && parsed > 0) clockSlew = parsed;
+    else if (flag == "--load" && number(value, parsed) && parsed > 0) load = parsed;
+    else if (flag == "--refine-earlier" && (value == "0" || value == "1")) options.refineEarlier = value == "1";
+    else if (flag == "--constraint" && (value == "setup:rise" || value == "setup:fall" || value == "hold:rise" || value == "hold:fall"))
+      asked.push_back({value.rfind("setup", 0) == 0, value.find("rise") != std::string::npos});
     else return usage();
   }
 
@@ -103,6 +117,22 @@ int main(int argc, char **argv) {
       std::snprintf(text, sizeof text, "%.0f", seconds);
       std::cout << "gorvel_char: " << function.cell << " at " << options.corner.name << ", " << result.simulations
                 << " simulations in " << text << " s\n";
+      return 0;
+    }
+    if (mode == "point") {
+      if (funcPath.empty() || netlist.empty() || work.empty() || options.corner.name.empty() || options.corner.process.empty() ||
+          !(options.corner.vdd > 0) || dataSlew < 0 || clockSlew < 0 || load < 0)
+        return usage();
+      const char *pdk = std::getenv("PDK_ROOT");
+      if (!pdk || !*pdk) throw std::runtime_error("PDK_ROOT is not set");
+      options.pdkRoot = pdk;
+      options.netlist = netlist;
+      options.folder = work;
+      options.slews = {clockSlew};
+      options.loads = {load};
+      if (asked.empty()) asked = {{true, true}, {true, false}, {false, true}, {false, false}};
+      auto function = gorvel::readFunc(funcPath);
+      for (const auto &line : gorvel::chr::characterisePoint(function, options, asked, dataSlew, clockSlew)) std::cout << line << "\n";
       return 0;
     }
     if (mode == "library") {

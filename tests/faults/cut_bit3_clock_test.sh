@@ -40,8 +40,9 @@ for bit in 0 1 2; do
 done
 grep -qx "bit3 = 0" "$output" || fail "bit 3 still captures with its clkn stub cut off the spine"
 
-# listed miss: without the cut, mbdfxtp4_1 already fails its capture at the Liberty hold of
-# D falling, and bits 0 to 2 fail with bit 3 under the cut; see signoff/pending
+# listed miss: bits 0 to 2 fail with bit 3 under the cut. The cut takes two P gates off the
+# shared clkn spine, the minimum clock inverter pair switches it earlier, and their setup of
+# D falling moves past the library's; see signoff/pending, fault:bit3_clock_cut
 if [ $failed -ne 0 ]; then
   echo "listed miss (still fails): the cut of bit 3 is not told apart from bits 0 to 2"
 else

@@ -102,6 +102,26 @@ int main(int argc, char **argv) {
     }
   });
 
+  // A pushout grows sharply near failure: margin 0.05 - 0.002 / (x - cliff) crosses zero 40 ps
+  // above the cliff and is lost below it. From the window of a grid guess, Illinois steps must
+  // reach 1 ps within 7 steps.
+  check::run("steps on a margin that bends near failure", [] {
+    for (double cliff : {0.100, 0.1234}) {
+      auto margin = [&](double x) { return x <= cliff + 0.002 ? notSwitched : 0.05 - 0.002 / (x - cliff); };
+      double boundary = cliff + 0.04;
+      gorvel::chr::Bracket bracket{{boundary - 0.03, margin(boundary - 0.03)}, {boundary + 0.03, margin(boundary + 0.03)}, 0};
+      unsigned steps = 0;
+      while (!bracket.done(0.001) && steps < 24) {
+        double x = bracket.next(0.001);
+        bracket.take({x, margin(x)});
+        ++steps;
+      }
+      CHECK(bracket.done(0.001));
+      CHECK(bracket.pass.x >= boundary - 1e-9 && bracket.pass.x - boundary <= 0.001);
+      CHECK(steps <= 7);
+    }
+  });
+
   // the bit whose pulse must be widest holds them all, whatever its place
   check::run("worst bit, in both orders", [] {
     gorvel::chr::Bracket narrow{{0.30, -0.1}, {0.31, 0.1}, 0}, wide{{0.34, -0.1}, {0.35, 0.1}, 0};
@@ -133,6 +153,92 @@ int main(int argc, char **argv) {
     CHECK(!gorvel::chr::holdsLevel(1.8, false, 1.8));
     CHECK(!gorvel::chr::holdsLevel(notSwitched, true, 1.8));
     CHECK(!gorvel::chr::holdsLevel(notSwitched, false, 1.8));
+  });
+
+  // each bank bit alone: a window of 10% of its value or of its CLK to Q, the larger
+  check::run("per-bit window", [] {
+    CHECK_NEAR(gorvel::chr::aloneWindow(0.249, 0.510), 0.051, 1e-12);
+    CHECK_NEAR(gorvel::chr::aloneWindow(-0.9, 0.510), 0.09, 1e-12);
+    CHECK_NEAR(gorvel::chr::aloneWindow(-0.003, 1.052), 0.1052, 1e-12);
+    CHECK(throws([] { gorvel::chr::aloneWindow(notSwitched, 0.5); }));
+    CHECK(throws([] { gorvel::chr::aloneWindow(0.1, notSwitched); }));
+    CHECK(throws([] { gorvel::chr::aloneWindow(0.1, 0.0); }));
+  });
+
+  // the all-bits hold of mbdfxtp4_1 at 0.01 ns slews, 249 ps, and its window of 51 ps
+  check::run("per-bit bracket just inside and just outside the window", [] {
+    const double together = 0.249, window = gorvel::chr::aloneWindow(together, 0.510);
+    // a boundary below the all-bits value: bracketed where the window's end fails
+    auto inside = gorvel::chr::bracketBelow(at(together, together - window + 0.0001), at(together - window, together - window + 0.0001));
+    CHECK(inside.has_value());
+    CHECK_NEAR(inside->pass.x, together, 1e-12);
+    CHECK(throws([&] {
+      gorvel::chr::bracketBelow(at(together, together - window - 0.0001), at(together - window, together - window - 0.0001));
+    }));
+    // a boundary above it: the window's far end must pass
+    CHECK(!gorvel::chr::bracketBelow(at(together, together + 0.03), at(together - window, together + 0.03)).has_value());
+    auto points = [&](double boundary) {
+      std::vector<gorvel::chr::SearchPoint> tried = {at(together, boundary), at(together + window, boundary)};
+      for (double x : gorvel::chr::pointsInside({at(together, boundary), at(together + window, boundary), 0}, 6, 0.001))
+        tried.push_back(at(x, boundary));
+      return tried;
+    };
+    auto found = gorvel::chr::bracketOfPoints(points(together + window - 0.0001), "inside");
+    CHECK(found.pass.x > found.fail.x);
+    CHECK_NEAR(found.pass.x, together + window, 1e-12);
+    CHECK(throws([&] { gorvel::chr::bracketOfPoints(points(together + window + 0.0001), "outside"); }));
+    CHECK(throws([&] { gorvel::chr::bracketOfPoints({at(0.1, 0.0), at(0.2, 0.0)}, "all pass"); }));
+    CHECK(throws([&] { gorvel::chr::bracketOfPoints({}, "none"); }));
+    // an unswitched Q is a failing point
+    auto withNan = gorvel::chr::bracketOfPoints({{0.30, notSwitched}, at(0.31, 0.305), at(0.32, 0.305)}, "nan");
+    CHECK_NEAR(withNan.fail.x, 0.30, 1e-12);
+    CHECK_NEAR(withNan.pass.x, 0.31, 1e-12);
+  });
+
+  check::run("points inside a bracket", [] {
+    auto every = gorvel::chr::pointsInside({{0.010, -1}, {0.0135, 1}, 0}, 0, 0.001);
+    CHECK(every.size() == 3);
+    for (size_t k = 0; k < every.size(); ++k) CHECK(every[k] > 0.010 && every[k] < 0.0135);
+    CHECK_NEAR(every[1] - every[0], 0.000875, 1e-12);
+    CHECK(gorvel::chr::pointsInside({{0.010, -1}, {0.011, 1}, 0}, 0, 0.001).empty());
+    auto four = gorvel::chr::pointsInside({{0.05, 1}, {0.0, -1}, 0}, 4, 0.001);
+    CHECK(four.size() == 4);
+    CHECK_NEAR(four.front(), 0.01, 1e-12);
+    CHECK_NEAR(four.back(), 0.04, 1e-12);
+  });
+
+  // the guess of a grid point from the points before it, on the reference's setup of D rising
+  check::run("grid guess", [] {
+    const double unknown = notSwitched;
+    std::vector<std::vector<double>> found = {{0.1043, -0.0087, -0.0291}, {0.2106, unknown, unknown}, {unknown, unknown, unknown}};
+    CHECK(!gorvel::chr::gridGuess(found, 0, 0).has_value());
+    auto row = gorvel::chr::gridGuess(found, 0, 1);
+    CHECK(row.has_value());
+    CHECK_NEAR(row->value, 0.1043, 1e-12);
+    CHECK_NEAR(row->window, 0.200, 1e-12);
+    auto column = gorvel::chr::gridGuess(found, 2, 0);
+    CHECK(column.has_value());
+    CHECK_NEAR(column->value, 0.2106, 1e-12);
+    CHECK_NEAR(column->window, 0.200, 1e-12);
+    found[2][0] = 0.2829;
+    auto inner = gorvel::chr::gridGuess(found, 1, 1);
+    CHECK(inner.has_value());
+    CHECK_NEAR(inner->value, 0.2106 - 0.0087 - 0.1043, 1e-12);  // 97.6 ps against the 99.0 ps found
+    CHECK_NEAR(inner->window, 0.015, 1e-12);
+    auto first = gorvel::chr::gridGuess(found, 2, 1);
+    CHECK(first.has_value());
+    CHECK_NEAR(first->value, 0.2829, 1e-12);  // (1, 1) is not known, so the one neighbour
+    CHECK_NEAR(first->window, 0.200, 1e-12);
+  });
+
+  // the table takes the later of the all-bits and the per-bit value
+  check::run("later of two, in both orders", [] {
+    CHECK_NEAR(gorvel::chr::laterOf(0.249, 0.289), 0.289, 1e-12);
+    CHECK_NEAR(gorvel::chr::laterOf(0.289, 0.249), 0.289, 1e-12);
+    CHECK_NEAR(gorvel::chr::laterOf(-0.255, -0.266), -0.255, 1e-12);
+    CHECK_NEAR(gorvel::chr::laterOf(-0.266, -0.255), -0.255, 1e-12);
+    CHECK(throws([] { gorvel::chr::laterOf(notSwitched, 0.1); }));
+    CHECK(throws([] { gorvel::chr::laterOf(0.1, notSwitched); }));
   });
 
   return check::finish("char_search");

@@ -29,11 +29,11 @@ module gorvel__dfxtp_1 (CLK, D, Q);
   // gorvel__tt_025C_1v80: the grid entry nearest a clock slew of 0.05 ns and a load of 0.005 pF
   // for delays, and nearest 0.05 ns on each slew for setup, hold and pulse widths
   specify
-    (posedge CLK => (Q +: D)) = (0.346643, 0.457006);  // CLK slew 0.05 ns, load 0.002 pF
-    $setuphold(posedge CLK, posedge D, 0.101912, -0.033013);  // CLK slew 0.01 ns, D slew 0.01 ns
-    $setuphold(posedge CLK, negedge D, 0.089038, -0.018876);
+    (posedge CLK => (Q +: D)) = (0.346677, 0.456824);  // CLK slew 0.05 ns, load 0.002 pF
+    $setuphold(posedge CLK, posedge D, 0.103837, -0.03375);  // CLK slew 0.01 ns, D slew 0.01 ns
+    $setuphold(posedge CLK, negedge D, 0.088884, -0.018183);
     $width(posedge CLK, 0.18636);  // CLK slew 0.01 ns
-    $width(negedge CLK, 0.311272);
+    $width(negedge CLK, 0.310767);
   endspecify
 endmodule
 `endcelldefine

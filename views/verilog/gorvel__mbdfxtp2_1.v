@@ -34,14 +34,14 @@ module gorvel__mbdfxtp2_1 (CLK, D0, D1, Q0, Q1);
   // gorvel__tt_025C_1v80: the grid entry nearest a clock slew of 0.05 ns and a load of 0.005 pF
   // for delays, and nearest 0.05 ns on each slew for setup, hold and pulse widths
   specify
-    (posedge CLK => (Q0 +: D0)) = (0.434936, 0.706615);  // CLK slew 0.05 ns, load 0.002 pF
-    (posedge CLK => (Q1 +: D1)) = (0.434938, 0.706615);  // CLK slew 0.05 ns, load 0.002 pF
-    $setuphold(posedge CLK, posedge D0, 0.066811, -0.02263);  // CLK slew 0.01 ns, D0 slew 0.01 ns
-    $setuphold(posedge CLK, negedge D0, -0.022181, 0.090148);
-    $setuphold(posedge CLK, posedge D1, 0.066836, -0.02263);  // CLK slew 0.01 ns, D1 slew 0.01 ns
-    $setuphold(posedge CLK, negedge D1, -0.021677, 0.090148);
-    $width(posedge CLK, 0.341874);  // CLK slew 0.01 ns
-    $width(negedge CLK, 0.510952);
+    (posedge CLK => (Q0 +: D0)) = (0.434958, 0.706537);  // CLK slew 0.05 ns, load 0.002 pF
+    (posedge CLK => (Q1 +: D1)) = (0.434959, 0.706537);  // CLK slew 0.05 ns, load 0.002 pF
+    $setuphold(posedge CLK, posedge D0, 0.069711, -0.018904);  // CLK slew 0.01 ns, D0 slew 0.01 ns
+    $setuphold(posedge CLK, negedge D0, -0.02159, 0.0956);
+    $setuphold(posedge CLK, posedge D1, 0.069711, -0.018904);  // CLK slew 0.01 ns, D1 slew 0.01 ns
+    $setuphold(posedge CLK, negedge D1, -0.021559, 0.0956);
+    $width(posedge CLK, 0.342441);  // CLK slew 0.01 ns
+    $width(negedge CLK, 0.511052);
   endspecify
 endmodule
 `endcelldefine

@@ -44,20 +44,20 @@ module gorvel__mbdfxtp4_1 (CLK, D0, D1, D2, D3, Q0, Q1, Q2, Q3);
   // gorvel__tt_025C_1v80: the grid entry nearest a clock slew of 0.05 ns and a load of 0.005 pF
   // for delays, and nearest 0.05 ns on each slew for setup, hold and pulse widths
   specify
-    (posedge CLK => (Q0 +: D0)) = (0.524981, 1.06712);  // CLK slew 0.05 ns, load 0.002 pF
-    (posedge CLK => (Q1 +: D1)) = (0.524918, 1.06708);  // CLK slew 0.05 ns, load 0.002 pF
-    (posedge CLK => (Q2 +: D2)) = (0.524981, 1.06712);  // CLK slew 0.05 ns, load 0.002 pF
-    (posedge CLK => (Q3 +: D3)) = (0.524918, 1.06708);  // CLK slew 0.05 ns, load 0.002 pF
-    $setuphold(posedge CLK, posedge D0, 0.026263, -0.001979);  // CLK slew 0.01 ns, D0 slew 0.01 ns
-    $setuphold(posedge CLK, negedge D0, -0.255589, 0.248216);
-    $setuphold(posedge CLK, posedge D1, 0.026263, -0.001979);  // CLK slew 0.01 ns, D1 slew 0.01 ns
-    $setuphold(posedge CLK, negedge D1, -0.255539, 0.24901);
-    $setuphold(posedge CLK, posedge D2, 0.026279, -0.001979);  // CLK slew 0.01 ns, D2 slew 0.01 ns
-    $setuphold(posedge CLK, negedge D2, -0.25554, 0.248216);
-    $setuphold(posedge CLK, posedge D3, 0.026263, -0.001979);  // CLK slew 0.01 ns, D3 slew 0.01 ns
-    $setuphold(posedge CLK, negedge D3, -0.255539, 0.24901);
-    $width(posedge CLK, 0.573909);  // CLK slew 0.01 ns
-    $width(negedge CLK, 0.839463);
+    (posedge CLK => (Q0 +: D0)) = (0.525251, 1.06673);  // CLK slew 0.05 ns, load 0.002 pF
+    (posedge CLK => (Q1 +: D1)) = (0.525188, 1.06668);  // CLK slew 0.05 ns, load 0.002 pF
+    (posedge CLK => (Q2 +: D2)) = (0.525252, 1.06673);  // CLK slew 0.05 ns, load 0.002 pF
+    (posedge CLK => (Q3 +: D3)) = (0.525188, 1.06668);  // CLK slew 0.05 ns, load 0.002 pF
+    $setuphold(posedge CLK, posedge D0, 0.026856, 0.012012);  // CLK slew 0.01 ns, D0 slew 0.01 ns
+    $setuphold(posedge CLK, negedge D0, -0.254597, 0.277912);
+    $setuphold(posedge CLK, posedge D1, 0.026856, 0.012012);  // CLK slew 0.01 ns, D1 slew 0.01 ns
+    $setuphold(posedge CLK, negedge D1, -0.25446, 0.277912);
+    $setuphold(posedge CLK, posedge D2, 0.026875, 0.012012);  // CLK slew 0.01 ns, D2 slew 0.01 ns
+    $setuphold(posedge CLK, negedge D2, -0.254465, 0.277912);
+    $setuphold(posedge CLK, posedge D3, 0.026855, 0.012012);  // CLK slew 0.01 ns, D3 slew 0.01 ns
+    $setuphold(posedge CLK, negedge D3, -0.254461, 0.277912);
+    $width(posedge CLK, 0.574622);  // CLK slew 0.01 ns
+    $width(negedge CLK, 0.840049);
   endspecify
 endmodule
 `endcelldefine

@@ -24,9 +24,6 @@ run() {
 
 # every bit of each extracted bank captures
 cells=(gorvel__mbdfxtp2_1 gorvel__mbdfxtp4_1)
-# listed miss: the library's hold of D falling for mbdfxtp4_1 is a few ps short, so the
-# capture at that limit fails; see signoff/pending (gorvel:spec:capture_mbdfxtp4_1_bit*)
-missed=gorvel__mbdfxtp4_1
 if ! signoff extract signoff/gorvel.toml "${cells[@]}" --to "$work/extracted" --out "$work/signoff" > "$work/extract.log" 2>&1; then
   cat "$work/extract.log"
   fail "signoff extract"
@@ -42,15 +39,9 @@ for cell in "${cells[@]}"; do
   fi
   cat "$work/$cell/out"
   [ "$(grep -c '^bit[0-9]* = ' "$work/$cell/out")" = "$bits" ] || fail "$cell: not one figure for each of its $bits bits"
-  short=0
   for ((bit = 0; bit < bits; ++bit)); do
-    grep -qx "bit$bit = 1" "$work/$cell/out" && continue
-    if [ "$cell" = "$missed" ]; then short=1; else fail "$cell: bit $bit does not capture"; fi
+    grep -qx "bit$bit = 1" "$work/$cell/out" || fail "$cell: bit $bit does not capture"
   done
-  if [ "$cell" = "$missed" ]; then
-    if [ $short -eq 1 ]; then echo "listed miss (still fails): $cell does not capture at its Liberty hold of D falling"
-    else echo "listed miss now passes, take it off the list: $cell"; fi
-  fi
 done
 
 # A whole output passes; one that ends well but is garbled, stops short or holds nothing,

@@ -34,10 +34,6 @@ loads() {
 # Every bit of each drawn cell stores both levels at its pulse widths and at its setup and
 # hold, with Q at max_capacitance and at the lightest table load.
 cells=(gorvel__dfxtp_1 gorvel__mbdfxtp2_1 gorvel__mbdfxtp4_1)
-# listed miss: the library's hold of D falling for mbdfxtp4_1 is a few ps short, so its
-# capture figures fail; see signoff/pending (gorvel:spec:capture_mbdfxtp4_1_bit*). Its
-# pulse figures are not excused.
-missed=gorvel__mbdfxtp4_1
 if ! signoff extract signoff/gorvel.toml "${cells[@]}" --to "$work/extracted" --out "$work/signoff" > "$work/extract.log" 2>&1; then
   cat "$work/extract.log"
   fail "signoff extract"
@@ -64,16 +60,10 @@ for cell in "${cells[@]}"; do
         fail "$cell: not one $figure figure for each of its $bits bits at load $load"
     done
     ! grep -q '^bit[0-9]* = ' "$out" || fail "$cell: a figure of the capture bench in --max-load mode"
-    short=0
     for ((bit = 0; bit < bits; ++bit)); do
       grep -qx "bit${bit}_pulse = 1" "$out" || fail "$cell: bit $bit does not store both levels at its pulse widths, load $load"
-      grep -qx "bit${bit}_capture = 1" "$out" && continue
-      if [ "$cell" = "$missed" ]; then short=1; else fail "$cell: bit $bit does not capture at load $load"; fi
+      grep -qx "bit${bit}_capture = 1" "$out" || fail "$cell: bit $bit does not capture at load $load"
     done
-    if [ "$cell" = "$missed" ]; then
-      if [ $short -eq 1 ]; then echo "listed miss (still fails): $cell does not capture at its Liberty hold of D falling, load $load"
-      else echo "listed miss now passes, take it off the list: $cell at load $load"; fi
-    fi
   done
 done
 

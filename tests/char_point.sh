@@ -3,12 +3,6 @@
 # char_point.sh  one grid point of gorvel_char on the extracted banks
 # ----------------------------------------------------------------------------
 # usage: char_point.sh CHAR (alone|step)
-#   alone  mbdfxtp4_1 at tt, data and clock slew 0.01 ns: setup of D rising and hold of D
-#          falling, each bit with the bits moving together and alone with the others still,
-#          both printed; the table's value is no earlier than the later of the two
-#   step   mbdfxtp2_1 at tt, data slew 0.01 ns, clock slew 0.5 ns: CLK to Q and the setup of
-#          D rising with the step control of the sessions against a bound of 10 ps everywhere
-#          and ngspice's own tolerances, within 0.5 ps and 1 ps
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 [ $# -eq 2 ] || { echo "usage: $0 CHAR (alone|step)"; exit 2; }
@@ -44,6 +38,7 @@ field() {
 clock_to_q() { awk -v q="$2" -v edge="$3" '$1 == "clk_to_q" && $2 == q { for (i = 3; i < NF; i += 2) if ($i == edge) print $(i + 1) }' "$1"; }
 
 case $part in
+  # both values of every bit of mbdfxtp4_1, and the table no earlier than the later
   alone)
     cell=gorvel__mbdfxtp4_1
     signoff extract signoff/gorvel.toml $cell --to "$work/extracted" --out "$work/extract" > "$work/extract.log" 2>&1 ||
@@ -64,6 +59,7 @@ case $part in
       done
     done
     ;;
+  # mbdfxtp2_1 with the sessions' step control and with a 10 ps bound and ngspice's own tolerances
   step)
     cell=gorvel__mbdfxtp2_1
     signoff extract signoff/gorvel.toml $cell --to "$work/extracted" --out "$work/extract" > "$work/extract.log" 2>&1 ||

@@ -379,9 +379,10 @@ std::string deckText(const CellFunction &function, const std::vector<std::string
   for (const auto &port : ports) out << " " << port;
   out << " " << function.cell << "\n";
 
-  // one transient, then every sample
+  // one transient with gorvel_char's step control, then every sample
   out << ".control\n";
-  out << "tran 10p " << seconds(plan.stop) << " 0 10p\n";
+  out << "option chgtol=1e-16 trtol=1\n";
+  out << "tran 10p " << seconds(plan.stop) << " 0 1n\n";
   for (const auto &sample : plan.samples)
     out << "meas tran " << sample.name << " find v(" << lower(sample.q) << ") at=" << seconds(sample.time) << "\n";
   for (const auto &sample : plan.samples) out << "echo @@value " << sample.name << " $&" << sample.name << "\n";

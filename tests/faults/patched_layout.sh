@@ -19,8 +19,17 @@ ln -s "$root/build/venv" "$copy/build/venv"
 cd "$copy"
 patch -p1 < "$patch_file" > "$logs/patch.log" 2>&1 || { cat "$logs/patch.log"; stop "the patch does not apply"; }
 
-# gorvel_place and the benches, then the cell's layout
-{ cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release -DZ3_ROOT="$copy/$z3" &&
-  cmake --build build/cmake --target gorvel_place gorvel_capture -j $jobs; } > "$logs/build.log" 2>&1 ||
-  { tail -n 30 "$logs/build.log"; stop "the tools do not build in the copy"; }
+# gorvel_place and the benches, then the cell's layout; a patch that touches no source of
+# theirs runs the project's own build of them
+if grep -q '^+++ b/\(src/\|CMakeLists.txt\)' "$patch_file"; then
+  { cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release -DZ3_ROOT="$copy/$z3" &&
+    cmake --build build/cmake --target gorvel_place gorvel_capture -j $jobs; } > "$logs/build.log" 2>&1 ||
+    { tail -n 30 "$logs/build.log"; stop "the tools do not build in the copy"; }
+else
+  for tool in gorvel_place gorvel_capture; do
+    [ -x "$root/build/cmake/$tool" ] || stop "no $tool in $root/build/cmake; run make tools first"
+  done
+  mkdir -p build/cmake
+  ln -s "$root/build/cmake/gorvel_place" "$root/build/cmake/gorvel_capture" build/cmake/
+fi
 make build/mag/$cell.mag build/gds/$cell.gds > "$logs/layout.log" 2>&1 || { tail -n 30 "$logs/layout.log"; stop "no layout of $cell"; }

@@ -159,7 +159,7 @@ A failed ngspice command, a measure that does not parse, or an unswitched output
 
 The kit's dfxtp_1 goes through the same session at tt on its extracted layout. Its library is build/lib/kitref__tt_025C_1v80.lib, and signoff/kitref.toml holds it to the kit's own tables through signoff's reference check. That run is the characteriser's test against an outside source.
 
-A capture bench, gorvel_capture, runs under signoff as a [[bench]] command for each bank at each corner. It reads the corner's library, drives each bit with D arriving at its setup before a rising CLK edge and, apart, leaving at its hold after one, for both data levels, and prints `bitK = 1` where the bit stores both levels at both limits. signoff/gorvel.toml holds one [[spec]] row a bit. Two planted faults guard the models: D0 and D3 exchanged in mbdfxtp4_1's schematic must fail logic, and bit 3's inverted clock cut in the layout (tests/faults/cut_bit3_clock.patch) must fail only the bit 3 row. signoff/pending says which of these do not hold yet, and why.
+A capture bench, gorvel_capture, runs under signoff as a [[bench]] command for each bank at each corner. Its one transient uses gorvel_char's step control (chgtol=1e-16, trtol=1, a largest step of 1 ns), which took the max-load bench test from 230 s to 43 s on 8 cores. It reads the corner's library, drives each bit with D arriving at its setup before a rising CLK edge and, apart, leaving at its hold after one, for both data levels, and prints `bitK = 1` where the bit stores both levels at both limits. signoff/gorvel.toml holds one [[spec]] row a bit. Two planted faults guard the models: D0 and D3 exchanged in mbdfxtp4_1's schematic must fail logic, and bit 3's inverted clock cut in the layout (tests/faults/cut_bit3_clock.patch) must fail only the bit 3 row. signoff/pending says which of these do not hold yet, and why.
 
 The max-load bench, `gorvel_capture --max-load`, runs under signoff for every drawn cell at each corner. Each Q is loaded with its own max_capacitance from the corner's library, and the capture cases above are run again at that load. Four CLK pulse cases follow, at the CLK slew of the setup and hold entries: a high pulse of exactly the min_pulse_width high and a low pulse of exactly the min_pulse_width low, each storing 0 and storing 1. A pulse width is measured between the 50% points of CLK's two edges, as in gorvel_char. Each pulse case begins with a whole CLK cycle that stores the other level, and D moves early in the phase before the pulse. Every phase leaves 2 ns plus 15 ns for each pF of the heaviest Q before a sample. The bench prints two figures for each bit K, and signoff/gorvel.toml holds a [[spec]] row with a minimum of 1 for each.
 

@@ -2,6 +2,7 @@
 // capture.cpp  per-bit capture and pulse bench from the Liberty
 // ----------------------------------------------------------------------------
 #include "char/capture.hpp"
+#include "char/characterise.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -381,7 +382,7 @@ std::string deckText(const CellFunction &function, const std::vector<std::string
 
   // one transient with gorvel_char's step control, then every sample
   out << ".control\n";
-  out << "option chgtol=1e-16 trtol=1\n";
+  out << "option " << chr::stepTolerances << "\n";
   out << "tran 10p " << seconds(plan.stop) << " 0 1n\n";
   for (const auto &sample : plan.samples)
     out << "meas tran " << sample.name << " find v(" << lower(sample.q) << ") at=" << seconds(sample.time) << "\n";

@@ -200,8 +200,7 @@ private:
   void constraints(CellResult &result);
   void pulseWidths(CellResult &result);
   std::vector<double> search(const struct TrialPlan &plan, double low, double high, bool sameForAllBits, const std::string &what,
-                             double load, std::vector<double> *references = nullptr, const Guess &guess = {},
-                             std::vector<Bracket> *found = nullptr);
+                             double load, std::vector<double> *references = nullptr, const Guess &guess = {});
   ConstraintPoint constraintAt(bool setup, bool rise, double dataSlew, double clockSlew, const Guess &guess = {},
                                std::optional<bool> laterBefore = std::nullopt);
   bool storesAt(const struct TrialPlan &plan, double high, double load, double x, const std::string &what);
@@ -213,6 +212,10 @@ private:
                                                          const std::vector<std::vector<double>> &offsets, const std::string &what);
 
   double settle(double clockSlew, double load) const { return ramp(clockSlew) + 2.0 + 15.0 * load; }
+  // the allowed delay less the one measured: the pushout criterion of every search
+  double margin(double delay, double reference) const {
+    return std::isfinite(delay) ? (1 + options_.pushout) * reference - delay : nan;
+  }
   double constraintLoad() const { return options_.loads[std::min<size_t>(1, options_.loads.size() - 1)]; }
 
   const CellFunction &function_;
@@ -658,13 +661,12 @@ std::vector<TrialResult> Bench::runTrials(const TrialPlan &plan, double high, do
 // the least passing offset of every bit: a bracket from one transient of many trials,
 // then secant or halving steps, all bits in each transient
 std::vector<double> Bench::search(const TrialPlan &plan, double low, double high, bool sameForAllBits, const std::string &what,
-                                  double load, std::vector<double> *references, const Guess &guess,
-                                  std::vector<Bracket> *found) {
+                                  double load, std::vector<double> *references, const Guess &guess) {
   const size_t bits = bits_.size(), trials = std::max(3u, options_.bracketTrials);
   auto run = [&](const std::vector<std::vector<double>> &offsets) { return runTrials(plan, high, load, offsets, what); };
   std::vector<double> reference(bits);
   std::vector<Bracket> brackets(bits);
-  auto marginOf = [&](double delay, size_t b) { return std::isfinite(delay) ? (1 + options_.pushout) * reference[b] - delay : nan; };
+  auto marginOf = [&](double delay, size_t b) { return margin(delay, reference[b]); };
 
   // bracket: the far end first, which gives the reference delay, then either a window round
   // each bit's guess or an even scan of the whole range; a bit whose window passes at both
@@ -737,7 +739,6 @@ std::vector<double> Bench::search(const TrialPlan &plan, double low, double high
   std::vector<double> answer;
   for (const auto &bracket : brackets) answer.push_back(bracket.pass.x);
   if (references) *references = reference;
-  if (found) *found = brackets;
   return answer;
 }
 
@@ -750,8 +751,7 @@ bool Bench::storesAt(const TrialPlan &plan, double high, double load, double x, 
     double reference = results[0].delay[b];
     if (!std::isfinite(reference))
       throw SimulationError(function_.cell + ": " + what + ": " + bits_[b].q + " does not switch even at " + std::to_string(high) + " ns");
-    double delay = results[1].delay[b];
-    if (!std::isfinite(delay) || delay > (1 + options_.pushout) * reference) return false;
+    if (!SearchPoint{x, margin(results[1].delay[b], reference)}.passes()) return false;
   }
   return true;
 }
@@ -798,8 +798,7 @@ std::vector<Bracket> Bench::searchAlone(const TrialPlan &plan, double high, cons
         if (!std::isfinite(delay)) throw SimulationError(name(bit) + ": " + bits_[bit].q + " does not switch at the far end");
         references[bit] = delay;
       } else {
-        double margin = std::isfinite(delay) ? (1 + options_.pushout) * references[bit] - delay : nan;
-        points[bit].push_back({x, margin});
+        points[bit].push_back({x, margin(delay, references[bit])});
       }
     }
   };
@@ -859,10 +858,10 @@ std::vector<Bracket> Bench::searchAlone(const TrialPlan &plan, double high, cons
   for (size_t b : which) {
     const SearchPoint *atTogether = triedAt(b, together[b]);
     bool anyFail = false;
-    double leastPass = std::numeric_limits<double>::infinity();
+    const SearchPoint *leastPass = nullptr;
     for (const auto &point : points[b]) {
       anyFail = anyFail || (!point.passes() && point.x >= together[b]);
-      if (point.passes()) leastPass = std::min(leastPass, point.x);
+      if (point.passes() && (!leastPass || point.x < leastPass->x)) leastPass = &point;
     }
     if (atTogether && atTogether->passes()) {
       // its own boundary lies below, untried; the bracket's failing end is left unknown
@@ -874,10 +873,10 @@ std::vector<Bracket> Bench::searchAlone(const TrialPlan &plan, double high, cons
       } catch (const std::runtime_error &error) {
         throw outside(b, error.what());
       }
-    } else if (!anyFail) {
+    } else if (!anyFail && leastPass) {
       // every probe passed: the all-bits value comes next, with points up to the least pass
       second.push_back({b, together[b]});
-      brackets[b] = {{together[b], nan}, {leastPass, 1}, 0};
+      brackets[b] = {{together[b], nan}, *leastPass, 0};
     } else {
       auto [bracket, closed] = above(b);
       brackets[b] = bracket;

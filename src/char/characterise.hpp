@@ -13,6 +13,9 @@
 
 namespace gorvel::chr {
 
+// ngspice step tolerances of every transient but the leakage's, and of the capture bench
+inline constexpr const char *stepTolerances = "chgtol=1e-16 trtol=1";
+
 struct CharOptions {
   std::string pdkRoot;
   std::string netlist;  // build/extracted/CELL.spice
@@ -31,7 +34,7 @@ struct CharOptions {
   // Step control of every transient but the leakage's. The charge tolerance of ngspice's
   // truncation-error test is 10 fC by default, above the charge of most nodes of a cell, so
   // a bound of 10 ps was needed everywhere; with these tolerances the step follows the edges.
-  std::string stepOptions = "chgtol=1e-16 trtol=1";
+  std::string stepOptions = stepTolerances;
   double maxStep = 1.0;          // ns
   // each bank bit searched alone, the other bits still, round its all-bits value
   bool refineEarlier = false;    // refine a per-bit value earlier than the all-bits one, which no table takes

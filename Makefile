@@ -32,10 +32,10 @@ MAGS := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all tools layouts views libviews pilot place_time access recount tour char verilog check test signoff pending clean
+.PHONY: all configure tools place_tool bench_tools layouts sweep sweep_layouts views libviews pilot place_time access recount tour char verilog check test signoff pending clean
 .DELETE_ON_ERROR:
 
-all: layouts
+all: tools layouts
 
 # z3 headers and library from the z3-solver wheel
 $(Z3_DIR)/include/z3++.h:
@@ -44,14 +44,32 @@ $(Z3_DIR)/include/z3++.h:
 	test -f $@
 
 # A copied build folder keeps the cache of its first source tree, so a stale one is dropped.
-tools: $(Z3_DIR)/include/z3++.h
+# ccache, where the machine has it, hashes paths below the tree as relative ones, so that a
+# patched copy of the project (signoff's faults, the fault tests) compiles only the files its
+# patch changed.
+CCACHE := $(shell command -v ccache 2> /dev/null)
+export CCACHE_BASEDIR := $(CURDIR)
+configure: $(Z3_DIR)/include/z3++.h
 	@if [ -f $(CMAKE)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE)/CMakeCache.txt; then \
 	  echo "dropping $(CMAKE), configured for another tree"; rm -rf $(CMAKE); fi
-	cmake -S . -B $(CMAKE) -DCMAKE_BUILD_TYPE=Release -DZ3_ROOT=$(CURDIR)/$(Z3_DIR) > /dev/null
+	cmake -S . -B $(CMAKE) -DCMAKE_BUILD_TYPE=Release -DZ3_ROOT=$(CURDIR)/$(Z3_DIR) \
+	  $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE)) > /dev/null
+
+# every tool and unit test
+tools: configure
 	cmake --build $(CMAKE) -j $(JOBS)
 
+# Layouts need gorvel_place only and the capture rows gorvel_capture only, so that a
+# patched copy built for signoff's faults check compiles no more than its check runs
+# (the whole set took 201 s on one core, gorvel_place 70 s).
+place_tool: configure
+	cmake --build $(CMAKE) --target gorvel_place -j $(JOBS)
+
+bench_tools: configure
+	cmake --build $(CMAKE) --target gorvel_capture -j $(JOBS)
+
 # one cell a worker, each z3 on one thread
-layouts: tools
+layouts: place_tool
 	$(MAKE) --no-print-directory -j $(JOBS) $(MAGS) $(GDS) $(LEFS)
 
 $(BUILD)/mag/%.mag: cells/%.cdl $(PLACE) Makefile
@@ -98,7 +116,7 @@ CHAR := $(CMAKE)/gorvel_char
 SPICE_OPTIONS := rshunt=1e12
 LIBS := $(BUILD)/lib/gorvel__tt_025C_1v80.lib $(BUILD)/lib/gorvel__ss_100C_1v80.lib
 
-char: layouts
+char: tools layouts
 	signoff extract signoff/gorvel.toml $(CELLS) $(KIT_FLOP) > $(BUILD)/extract.log
 	SPICE_OPTIONS="$(SPICE_OPTIONS)" scripts/char.sh $(CHAR) $(JOBS) $(BUILD) $(KIT_LEF) $(KIT_FLOP) $(CELLS)
 
@@ -133,6 +151,43 @@ signoff: layouts tour verilog
 
 pending:
 	@echo "signoff/pending:"; sed -n '/^[^#]/p' signoff/pending
+
+# clock-driver sweep, not in CI: each bank with its clock pair scaled, drawn and extracted
+# through signoff/sweep.toml, then one session per bank, corner and driver
+SWEEP         := $(BUILD)/sweep
+SWEEP_BANKS   := gorvel__mbdfxtp4_1 gorvel__mbdfxtp2_1
+SWEEP_SCALES  := 1 2 3 4 5 6 7 8 9 10
+SWEEP_DRIVERS := sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_16
+SWEEP_CELLS   := $(foreach bank,$(SWEEP_BANKS),$(SWEEP_SCALES:%=$(bank)_k%))
+# a clock slice of many fingers takes z3 longer than the library's budget
+SWEEP_RLIMIT  := 2000000000
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+# the variant schematics stay, because extraction reads them
+.SECONDARY: $(SWEEP_CELLS:%=$(SWEEP)/cdl/%.cdl)
+$(SWEEP)/cdl/%.cdl: scripts/sweep/variant.awk
+	@mkdir -p $(SWEEP)/cdl
+	name=$*; awk -v scale=$${name##*_k} -v name=$$name -f scripts/sweep/variant.awk cells/$${name%_k*}.cdl > $@
+
+$(SWEEP)/mag/%.mag: $(SWEEP)/cdl/%.cdl $(PLACE)
+	@mkdir -p $(SWEEP)/mag $(SWEEP)/place
+	$(PLACE) --cdl $< --cell $* --mag $@ --json $(SWEEP)/place/$*.json --rlimit $(SWEEP_RLIMIT) --access $(PLACE_ACCESS) --bank \
+	  > $(SWEEP)/place/$*.log 2>&1 || { tail -n 5 $(SWEEP)/place/$*.log; exit 1; }
+
+$(SWEEP)/gds/%.gds $(SWEEP)/lef/%.lef: $(SWEEP)/mag/%.mag scripts/stream.tcl
+	@mkdir -p $(SWEEP)/gds $(SWEEP)/lef
+	scripts/stream.sh $* $(SWEEP)/mag $(SWEEP)/gds/$*.gds $(SWEEP)/lef/$*.lef > $(SWEEP)/gds/$*.stream.log
+
+sweep_layouts: place_tool
+	$(MAKE) --no-print-directory -j $(JOBS) $(SWEEP_CELLS:%=$(SWEEP)/gds/%.gds)
+
+sweep: tools sweep_layouts
+	signoff extract signoff/sweep.toml $(SWEEP_CELLS) $(SWEEP_DRIVERS) --to $(SWEEP)/extracted --out $(SWEEP)/extract \
+	  > $(SWEEP)/extract.log
+	scripts/sweep/run.sh $(CMAKE)/gorvel_sweep $(JOBS) $(SWEEP) $(subst $(space),$(comma),$(SWEEP_SCALES)) \
+	  $(subst $(space),$(comma),$(SWEEP_DRIVERS)) $(SWEEP_BANKS)
 
 check: layouts
 	$(MAKE) --no-print-directory test

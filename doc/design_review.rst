@@ -291,9 +291,13 @@ The findings, their fixes and the tests that cover them are listed below.
        first starts from a window round a guess from the points before it,
        and Illinois steps narrow it. Each bit alone then takes at most
        three transients, bit 0 first and the other bits round bit 0's
-       value. Pulse widths other than the first are tried at the widest
-       width found before they are searched. The 4-bit sessions are still
-       over 300 s, and signoff/pending gives their times.
+       value. Where the bits were later alone by more than 16 ps at the
+       point of the row before, the all-bits search stops at an 8 ps
+       bracket, because the table takes the per-bit values. Pulse widths
+       other than the first are tried at the widest width found before
+       they are searched, and past the first slew at the narrowest
+       full-swing pulse first. The 4-bit sessions still take 1,037 and
+       1,137 s, and signoff/pending gives their times.
      - reports/char_time.csv and phases.csv in each session's folder give
        every session's time; test char_point_step compares CLK to Q and a
        setup of mbdfxtp2_1 with a run at a 10 ps bound and ngspice's own

@@ -113,6 +113,15 @@ std::vector<double> pointsInside(const Bracket &bracket, unsigned count, double 
   return inside;
 }
 
+bool coarseTogether(std::optional<double> laterBy, double coarse) { return laterBy && *laterBy > 2 * coarse; }
+
+bool laterAlone(const std::vector<Bracket> &alone, const std::vector<double> &together) {
+  if (alone.empty() || alone.size() != together.size()) return false;
+  for (size_t b = 0; b < alone.size(); ++b)
+    if (!(std::isfinite(alone[b].fail.x) && alone[b].fail.x >= together[b])) return false;
+  return true;
+}
+
 double laterOf(double together, double alone) {
   if (!std::isfinite(together) || !std::isfinite(alone))
     throw std::logic_error("laterOf: " + std::to_string(together) + ", " + std::to_string(alone));
@@ -200,9 +209,10 @@ private:
   void constraints(CellResult &result);
   void pulseWidths(CellResult &result);
   std::vector<double> search(const struct TrialPlan &plan, double low, double high, bool sameForAllBits, const std::string &what,
-                             double load, std::vector<double> *references = nullptr, const Guess &guess = {});
+                             double load, std::vector<double> *references = nullptr, const Guess &guess = {},
+                             double resolution = 0);
   ConstraintPoint constraintAt(bool setup, bool rise, double dataSlew, double clockSlew, const Guess &guess = {},
-                               std::optional<bool> laterBefore = std::nullopt);
+                               std::optional<double> laterBefore = std::nullopt, std::optional<double> laterNear = std::nullopt);
   bool storesAt(const struct TrialPlan &plan, double high, double load, double x, const std::string &what);
   std::vector<Bracket> searchAlone(const struct TrialPlan &plan, double high, const std::vector<double> &together,
                                    const std::vector<double> &clockToQ, const std::vector<std::vector<double>> &probes,
@@ -659,9 +669,10 @@ std::vector<TrialResult> Bench::runTrials(const TrialPlan &plan, double high, do
 }
 
 // the least passing offset of every bit: a bracket from one transient of many trials,
-// then secant or halving steps, all bits in each transient
+// then secant or halving steps, all bits in each transient, to `resolution` (0: the options')
 std::vector<double> Bench::search(const TrialPlan &plan, double low, double high, bool sameForAllBits, const std::string &what,
-                                  double load, std::vector<double> *references, const Guess &guess) {
+                                  double load, std::vector<double> *references, const Guess &guess, double resolution) {
+  if (resolution == 0) resolution = options_.resolution;
   const size_t bits = bits_.size(), trials = std::max(3u, options_.bracketTrials);
   auto run = [&](const std::vector<std::vector<double>> &offsets) { return runTrials(plan, high, load, offsets, what); };
   std::vector<double> reference(bits);
@@ -692,8 +703,8 @@ std::vector<double> Bench::search(const TrialPlan &plan, double low, double high
   if (!guess.values.empty() && !sameForAllBits) {
     std::vector<double> above(bits), below(bits);
     for (size_t b = 0; b < bits; ++b) {
-      above[b] = std::min(guess.values[b] + guess.window, high - options_.resolution);
-      below[b] = std::max(std::min(guess.values[b] - guess.window, above[b] - options_.resolution), low);
+      above[b] = std::min(guess.values[b] + guess.window, high - resolution);
+      below[b] = std::max(std::min(guess.values[b] - guess.window, above[b] - resolution), low);
     }
     bracketed = bracketFrom({std::vector<double>(bits, high), above, below}, false);
   }
@@ -711,14 +722,14 @@ std::vector<double> Bench::search(const TrialPlan &plan, double low, double high
   // steps
   for (unsigned step = 0;; ++step) {
     bool done = true;
-    for (const auto &bracket : brackets) done = done && bracket.done(options_.resolution);
+    for (const auto &bracket : brackets) done = done && bracket.done(resolution);
     if (done) break;
     if (step == options_.searchSteps)
-      throw SimulationError(function_.cell + ": " + what + ": not within " + std::to_string(options_.resolution * 1000) + " ps after " +
+      throw SimulationError(function_.cell + ": " + what + ": not within " + std::to_string(resolution * 1000) + " ps after " +
                             std::to_string(step) + " steps");
     std::vector<double> offsets(bits);
     for (size_t b = 0; b < bits; ++b)
-      offsets[b] = brackets[b].done(options_.resolution) ? brackets[b].pass.x : brackets[b].next(options_.resolution);
+      offsets[b] = brackets[b].done(resolution) ? brackets[b].pass.x : brackets[b].next(resolution);
     if (sameForAllBits) std::fill(offsets.begin(), offsets.end(), offsets.front());
     auto result = run({offsets});
     if (sameForAllBits) {
@@ -733,7 +744,7 @@ std::vector<double> Bench::search(const TrialPlan &plan, double low, double high
       for (auto &bracket : brackets) bracket.take(point);
     } else {
       for (size_t b = 0; b < bits; ++b)
-        if (!brackets[b].done(options_.resolution)) brackets[b].take({offsets[b], marginOf(result[0].delay[b], b)});
+        if (!brackets[b].done(resolution)) brackets[b].take({offsets[b], marginOf(result[0].delay[b], b)});
     }
   }
   std::vector<double> answer;
@@ -918,16 +929,25 @@ std::vector<Bracket> Bench::searchAlone(const TrialPlan &plan, double high, cons
 
 // One grid point of one constraint: every bit's value with the bits moving together, then,
 // in a bank, each bit alone with the others still, and the later of the two for the table.
+// `laterBefore` is how much later bit 0 was alone than together at the point before, and
+// `laterNear` the same at the point of the row before at this clock slew, which moves it most
+// (or at the point before, in the first row). Where that is more than two coarse steps, as for
+// most holds of the 4-bit bank, the all-bits search
+// stops at the coarse step: the table then takes the per-bit values, which are searched to the
+// resolution, and the all-bits value only bounds them. Should a bit then store at the coarse
+// pass end, the point is searched again at the resolution.
 // Every grid point goes to constraints.csv in the session's folder.
 ConstraintPoint Bench::constraintAt(bool setup, bool rise, double dataSlew, double clockSlew, const Guess &guess,
-                                    std::optional<bool> laterBefore) {
+                                    std::optional<double> laterBefore, std::optional<double> laterNear) {
   if (!constraintLog_.is_open()) {
     constraintLog_.open(options_.folder + "/constraints.csv");
     constraintLog_ << "# ps; alone_fail and alone_pass bracket the bit searched alone with the other bits still (alone_fail\n"
                       "# is nan where the bit stores at the all-bits value, which the table then takes, and its own value\n"
-                      "# is not searched); the references are each CLK to Q at the far end, the bits together and alone\n"
+                      "# is not searched); the references are each CLK to Q at the far end, the bits together and alone;\n"
+                      "# together_step is the all-bits search's resolution, coarse where every bit alone failed at its\n"
+                      "# passing end, so that the table takes the per-bit value\n"
                       "kind,edge,data_slew_ns,clock_slew_ns,pin,together,alone_fail,alone_pass,table,together_reference,"
-                      "alone_reference\n";
+                      "alone_reference,together_step\n";
   }
   TrialPlan plan{setup ? Kind::setup : Kind::hold, rise, dataSlew, clockSlew};
   double reach = ramp(dataSlew) / 2 + ramp(clockSlew) / 2;
@@ -937,7 +957,9 @@ ConstraintPoint Bench::constraintAt(bool setup, bool rise, double dataSlew, doub
                      " ns, clock slew " + std::to_string(clockSlew) + " ns";
   ConstraintPoint point;
   std::vector<double> clockToQ, aloneReference;
-  point.together = search(plan, low, high, false, what, constraintLoad(), &clockToQ, guess);
+  const bool coarse = bits_.size() > 1 && coarseTogether(laterNear, options_.coarse);
+  const double step = coarse ? options_.coarse : options_.resolution;
+  point.together = search(plan, low, high, false, what, constraintLoad(), &clockToQ, guess, step);
   // Bit 0 goes first, with probes at an eighth, a quarter and three eighths of its window after
   // its all-bits value where the bits were later alone at the last point of this table (or
   // nothing is known yet). The other bits, copies of bit 0 under a renaming, then go together;
@@ -947,7 +969,7 @@ ConstraintPoint Bench::constraintAt(bool setup, bool rise, double dataSlew, doub
   if (bits_.size() > 1) {
     const size_t bits = bits_.size();
     std::vector<std::vector<double>> probes(bits);
-    if (!laterBefore || *laterBefore) {
+    if (!laterBefore || *laterBefore > 0) {
       double window = aloneWindow(point.together[0], clockToQ[0]);
       probes[0] = {point.together[0] + window / 8, point.together[0] + window / 4, point.together[0] + 3 * window / 8};
     }
@@ -961,15 +983,16 @@ ConstraintPoint Bench::constraintAt(bool setup, bool rise, double dataSlew, doub
     for (size_t b = 1; b < bits; ++b) rest.push_back(b);
     auto others = searchAlone(plan, high, point.together, clockToQ, probes, rest, what, constraintLoad(), aloneReference);
     for (size_t b = 1; b < bits; ++b) alone[b] = others[b];
+    if (coarse && !laterAlone(alone, point.together)) return constraintAt(setup, rise, dataSlew, clockSlew, guess);
   }
   for (size_t b = 0; b < bits_.size(); ++b) {
     point.alone.push_back(alone.empty() ? nan : alone[b].pass.x);
     point.table.push_back(alone.empty() ? point.together[b] : laterOf(point.together[b], alone[b].pass.x));
-    char line[240];
-    std::snprintf(line, sizeof line, "%s,%s,%g,%g,%s,%.4f,%.4f,%.4f,%.4f,%.4f,%.4f\n", setup ? "setup" : "hold", rise ? "rise" : "fall",
+    char line[260];
+    std::snprintf(line, sizeof line, "%s,%s,%g,%g,%s,%.4f,%.4f,%.4f,%.4f,%.4f,%.4f,%g\n", setup ? "setup" : "hold", rise ? "rise" : "fall",
                   dataSlew, clockSlew, bits_[b].d.c_str(), point.together[b] * 1000, alone.empty() ? nan : alone[b].fail.x * 1000,
                   alone.empty() ? nan : alone[b].pass.x * 1000, point.table.back() * 1000, clockToQ[b] * 1000,
-                  alone.empty() ? nan : aloneReference[b] * 1000);
+                  alone.empty() ? nan : aloneReference[b] * 1000, step * 1000);
     constraintLog_ << line << std::flush;
   }
   return point;
@@ -987,7 +1010,8 @@ void Bench::constraints(CellResult &result) {
   for (bool setup : {true, false})
     for (bool rise : {true, false}) {
       std::vector<Table> together(bits_.size(), Table(slews.size(), std::vector<double>(slews.size(), nan)));
-      std::optional<bool> later;  // whether bit 0 was later alone at the last point
+      std::optional<double> later;  // how much later bit 0 was alone at the last point
+      std::vector<std::vector<std::optional<double>>> laterAt(slews.size(), std::vector<std::optional<double>>(slews.size()));
       for (size_t i = 0; i < slews.size(); ++i)
         for (size_t j = 0; j < slews.size(); ++j) {
           Guess guess;
@@ -997,8 +1021,9 @@ void Bench::constraints(CellResult &result) {
               guess.window = std::max(guess.window, each->window);
             }
           if (guess.values.size() != bits_.size()) guess = {};
-          auto point = constraintAt(setup, rise, slews[i], slews[j], guess, later);
-          later = point.alone[0] > point.together[0];
+          auto point = constraintAt(setup, rise, slews[i], slews[j], guess, later, i > 0 ? laterAt[i - 1][j] : later);
+          later = point.alone[0] - point.together[0];
+          laterAt[i][j] = later;
           for (size_t b = 0; b < bits_.size(); ++b) {
             together[b][i][j] = point.together[b];
             auto &tables = setup ? result.bits[b].setup : result.bits[b].hold;
@@ -1053,6 +1078,13 @@ void Bench::pulseWidths(CellResult &result) {
                              " at clock slew " + std::to_string(slew) + " ns, Q load " + loadText + " pF";
           if (widest > 0 && storesAt(plan, high, load, widest, what)) {
             width = std::max(width, widest);
+            continue;
+          }
+          // Past the first slew the narrowest full-swing pulse mostly stores (at 1.5 ns in every
+          // cell at both corners, at 0.5 ns in 8 of 12 tables, libraries of 9f5cfd9), where a search's scan
+          // would pass at all six trials and end the same: two trials show it.
+          if (widest == 0 && slew != options_.constraintSlews.front() && storesAt(plan, high, load, low, what)) {
+            widest = width = low;
             continue;
           }
           try {

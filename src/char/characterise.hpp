@@ -30,6 +30,7 @@ struct CharOptions {
   unsigned searchSteps = 24;     // secant or halving steps after the bracket
   unsigned bracketTrials = 6;    // offsets tried in the bracketing transient
   double resolution = 0.001;     // ns
+  double coarse = 0.008;         // ns: the all-bits step where every bit alone is later (coarseTogether)
   double pushout = 0.10;         // clock-to-Q pushout that ends a constraint
   // Step control of every transient but the leakage's. The charge tolerance of ngspice's
   // truncation-error test is 10 fC by default, above the charge of most nodes of a cell, so
@@ -108,6 +109,17 @@ std::optional<GridGuess> gridGuess(const std::vector<std::vector<double>> &found
 // offsets evenly inside a bracket: `count` of them, or where count is 0 as many as leave no gap
 // wider than `resolution`
 std::vector<double> pointsInside(const Bracket &bracket, unsigned count, double resolution);
+
+// Whether a grid point's all-bits search may stop at the `coarse` step (ns) rather than at the
+// resolution: where bit 0 alone was later than the bits together by more than two coarse steps
+// at the point before (`laterBy`, ns), the table takes the per-bit values and the all-bits value
+// only bounds them. Nothing known, or a NaN, refines to the resolution.
+bool coarseTogether(std::optional<double> laterBy, double coarse);
+
+// Whether every bit alone failed at or above its coarse all-bits pass end, so that its own
+// boundary is the later one; a per-bit bracket with no failing end (NaN: it stored at the all-bits
+// value), one that fails below it, or bits that do not match, are not.
+bool laterAlone(const std::vector<Bracket> &alone, const std::vector<double> &together);
 
 // of a constraint found with the bits moving together and one found with the others still,
 // the later, which a table must take; a value that is not a number fails

@@ -21,8 +21,12 @@ patch -p1 < "$patch_file" > "$logs/patch.log" 2>&1 || { cat "$logs/patch.log"; s
 
 # gorvel_place and the benches, then the cell's layout; a patch that touches no source of
 # theirs runs the project's own build of them
+# (through ccache where the machine has it, with paths hashed relative to the copy, so that
+# only the patched files compile)
 if grep -q '^+++ b/\(src/\|CMakeLists.txt\)' "$patch_file"; then
-  { cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release -DZ3_ROOT="$copy/$z3" &&
+  launcher=$(command -v ccache || true)
+  export CCACHE_BASEDIR=$copy
+  { cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release -DZ3_ROOT="$copy/$z3" ${launcher:+-DCMAKE_CXX_COMPILER_LAUNCHER=$launcher} &&
     cmake --build build/cmake --target gorvel_place gorvel_capture -j $jobs; } > "$logs/build.log" 2>&1 ||
     { tail -n 30 "$logs/build.log"; stop "the tools do not build in the copy"; }
 else

@@ -241,5 +241,34 @@ int main(int argc, char **argv) {
     CHECK(throws([] { gorvel::chr::laterOf(0.1, notSwitched); }));
   });
 
+  // the all-bits search stops at the coarse step only where bit 0 was later alone by more
+  // than two coarse steps at the point before
+  check::run("coarse all-bits step, just past its limit", [] {
+    const double coarse = 0.008;
+    CHECK(!gorvel::chr::coarseTogether(std::nullopt, coarse));
+    CHECK(!gorvel::chr::coarseTogether(0.016, coarse));
+    CHECK(gorvel::chr::coarseTogether(0.0161, coarse));
+    CHECK(gorvel::chr::coarseTogether(0.0305, coarse));  // mbdfxtp4_1, hold fall at 0.5 ns slews
+    CHECK(!gorvel::chr::coarseTogether(0.0, coarse));
+    CHECK(!gorvel::chr::coarseTogether(-0.02, coarse));
+    CHECK(!gorvel::chr::coarseTogether(notSwitched, coarse));
+  });
+
+  // the per-bit values stand only where every bit failed at or above its coarse pass end
+  check::run("later alone than the coarse all-bits value", [] {
+    using gorvel::chr::Bracket;
+    const std::vector<double> together = {0.2110, 0.2110};
+    Bracket later{{0.2366, -1}, {0.2376, 1}, 0}, atEnd{{0.2110, -1}, {0.2120, 1}, 0};
+    Bracket stored{{notSwitched, notSwitched}, {0.2110, 1}, 0}, below{{0.2090, -1}, {0.2100, 1}, 0};
+    CHECK(gorvel::chr::laterAlone({later, later}, together));
+    CHECK(gorvel::chr::laterAlone({later, atEnd}, together));
+    CHECK(!gorvel::chr::laterAlone({later, stored}, together));
+    CHECK(!gorvel::chr::laterAlone({stored, later}, together));
+    CHECK(!gorvel::chr::laterAlone({below, later}, together));
+    CHECK(!gorvel::chr::laterAlone({later, below}, together));
+    CHECK(!gorvel::chr::laterAlone({later}, together));
+    CHECK(!gorvel::chr::laterAlone({}, {}));
+  });
+
   return check::finish("char_search");
 }

@@ -23,9 +23,11 @@ Two commands do everything on a fresh machine:
     make check    # unit tests (ctest), the pending list, the access recount, the tour block,
                   # characterisation, then signoff run on signoff/gorvel.toml and signoff/kitref.toml
 
-The tools needed are CMake, a C++17 compiler, the Boost Graph Library headers, Python 3.11 (for a venv that holds the pinned z3-solver wheel, whose z3++.h and libz3.so the build links), Magic with the sky130A PDK under $PDK_ROOT, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (its sky130hd platform), ngspice, Icarus Verilog, Yosys and OpenSTA, tclsh with tcllib, and `signoff`. .ci/run installs the Debian packages and runs `make check`.
+The tools needed are CMake, a C++17 compiler (through ccache where the machine has it), the Boost Graph Library headers, Python 3.11 (for a venv that holds the pinned z3-solver wheel, whose z3++.h and libz3.so the build links), Magic with the sky130A PDK under $PDK_ROOT, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (its sky130hd platform), ngspice, Icarus Verilog, Yosys and OpenSTA, tclsh with tcllib, and `signoff`. .ci/run installs the Debian packages and runs `make check`.
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+`make layouts` builds gorvel_place alone before the cells, and `make bench_tools` gorvel_capture alone, so that a patched copy of the project built for signoff's faults check compiles only what its check runs. With ccache, paths below the tree are hashed as relative ones (CCACHE_BASEDIR), so such a copy compiles only the files its patch changed. On one core, gorvel_place took 76 s to build in a fresh copy and 2.3 s from the cache.
 
 `make tour` places and routes the tour block under build/tour/ (section 6). `make char` characterises every cell and writes the libraries under build/lib/, and `make verilog` writes the models under build/verilog/ (section 7). `make signoff` runs all three first. `make views` copies the built .mag and LEF files into views/, and `make libviews` the libraries and models, whose committed copies signoff's rebuilt check holds equal to a fresh build. `make access` counts pin access again and rewrites reports/access.csv.
 
@@ -134,15 +136,16 @@ The measurements are made as follows.
 - Clock to Q: each Q takes 0, then 1, then 0 on three rising edges of CLK. The D edges fall in the middle of the low phases, with a 0.05 ns slew.
 - Setup and hold: a constraint is the D offset at which the CLK-to-Q delay has grown by 10% over its value with D far from the edge. Q must also end at the new level. A trial is one init edge that stores the old level and one test edge, and a transient holds one trial or several in sequence. For hold and for the pulse widths, D takes the new level halfway through the high phase after the init edge, clear of that edge's own hold. It moved 0.3 ns after the init edge before, and at ss the 4-bit bank's hold is as long, so the init edge stored the new level: the ss library of main fd057b4 gives mbdfxtp4_1 a hold of D rising of 297 ps at 0.01 ns slews, which is the time of that D edge.
   - With all bits moving, each bit at its own offset, a search takes its bracket from one transient. At the first grid point of a table it holds six trials spread from a sure pass to a sure failure. At each later point it holds three: the far end, which gives the reference delay, and the ends of a window round a guess from the points before it (the neighbours before it in each slew less their shared corner, within 15 ps, or the one neighbour before it, within 200 ps). A window whose far end fails keeps the bracket from there to the far end, and one that passes at both ends sends the point back to the six-trial scan.
-  - Illinois secant steps, one trial a transient, then narrow each bracket to 1 ps. The steps are counted (24 at most), and a search that cannot bracket fails the cell.
+  - Illinois secant steps, one trial a transient, then narrow each bracket to 1 ps. The steps are counted (24 at most), and a search that cannot bracket fails the cell. A hold has no gradual pushout: Q switches on time or not at all, so its steps halve the bracket.
+  - Where bit 0 alone was more than 16 ps later than the bits together at the point of the row before (at the same clock slew), the all-bits search stops at an 8 ps bracket, whose passing end then stands for the all-bits value. The table takes the per-bit values, which are still found to 1 ps, so the all-bits value only bounds them. Should any bit store alone at that passing end, the point is searched again from the start at 1 ps. constraints.csv gives each point's all-bits step.
   - In a bank, each bit is then searched alone with the other bits still, in at most three transients within a window of 10% of its all-bits value or of its CLK to Q, the larger (design-review findings DR19 and DR20). Bit 0 goes first. Its first transient tries its own far end, which gives its reference delay, its all-bits value and, where the bits were later alone at the last point of the table, probes at an eighth, a quarter and three eighths of the window after that value. A bit that stores at its all-bits value is done. Otherwise the second transient tries the window's far end where nothing passed yet and evenly spaced points, and the third every 1 ps step of the bracket left. The other bits, copies of bit 0 under a renaming, then go together in the same way, and where bit 0 was later alone each tries bit 0's value, 1 and 2 ps before it and 1 ps after it, in place of its all-bits value. A boundary outside the window fails the cell with its name, bit and grid point, and nothing is filled from the all-bits value.
   - The table takes the later of the all-bits and the per-bit value. build/char/CORNER/CELL/constraints.csv lists both, the per-bit bracket and both reference delays at every grid point.
-- Pulse widths: the same search on CLK's high or low phase, all bits sharing one clock. Each width is searched first storing 1 with every Q at max_capacitance (0.16 pF). Storing 0, and both levels at the lightest table load (0.0005 pF), are each tried at the widest width found so far, in one transient with the far end, and searched only where that fails. The widest is reported.
+- Pulse widths: the same search on CLK's high or low phase, all bits sharing one clock. Each width is searched first storing 1 with every Q at max_capacitance (0.16 pF). Storing 0, and both levels at the lightest table load (0.0005 pF), are each tried at the widest width found so far, in one transient with the far end, and searched only where that fails. The widest is reported. At CLK slews past the first, the narrowest full-swing pulse (its ramps and 1 ps) is tried first in the same way, because it stores in most cells there. A cell that stores at it is held to it.
 - Step control: every transient but the leakage's runs with ngspice's charge tolerance at 1e-16 C and trtol at 1 (option chgtol=1e-16 trtol=1), and a largest step of 1 ns; ngspice puts a breakpoint at every corner of the sources' PWL waveforms, so each edge starts on a small step. ngspice's defaults (1e-14 C, 7) let the step grow past a Q edge once a bound is lifted, and a 10 ps bound everywhere paid for quiet time as for an edge. Test char_point_step compares one point of mbdfxtp2_1 with a run at a 10 ps bound and ngspice's own tolerances.
 - `gorvel_char point` runs CLK to Q at one slew and load and the constraints asked for at one grid point, printing the lines of constraints.csv. Test char_point_alone runs it on mbdfxtp4_1 at tt and 0.01 ns slews, with the per-bit values searched to 1 ps even where they are earlier (`--refine-earlier 1`), and requires the table's value no earlier than the later of each pair.
 - Each session writes phases.csv in its folder: the simulations, simulated time and seconds of each phase.
 
-`make char` at this commit, seven sessions at once on 8 cores, took 104 to 114 s for each single flop, 380 and 386 s for mbdfxtp2_1 and 1,119 and 1,208 s for mbdfxtp4_1 at tt and ss (reports/char_time.csv), against the plan's 300 s a 4-bit session. At tt, mbdfxtp4_1 spent 860 s on the constraints and 214 s on the pulse widths. At main fd057b4, before the per-bit searches, with a 25 ps step bound and every pulse width searched at both loads, the tt sessions took 222, 485 and 1,137 s. scripts/char.sh starts the sessions of the cells named last first, the banks, so that on two cores the two longest run at once.
+`make char` during this work (on the tree committed with this text, seven sessions at once on 8 cores, with other jobs on the spare core) took 127 and 128 s for each single flop, 378 and 403 s for mbdfxtp2_1 and 1,037 and 1,137 s for mbdfxtp4_1 at tt and ss (reports/char_time.csv), against the plan's 300 s a 4-bit session. At tt, mbdfxtp4_1 spent 791 s on the constraints (366 transients, 19.9 us simulated) and 202 s on the pulse widths. The same run at 9f5cfd9 took 1,119 and 1,208 s, with 406 constraint transients and 21.1 us. In the 9f5cfd9 session, 623 of the 1,176 constraint and pulse trials were bits alone. A session's time follows its number of trials more than their length: with the edges that a trial does not measure driven at the fastest slew, three grid points of mbdfxtp4_1 at tt took 141 to 158 s against 142 to 152 s (point mode, 4 constraints each), so that change was not kept. scripts/char.sh starts the sessions of the cells named last first, the banks, so that on two cores the two longest run at once.
 - Pin capacitance: the charge that the pin's source delivers over its edge, over the swing, at 0.05 ns.
 - Internal energy, from the VPWR supply:
   - CLK: a clock edge that changes no output.

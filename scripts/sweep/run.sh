@@ -1,0 +1,71 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# run.sh  every sweep session in parallel, then the fits
+# ----------------------------------------------------------------------------
+# usage: run.sh SWEEP_TOOL JOBS SWEEP_DIR SCALES DRIVERS BANK...
+# SCALES and DRIVERS are comma lists. One ngspice session with one thread for each bank,
+# corner and driver, in SWEEP_DIR/CORNER/DRIVER/BANK/, over the extracted variants in
+# SWEEP_DIR/extracted; then reports/clock_sweep.csv and the plot.
+set -euo pipefail
+[ $# -ge 6 ] || { echo "usage: $0 SWEEP_TOOL JOBS SWEEP_DIR SCALES DRIVERS BANK..." >&2; exit 2; }
+tool=$1 jobs=$2 sweep=$3 scales=$4 drivers=$5
+shift 5
+banks=("$@")
+root=$(cd "$(dirname "$0")/../.." && pwd)
+: "${PDK_ROOT:?PDK_ROOT must name the kit folder}"
+
+# corners of the specification: name, process, VDD, temperature
+limits=$root/signoff/gorvel.limits.toml
+mapfile -t corners < <(awk '
+  function flush() { if (block) print name, process, vdd, temp; block = 0 }
+  /^\[\[corner\]\]/ { flush(); block = 1; name = process = vdd = temp = ""; next }
+  /^\[/ { flush(); next }
+  block && /^(name|process|vdd|temp) *=/ {
+    value = $0; sub(/^[^=]*= */, "", value); gsub(/"/, "", value); sub(/ *#.*$/, "", value)
+    key = $1
+    if (key == "name") name = value; else if (key == "process") process = value
+    else if (key == "vdd") vdd = value; else temp = value
+  }
+  END { flush() }' "$limits")
+[ ${#corners[@]} -ge 1 ] || { echo "sweep: no [[corner]] in $limits" >&2; exit 1; }
+
+# sessions
+jobs_file=$sweep/sessions.txt
+: > "$jobs_file"
+tables=()
+for bank in "${banks[@]}"; do
+  for corner in "${corners[@]}"; do
+    read -r name process vdd temp <<< "$corner"
+    for driver in ${drivers//,/ }; do
+      folder=$sweep/$name/$driver/$bank
+      rm -rf "$folder" && mkdir -p "$folder"
+      tables+=("$folder/variants.csv")
+      echo "$tool measure --func cells/$bank.func --bank $bank --netlists $root/$sweep/extracted --scales $scales" \
+           "--driver $driver --driver-netlist $root/$sweep/extracted/$driver.spice --corner $name --process $process" \
+           "--vdd $vdd --temp $temp --work $folder --out $folder/variants.csv --options rshunt=1e12" >> "$jobs_file"
+    done
+  done
+done
+start=$(date +%s)
+status=0
+xargs -P "$jobs" -I{} sh -c '{}' < "$jobs_file" > "$sweep/sessions.log" 2>&1 || status=$?
+cat "$sweep/sessions.log"
+[ $status -eq 0 ] || { echo "sweep: a session failed (exit $status); no report written" >&2; exit 1; }
+echo "sweep: ${#tables[@]} sessions in $(( $(date +%s) - start )) s"
+
+# fits, stamped with the commit and date of this run
+commit=$(git -C "$root" rev-parse --short HEAD)
+git -C "$root" diff --quiet HEAD -- src cells scripts signoff || commit="$commit with local changes"
+"$tool" report --out "$root/reports/clock_sweep.csv" --stamp "commit $commit, $(date -u +%Y-%m-%d)" \
+  $(printf -- '--in %s ' "${tables[@]}")
+
+# one plot a bank and corner, both drivers
+command -v gnuplot > /dev/null || { echo "sweep: gnuplot is not on this machine; no plots" >&2; exit 1; }
+for bank in "${banks[@]}"; do
+  for corner in "${corners[@]}"; do
+    read -r name process vdd temp <<< "$corner"
+    gnuplot -e "report='$root/reports/clock_sweep.csv'; out='$sweep/$bank.$name.png'; bank='$bank'; corner='$name'" \
+      "$root/scripts/sweep/plot.gp"
+    echo "sweep: $sweep/$bank.$name.png"
+  done
+done

@@ -156,7 +156,7 @@ pending:
 # through signoff/sweep.toml, then one session per bank, corner and driver
 SWEEP         := $(BUILD)/sweep
 SWEEP_BANKS   := gorvel__mbdfxtp4_1 gorvel__mbdfxtp2_1
-SWEEP_SCALES  := 1 2 3 4 5 6 7 8 9 10
+SWEEP_SCALES  := 1 2 3 4 5 6 7 8 9
 SWEEP_DRIVERS := sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_16
 SWEEP_CELLS   := $(foreach bank,$(SWEEP_BANKS),$(SWEEP_SCALES:%=$(bank)_k%))
 # a clock slice of many fingers takes z3 longer than the library's budget

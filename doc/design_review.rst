@@ -14,9 +14,9 @@ plan). DR9, DR10 and DR11 came later from a reading of the plan and the
 specification; that reading simulated nothing, and each row says what has
 been simulated for it since. DR12 to DR16 come from the review of the
 revised plan for gorvel_place (Design review of the plan, DR12 to DR16).
-DR19 and DR20 come from the review of the characterisation budget, and DR23
-from a probe at the third review (Design review of the plan, DR19, DR20 and
-DR23). Each finding keys one row of the table below, and the table
+DR18 and DR21 come from probes of the clock-driver sweep, DR19 and DR20 from
+the review of the characterisation budget, and DR23 from a probe at the
+third review (Design review of the plan, DR18 to DR21 and DR23). Each finding keys one row of the table below, and the table
 is kept up to date as the steps in the order of work (Gorvel architecture,
 section 14) land. gorvel__dfxtp_1 and the banks gorvel__mbdfxtp2_1 and
 gorvel__mbdfxtp4_1 are drawn, pass signoff's drawn checks, and are
@@ -279,6 +279,24 @@ The findings, their fixes and the tests that cover them are listed below.
        requires the floorplan log to show unithd as the first row. The
        equal density targets of the kit and bank versions wait for the
        study (step 9).
+   * - DR18
+     - The plan expected the power optimum of the shared clock pair to
+       repair mbdfxtp4_1's timing. A probe of the first bank behind
+       clkbuf_1 gave 26.5 fJ an edge a bit at 10% activity at 1X, rising
+       at every step to 38.3 fJ at 10X.
+     - medium
+     - Built. The sweep reports the power optimum where it falls. Energy
+       rises with the pair at every step for both banks, both corners and
+       both drivers (mbdfxtp4_1 at tt behind clkbuf_1: 25.6 fJ at 1X, 41.2
+       fJ at 9X), so the optimum is 1X, the end of the range, and both banks
+       keep the minimum pair. Their timing rests on the constraints of
+       DR19 and DR20.
+     - reports/clock_sweep.csv (sessions at b8bfd5c); test sweep_check
+       compares the 100%-activity energy of each bank at its optimum with
+       VDD^2 (Cclk / 2 + Cdata / 4) of its extracted netlist (1.31 and
+       1.29 times, against 0.8 to 1.5) and its CLK to Q from the pin with
+       the tt Liberty (within 3%); unit test sweep_fit recovers known
+       optima and reports an optimum past the range as an end of range.
    * - DR19
      - The 4-bit tt session ran 505 transients in 850 s, 475 of them in 48
        searches of about 310 ns each, with a 10 ps step bound everywhere.
@@ -325,6 +343,23 @@ The findings, their fixes and the tests that cover them are listed below.
        of two values given in both orders and fails a per-bit bracket just
        outside its window. The capture and max-load rows of every bank bit
        pass at both corners.
+   * - DR21
+     - A probe of the first bank found the worst-bit CLK to Q from the
+       driver's input still falling at 10X behind clkbuf_1 (532 ps) and
+       behind clkbuf_4, and the fit's rising term follows the fixed
+       driver's resistance, so the delay optimum depends on the driver.
+     - medium
+     - Built in part. The sweep names both drivers, clkbuf_1 for the
+       optimum and clkbuf_16 for the report. Behind clkbuf_1 the delay has
+       a minimum inside the range: 7.5X for mbdfxtp4_1 and 5.5X for
+       mbdfxtp2_1 at tt (fits; 635 and 568 ps sampled at 6X). Behind
+       clkbuf_16 it still falls at 9X and is reported as an end of range.
+       The 10X variants are not drawn, because z3 returns unknown on their
+       clock slices of 24 fingers (signoff/pending).
+     - reports/clock_sweep.csv; unit test sweep_fit (optima at 3X and
+       9.5X within 1%, one at 14X reported as the range's end) and
+       sweep_report (end of range written as such, fewer than five
+       variants refused).
    * - DR23
      - Every drawn cell closed its slave loop through Q: the slave's
        feedback gate joined Q to s1 while CLK was low. On the extracted

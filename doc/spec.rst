@@ -89,8 +89,9 @@ with VGND at y = 0 and VPWR at y = 2.72 um.
 
 The library contains the cells below. The first five are the central cells.
 gorvel__dfxtp_1, gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1 are drawn so far.
-mbdfxtp4_1 is drawn with the same minimum clock inverter pair as mbdfxtp2_1
-until the clock-driver sweep sets its driver.
+Both banks are drawn with the minimum clock inverter pair (0.42 um nFET and
+pFET in each stage), which is the power optimum of their clock-driver
+sweeps (section 4).
 
 ===================  ====  =========================================  ======  ========================
 Cell                 Bits  Topology                                   Height  Signal pins
@@ -164,6 +165,33 @@ hold row are not built in this release and are listed in signoff/pending.
 
 All bits of a bank share one local clock inverter pair, and the reset of
 gorvel__mbdfrtp4_1 is shared by its four bits.
+
+The pair is sized by the buffer-sizing method of Mixed Swing Techniques for
+Low Energy/Operation Datapath Circuits, section 5.2.2. Delay and power are
+fitted as a0 + a1 k + a2 / k in the pair's scale k, with their optimum at
+k = sqrt(a2 / a1). Power is the energy per clock edge per bit at 10% data
+activity and delay the worst-bit CLK to Q from the input of the driving
+gate, sky130_fd_sc_hd__clkbuf_1. The sweep of 1X to 9X (reports/clock_sweep.csv,
+sessions at b8bfd5c) gives the optima below, set against the thesis's 2X for
+power and 5X for delay in 0.5 um.
+
+===================  ======  =============  =============  ======  ======
+Bank                 Corner  Power optimum  Delay optimum  Thesis  Thesis
+                                                           power   delay
+===================  ======  =============  =============  ======  ======
+gorvel__mbdfxtp4_1   tt      1X             7.5X           2X      5X
+gorvel__mbdfxtp4_1   ss      1X             7.3X           2X      5X
+gorvel__mbdfxtp2_1   tt      1X             5.5X           2X      5X
+gorvel__mbdfxtp2_1   ss      1X             5.7X           2X      5X
+===================  ======  =============  =============  ======  ======
+
+The power optimum lies at the end of the range, below the thesis's 2X,
+because the energy of a transmission-gate bank rises with the pair at every
+step: a still bank draws no crowbar current from slow clock edges, so a
+larger pair only adds its own capacitance. The 2-bit bank's delay optimum
+lies near the thesis's 5X, and the 4-bit bank's lies higher, since its pair
+drives twice the clock load. Behind sky130_fd_sc_hd__clkbuf_16 the delay still
+falls at 9X. gorvel__mbdfxtp4f_1 takes the 4-bit bank's tt delay optimum.
 
 --------------
 5. Pin access

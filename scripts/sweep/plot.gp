@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 # gnuplot -e "report='reports/clock_sweep.csv'; out='build/sweep/clock_sweep.png'; bank='...'; corner='...'" plot.gp
 set datafile separator ","
-set terminal pngcairo size 1200,500 font ",10"
+set terminal pngcairo size 1200,500 font ",10" noenhanced
 set output out
 set multiplot layout 1,2 title sprintf("%s at %s", bank, corner)
 set xlabel "clock pair scale k"

@@ -56,7 +56,7 @@ echo "sweep: ${#tables[@]} sessions in $(( $(date +%s) - start )) s"
 # fits, stamped with the commit and date of this run
 commit=$(git -C "$root" rev-parse --short HEAD)
 git -C "$root" diff --quiet HEAD -- src cells scripts signoff || commit="$commit with local changes"
-"$tool" report --out "$root/reports/clock_sweep.csv" --stamp "commit $commit, $(date -u +%Y-%m-%d)" \
+"$tool" report --out "$root/reports/clock_sweep.csv" --stamp "sessions at commit $commit, run on $(date -u +%Y-%m-%d)" \
   $(printf -- '--in %s ' "${tables[@]}")
 
 # one plot a bank and corner, both drivers

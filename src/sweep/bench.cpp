@@ -7,6 +7,7 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <map>
 #include <memory>
 #include <random>
@@ -16,6 +17,7 @@
 #include "char/characterise.hpp"
 #include "char/session.hpp"
 #include "char/waveform.hpp"
+#include "sweep/hand.hpp"
 
 namespace gorvel::sweep {
 
@@ -254,6 +256,20 @@ private:
 std::vector<VariantResult> measureSweep(const CellFunction &function, const std::vector<Variant> &variants,
                                         const SweepOptions &options) {
   if (variants.empty()) throw std::runtime_error(function.cell + ": no variants to sweep");
+
+  // each variant's pair: two inverter stages from CLK, each with both devices
+  const Pins pins = pinsOf(function);
+  for (const auto &variant : variants) {
+    std::ifstream in(variant.netlist);
+    if (!in) throw std::runtime_error("cannot open " + variant.netlist);
+    std::stringstream text;
+    text << in.rdbuf();
+    auto stages = clockStages(readNetlist(text.str(), variant.netlist, variant.cell), pins.clock);
+    if (stages.size() < 2 || !(stages[0].nWidth > 0 && stages[0].pWidth > 0 && stages[1].nWidth > 0 && stages[1].pWidth > 0))
+      throw std::runtime_error(variant.netlist + ": no clock pair found; looked for nFETs and pFETs with their gate on " + pins.clock +
+                               " and one end on VGND or VPWR, and for the same on the net they drive");
+  }
+
   SweepBench bench(function, variants, options);
   auto tenth = bench.energy(0.1);
   auto full = bench.energy(1.0);

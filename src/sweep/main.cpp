@@ -14,6 +14,7 @@
 
 #include "sweep/bench.hpp"
 #include "sweep/fit.hpp"
+#include "sweep/hand.hpp"
 #include "sweep/report.hpp"
 
 namespace {
@@ -22,7 +23,9 @@ int usage() {
   std::cerr << "usage: gorvel_sweep measure --func FILE --bank CELL --netlists DIR --scales K,K,... --driver CELL\n"
                "                            --driver-netlist FILE --corner NAME --process P --vdd V --temp T --work DIR\n"
                "                            --out FILE.csv [--options \"NAME=VALUE ...\"] [--seed N]\n"
-               "       gorvel_sweep report  --in FILE.csv ... --out FILE.csv --stamp TEXT\n";
+               "       gorvel_sweep report  --in FILE.csv ... --out FILE.csv --stamp TEXT\n"
+               "       gorvel_sweep hand    --func FILE --netlist FILE --corner NAME --process P --vdd V --temp T --work DIR\n"
+               "       gorvel_sweep liberty --func FILE --lib FILE --slew NS --load PF\n";
   return 2;
 }
 
@@ -38,7 +41,8 @@ int main(int argc, char **argv) {
   if (argc < 2) return usage();
   std::string mode = argv[1];
   gorvel::sweep::SweepOptions options;
-  std::string funcPath, bank, netlists, out, stamp;
+  std::string funcPath, bank, netlists, out, stamp, netlist, lib;
+  double slew = -1, load = -1;
   std::vector<double> scales;
   std::vector<std::string> inputs;
   for (int i = 2; i < argc; ++i) {
@@ -61,6 +65,10 @@ int main(int argc, char **argv) {
     else if (flag == "--out") out = value;
     else if (flag == "--in") inputs.push_back(value);
     else if (flag == "--stamp") stamp = value;
+    else if (flag == "--netlist") netlist = value;
+    else if (flag == "--lib") lib = value;
+    else if (flag == "--slew" && number(value, parsed) && parsed > 0) slew = parsed;
+    else if (flag == "--load" && number(value, parsed) && parsed > 0) load = parsed;
     else if (flag == "--scales") {
       std::stringstream list(value);
       for (std::string item; std::getline(list, item, ',');) {
@@ -90,6 +98,30 @@ int main(int argc, char **argv) {
       gorvel::sweep::writeVariants(out, bank, options.corner.name, options.driver, results);
       std::cout << "gorvel_sweep: " << bank << " at " << options.corner.name << " behind " << options.driver << ": "
                 << results.size() << " variants in " << out << "\n";
+      return 0;
+    }
+    if (mode == "hand") {
+      const char *pdk = std::getenv("PDK_ROOT");
+      if (!pdk) throw std::runtime_error("PDK_ROOT is not set");
+      if (funcPath.empty() || netlist.empty() || options.corner.process.empty() || !(options.corner.vdd > 0) || options.folder.empty())
+        return usage();
+      auto function = gorvel::readFunc(funcPath);
+      std::ifstream in(netlist);
+      if (!in) throw std::runtime_error("cannot open " + netlist);
+      std::stringstream text;
+      text << in.rdbuf();
+      auto parsed = gorvel::sweep::readNetlist(text.str(), netlist, function.cell);
+      auto devices = gorvel::sweep::deviceCapacitance(parsed, netlist, function, pdk, options.corner, options.folder);
+      auto energy = gorvel::sweep::handEnergy(parsed, gorvel::sweep::netCapacitance(parsed, devices), function, options.qLoad * 1000,
+                                              options.corner.vdd);
+      std::printf("clock_ff %.3f\ndata_ff %.3f\nhand_energy_100_fj %.4f\n", energy.clock, energy.data, energy.perEdgeBit);
+      return 0;
+    }
+    if (mode == "liberty") {
+      if (funcPath.empty() || lib.empty() || !(slew > 0) || !(load > 0)) return usage();
+      auto function = gorvel::readFunc(funcPath);
+      auto [rise, fall] = gorvel::sweep::libertyClockToQ(gorvel::readLiberty(lib), function, slew, load);
+      std::printf("liberty_clk_to_q_rise_ps %.2f\nliberty_clk_to_q_fall_ps %.2f\n", rise, fall);
       return 0;
     }
     if (mode == "report") {

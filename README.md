@@ -4,7 +4,7 @@ Gorvel is a library of multi-bit flip-flops for SKY130 and the study that ranks 
 
 ## 1. Status
 
-Three cells are drawn: the single-height reference flop gorvel__dfxtp_1 and the first two double-height banks, gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1. All three pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks, and their pin access is counted in OpenROAD beside the kit's flop (section 5). The tour block places and routes all three among the kit's cells and passes signoff's routed check (section 6). gorvel_char characterises them at tt_025C_1v80 and ss_100C_1v80. Their Liberty and Verilog views pass signoff's logic, liberty and arcs checks at both corners (section 7). The other banks, the datasheets and the study are not built yet. signoff/pending lists every open item with its reason, and `make check` prints it.
+Three cells are drawn: the single-height reference flop gorvel__dfxtp_1 and the first two double-height banks, gorvel__mbdfxtp2_1 and gorvel__mbdfxtp4_1. All three pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks, and their pin access is counted in OpenROAD beside the kit's flop (section 5). The tour block places and routes all three among the kit's cells and passes signoff's routed check (section 6). gorvel_char characterises them at tt_025C_1v80 and ss_100C_1v80. Their Liberty and Verilog views pass signoff's logic, liberty and arcs checks at both corners (section 7). The clock-driver sweep puts the power optimum of both banks at their minimum clock pair, which they keep (section 8). The other banks, the datasheets and the study are not built yet. signoff/pending lists every open item with its reason, and `make check` prints it.
 
 The table below compares the drawn cells with the kit's flop. The Gorvel figures come from `make` at this commit (build/place/CELL.json and signoff's lvs area figure). Every drawn cell is wider than the specification's limit, and signoff/pending holds a width row for each, with its reason. Each bit holds its slave through a feedback inverter of its own and drives Q from an output inverter outside every loop (design-review finding DR23), and that inverter took the bit from 19 to 21 sites.
 
@@ -29,7 +29,7 @@ The tools needed are CMake, a C++17 compiler (through ccache where the machine h
 
 `make layouts` builds gorvel_place alone before the cells, and `make bench_tools` gorvel_capture alone, so that a patched copy of the project built for signoff's faults check compiles only what its check runs. With ccache, paths below the tree are hashed as relative ones (CCACHE_BASEDIR), so such a copy compiles only the files its patch changed. On one core, gorvel_place took 76 s to build in a fresh copy and 2.3 s from the cache.
 
-`make tour` places and routes the tour block under build/tour/ (section 6). `make char` characterises every cell and writes the libraries under build/lib/, and `make verilog` writes the models under build/verilog/ (section 7). `make signoff` runs all three first. `make views` copies the built .mag and LEF files into views/, and `make libviews` the libraries and models, whose committed copies signoff's rebuilt check holds equal to a fresh build. `make access` counts pin access again and rewrites reports/access.csv.
+`make sweep` runs the clock-driver sweep and rewrites reports/clock_sweep.csv (section 8). `make tour` places and routes the tour block under build/tour/ (section 6). `make char` characterises every cell and writes the libraries under build/lib/, and `make verilog` writes the models under build/verilog/ (section 7). `make signoff` runs all three first. `make views` copies the built .mag and LEF files into views/, and `make libviews` the libraries and models, whose committed copies signoff's rebuilt check holds equal to a fresh build. `make access` counts pin access again and rewrites reports/access.csv.
 
 signoff/gorvel.limits.toml is the specification's part of the sign-off configuration (kind, kit and corners). It is an equal copy of the locked file, which signoff/gorvel.toml includes and nobody edits. signoff's lock check compares the two on every run.
 
@@ -175,3 +175,30 @@ A Q with no max_capacitance, or with a value that is not a positive number or li
 
 
 Two tests hold the bench and the pulse widths to a second simulation. tests/faults/slave_loop_through_q.patch, a deliberate test bug, closes the reference's slave loop through Q again, and ctest's `fault_slave_loop_through_q` draws and extracts that copy: with Q at max_capacitance `bit0_pulse` must be 0, and at the lightest table load it must be 1. `pulse_transient` runs a plain ngspice transient of the extracted reference, apart from gorvel_char and the bench, with Q at max_capacitance and one CLK high pulse after a stored 0. At the Liberty's min_pulse_width high the cell must store 1, and 30% short of it, it must keep its 0. `pulse_probe` runs the same stimulus over Q loads of 0.0005 to 0.16 pF and CLK high pulses of 0.176 to 0.70 ns, and requires every pulse at or above the Liberty's width to store. `scripts/pulse_probe.sh CELL NETLIST` prints that table for any extracted flop.
+
+## 8. Clock-driver sweep
+
+`make sweep` sizes the shared clock inverter pair of both banks by the buffer-sizing method of Mixed Swing Techniques for Low Energy/Operation Datapath Circuits, section 5.2.2. It is not part of CI. scripts/sweep/variant.awk writes each bank's schematic with both stages of the pair scaled k times (build/sweep/cdl/BANK_kK.cdl), each device split into the fewest equal fingers within the row's limits (0.65 um nFET, 1.00 um pFET) on the 5 nm grid. gorvel_place draws every variant, with a z3 budget of 2,000,000,000 counts, because a clock slice of many fingers costs more than the library's budget. signoff/sweep.toml, which is used only for `signoff extract`, extracts the variants and the two kit drivers.
+
+gorvel_sweep then runs one ngspice session for each bank, corner and driver, in build/sweep/CORNER/DRIVER/BANK/. All variants sit side by side in one deck, each behind its own copy of the driver with 2 fF of wire on its output, and each with its own supply. CLK and every D are ideal ramps of 0.05 ns, and every Q carries 0.005 pF. Each session runs three transients.
+
+| Run | Stimulus | Figure per variant |
+|---|---|---|
+| Energy at 10% | 2 warm-up and 20 measured cycles of 10 ns, each D toggling with probability 0.1 before a cycle (Mersenne twister, seed 1) | supply energy plus the CLK pin's charge times VDD, over 40 edges and the bits |
+| Energy at 100% | the same with every D toggling every cycle | as above |
+| CLK to Q | a 0, a 1 and a 0 stored on three rising edges | worst bit, rise and fall, from the driver's input and from the CLK pin, and the pin's 20 to 80% slew |
+
+The pin's charge is half the integral of the magnitude of its current, since the pin takes as much charge on a rising edge as it gives back on a falling one. `gorvel_sweep report` fits a0 + a1 k + a2 / k by least squares to the energy at 10% activity (power) and to the worst-bit CLK to Q from the driver's input (delay), and writes reports/clock_sweep.csv. Each fit row holds the optimum sqrt(a2 / a1), or the end of the range that the optimum lies past (end_of_range_low or end_of_range_high), the sampled variant nearest it, the sampled least and the worst residual. A session that fails, a table that does not parse or is cut short, or a sweep of fewer than five variants stops the report, and nothing is written. A variant in whose extracted netlist no two-stage inverter pair hangs off CLK stops its session. build/sweep/BANK.CORNER.png plots both figures against k behind both drivers, with the optima marked (gnuplot).
+
+The committed report comes from sessions of gorvel_sweep at b8bfd5c, run on 2026-12-20, over 1X to 9X. The fitted optima are given below.
+
+| Bank | Corner | Power optimum, both drivers | Delay optimum behind clkbuf_1 (fit, nearest, least sampled) | Delay behind clkbuf_16 |
+|---|---|---|---|---|
+| mbdfxtp4_1 | tt | 1X (end of range) | 7.5X, 8X, 6X | still falling at 9X |
+| mbdfxtp4_1 | ss | 1X (end of range) | 7.3X, 7X, 6X | still falling at 9X |
+| mbdfxtp2_1 | tt | 1X (end of range) | 5.5X, 5X, 6X | still falling at 9X |
+| mbdfxtp2_1 | ss | 1X (end of range) | 5.7X, 6X, 6X | still falling at 9X |
+
+Energy rises with k at every point. For mbdfxtp4_1 at tt behind clkbuf_1 it goes from 25.6 fJ an edge a bit at 1X to 41.2 fJ at 9X, because a transmission-gate bank draws no crowbar current from slow clock edges while its data is still (design-review finding DR18). Both banks therefore keep the minimum pair, which is their power optimum. The worst-bit CLK to Q from the driver's input falls from 1,209 ps at 1X to 635 ps at 6X and rises again to 652 ps at 9X. The worst residuals are 0.7 to 2.0 fJ for energy and 7 to 15 ps for delay. The 10X variants are not drawn, because z3 returns unknown on their clock slices of 24 fingers even with its largest budget (signoff/pending).
+
+Two tests hold the sweep to second figures. `sweep_check` extracts each library bank, which is the 1X variant, and requires its 100%-activity energy in the report to lie within 0.8 to 1.5 times VDD^2 (Cclk / 2 + Cdata / 4). Cclk and Cdata are taken by `gorvel_sweep hand` from the extracted netlist: the wire capacitance on each net, plus each transistor's Cgg on its gate and Cdd or Css with the junction on its drain or source, averaged over operating points with every input low and every input high. Cdata leaves out the D pins, which their sources charge, and adds 0.005 pF on every Q. The test also requires the worst-bit CLK to Q from the pin within 10% of the tt Liberty table at the pin's slew and 0.005 pF. On this commit mbdfxtp4_1 gives 49.8 fJ against a hand figure of 37.9 fJ (1.31 times), and 573 and 1,107 ps against the Liberty's 557 and 1,093 ps. `sweep_variant` checks the variant writer's widths and fingers at 1X, 2X and 10X and its refusal of bad input, and the unit tests sweep_fit, sweep_report and sweep_hand cover the fit, the tables and the hand figure.

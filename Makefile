@@ -184,10 +184,10 @@ sweep_layouts: place_tool
 	$(MAKE) --no-print-directory -j $(JOBS) $(SWEEP_CELLS:%=$(SWEEP)/gds/%.gds)
 
 sweep: tools sweep_layouts
-	signoff extract signoff/sweep.toml $(SWEEP_CELLS) $(SWEEP_DRIVERS) --to $(SWEEP)/extracted --out $(SWEEP)/extract \
+	signoff extract signoff/sweep.toml $(SWEEP_CELLS) $(SWEEP_DRIVERS) $(KIT_FLOP) --to $(SWEEP)/extracted --out $(SWEEP)/extract \
 	  > $(SWEEP)/extract.log
 	scripts/sweep/run.sh $(CMAKE)/gorvel_sweep $(JOBS) $(SWEEP) $(subst $(space),$(comma),$(SWEEP_SCALES)) \
-	  $(subst $(space),$(comma),$(SWEEP_DRIVERS)) $(SWEEP_BANKS)
+	  $(subst $(space),$(comma),$(SWEEP_DRIVERS)) $(KIT_FLOP) $(SWEEP_BANKS)
 
 check: layouts
 	$(MAKE) --no-print-directory test

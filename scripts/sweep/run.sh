@@ -2,14 +2,15 @@
 # ----------------------------------------------------------------------------
 # run.sh  every sweep session in parallel, then the fits
 # ----------------------------------------------------------------------------
-# usage: run.sh SWEEP_TOOL JOBS SWEEP_DIR SCALES DRIVERS BANK...
+# usage: run.sh SWEEP_TOOL JOBS SWEEP_DIR SCALES DRIVERS KIT_CELL BANK...
 # SCALES and DRIVERS are comma lists. One ngspice session with one thread for each bank,
 # corner and driver, in SWEEP_DIR/CORNER/DRIVER/BANK/, over the extracted variants in
-# SWEEP_DIR/extracted; then reports/clock_sweep.csv and the plot.
+# SWEEP_DIR/extracted, and one for the kit's flop as drawn beside each; then
+# reports/clock_sweep.csv and the plots.
 set -euo pipefail
-[ $# -ge 6 ] || { echo "usage: $0 SWEEP_TOOL JOBS SWEEP_DIR SCALES DRIVERS BANK..." >&2; exit 2; }
-tool=$1 jobs=$2 sweep=$3 scales=$4 drivers=$5
-shift 5
+[ $# -ge 7 ] || { echo "usage: $0 SWEEP_TOOL JOBS SWEEP_DIR SCALES DRIVERS KIT_CELL BANK..." >&2; exit 2; }
+tool=$1 jobs=$2 sweep=$3 scales=$4 drivers=$5 kit=$6
+shift 6
 banks=("$@")
 root=$(cd "$(dirname "$0")/../.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT must name the kit folder}"
@@ -32,7 +33,18 @@ mapfile -t corners < <(awk '
 # sessions
 jobs_file=$sweep/sessions.txt
 : > "$jobs_file"
-tables=()
+tables=() references=()
+for corner in "${corners[@]}"; do
+  read -r name process vdd temp <<< "$corner"
+  for driver in ${drivers//,/ }; do
+    folder=$sweep/$name/$driver/$kit
+    rm -rf "$folder" && mkdir -p "$folder"
+    references+=("$folder/variants.csv")
+    echo "$tool measure --func kitref/$kit.func --bank $kit --netlists $root/$sweep/extracted --scales 1 --as-drawn 1" \
+         "--driver $driver --driver-netlist $root/$sweep/extracted/$driver.spice --corner $name --process $process" \
+         "--vdd $vdd --temp $temp --work $folder --out $folder/variants.csv --options rshunt=1e12" >> "$jobs_file"
+  done
+done
 for bank in "${banks[@]}"; do
   for corner in "${corners[@]}"; do
     read -r name process vdd temp <<< "$corner"
@@ -51,13 +63,13 @@ status=0
 xargs -P "$jobs" -I{} sh -c '{}' < "$jobs_file" > "$sweep/sessions.log" 2>&1 || status=$?
 cat "$sweep/sessions.log"
 [ $status -eq 0 ] || { echo "sweep: a session failed (exit $status); no report written" >&2; exit 1; }
-echo "sweep: ${#tables[@]} sessions in $(( $(date +%s) - start )) s"
+echo "sweep: $(( ${#tables[@]} + ${#references[@]} )) sessions in $(( $(date +%s) - start )) s"
 
 # fits, stamped with the commit and date of this run
 commit=$(git -C "$root" rev-parse --short HEAD)
 git -C "$root" diff --quiet HEAD -- src cells scripts signoff || commit="$commit with local changes"
 "$tool" report --out "$root/reports/clock_sweep.csv" --stamp "sessions at commit $commit, run on $(date -u +%Y-%m-%d)" \
-  $(printf -- '--in %s ' "${tables[@]}")
+  $(printf -- '--in %s ' "${tables[@]}") $(printf -- '--reference %s ' "${references[@]}")
 
 # one plot a bank and corner, both drivers
 command -v gnuplot > /dev/null || { echo "sweep: gnuplot is not on this machine; no plots" >&2; exit 1; }

@@ -22,8 +22,8 @@ namespace {
 int usage() {
   std::cerr << "usage: gorvel_sweep measure --func FILE --bank CELL --netlists DIR --scales K,K,... --driver CELL\n"
                "                            --driver-netlist FILE --corner NAME --process P --vdd V --temp T --work DIR\n"
-               "                            --out FILE.csv [--options \"NAME=VALUE ...\"] [--seed N]\n"
-               "       gorvel_sweep report  --in FILE.csv ... --out FILE.csv --stamp TEXT\n"
+               "                            --out FILE.csv [--options \"NAME=VALUE ...\"] [--seed N] [--as-drawn 1]\n"
+               "       gorvel_sweep report  --in FILE.csv ... [--reference FILE.csv ...] --out FILE.csv --stamp TEXT\n"
                "       gorvel_sweep hand    --func FILE --netlist FILE --corner NAME --process P --vdd V --temp T --work DIR\n"
                "       gorvel_sweep liberty --func FILE --lib FILE --slew NS --load PF\n";
   return 2;
@@ -44,7 +44,8 @@ int main(int argc, char **argv) {
   std::string funcPath, bank, netlists, out, stamp, netlist, lib;
   double slew = -1, load = -1;
   std::vector<double> scales;
-  std::vector<std::string> inputs;
+  std::vector<std::string> inputs, references;
+  bool asDrawn = false;
   for (int i = 2; i < argc; ++i) {
     std::string flag = argv[i];
     if (i + 1 >= argc) return usage();
@@ -64,6 +65,8 @@ int main(int argc, char **argv) {
     else if (flag == "--seed" && number(value, parsed) && parsed >= 0) options.seed = static_cast<unsigned>(parsed);
     else if (flag == "--out") out = value;
     else if (flag == "--in") inputs.push_back(value);
+    else if (flag == "--reference") references.push_back(value);
+    else if (flag == "--as-drawn" && (value == "0" || value == "1")) asDrawn = value == "1";
     else if (flag == "--stamp") stamp = value;
     else if (flag == "--netlist") netlist = value;
     else if (flag == "--lib") lib = value;
@@ -89,10 +92,13 @@ int main(int argc, char **argv) {
         return usage();
       auto function = gorvel::readFunc(funcPath);
       std::vector<gorvel::sweep::Variant> variants;
+      // a cell as drawn, such as the kit's flop beside the banks, is one variant at 1X
+      if (asDrawn && (scales.size() != 1 || scales[0] != 1)) return usage();
       for (double k : scales) {
         char name[160];
         std::snprintf(name, sizeof name, "%s_k%g", bank.c_str(), k);
-        variants.push_back({k, name, netlists + "/" + name + ".spice"});
+        std::string cell = asDrawn ? bank : name;
+        variants.push_back({k, cell, netlists + "/" + cell + ".spice"});
       }
       auto results = gorvel::sweep::measureSweep(function, variants, options);
       gorvel::sweep::writeVariants(out, bank, options.corner.name, options.driver, results);
@@ -126,7 +132,7 @@ int main(int argc, char **argv) {
     }
     if (mode == "report") {
       if (inputs.empty() || out.empty() || stamp.empty()) return usage();
-      gorvel::sweep::writeReport(out, inputs, stamp);
+      gorvel::sweep::writeReport(out, inputs, references, stamp);
       std::cout << "gorvel_sweep: " << inputs.size() << " sweeps fitted into " << out << "\n";
       return 0;
     }

@@ -27,7 +27,9 @@ Sweep readVariants(const std::string &text, const std::string &file);
 // Power (energy at 10% activity) and delay (worst-bit CLK to Q) fitted per sweep, beside its
 // variants. Fewer than five variants, or a fit that cannot be made, throws naming the bank,
 // corner and driver, and nothing is written.
-std::string reportText(const std::vector<Sweep> &sweeps, const std::string &stamp);
-void writeReport(const std::string &path, const std::vector<std::string> &inputs, const std::string &stamp);
+// References, such as the kit's flop behind the same drivers, are written as they are, unfitted.
+std::string reportText(const std::vector<Sweep> &sweeps, const std::string &stamp, const std::vector<Sweep> &references = {});
+void writeReport(const std::string &path, const std::vector<std::string> &inputs, const std::vector<std::string> &references,
+                 const std::string &stamp);
 
 }  // namespace gorvel::sweep

@@ -94,6 +94,11 @@ int main(int, char **) {
     CHECK(report.find(",end_of_range_high,10,10,") != std::string::npos);
     CHECK(report.find(",inside,3,3,") != std::string::npos);
     CHECK(throws([] { gorvel::sweep::reportText({made(4)}, "commit test"); }));
+    Sweep kit = made(1);
+    kit.bank = "sky130_fd_sc_hd__dfxtp_1";
+    std::string withKit = gorvel::sweep::reportText({made(5)}, "commit test", {kit});
+    CHECK(withKit.find("reference,sky130_fd_sc_hd__dfxtp_1,tt_025C_1v80,sky130_fd_sc_hd__clkbuf_1,energy_10_fj,1,") != std::string::npos);
+    CHECK(withKit.find("fit,sky130_fd_sc_hd__dfxtp_1") == std::string::npos);
     CHECK(!throws([] { gorvel::sweep::reportText({made(5)}, "commit test"); }));
   });
 

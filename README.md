@@ -180,7 +180,7 @@ Two tests hold the bench and the pulse widths to a second simulation. tests/faul
 
 `make sweep` sizes the shared clock inverter pair of both banks by the buffer-sizing method of Mixed Swing Techniques for Low Energy/Operation Datapath Circuits, section 5.2.2. It is not part of CI. scripts/sweep/variant.awk writes each bank's schematic with both stages of the pair scaled k times (build/sweep/cdl/BANK_kK.cdl), each device split into the fewest equal fingers within the row's limits (0.65 um nFET, 1.00 um pFET) on the 5 nm grid. gorvel_place draws every variant, with a z3 budget of 2,000,000,000 counts, because a clock slice of many fingers costs more than the library's budget. signoff/sweep.toml, which is used only for `signoff extract`, extracts the variants and the two kit drivers.
 
-gorvel_sweep then runs one ngspice session for each bank, corner and driver, in build/sweep/CORNER/DRIVER/BANK/. All variants sit side by side in one deck, each behind its own copy of the driver with 2 fF of wire on its output, and each with its own supply. CLK and every D are ideal ramps of 0.05 ns, and every Q carries 0.005 pF. Each session runs three transients.
+gorvel_sweep then runs one ngspice session for each bank, corner and driver, in build/sweep/CORNER/DRIVER/BANK/, and one for the kit's sky130_fd_sc_hd__dfxtp_1 as drawn behind each driver, as the reference. All variants sit side by side in one deck, each behind its own copy of the driver with 2 fF of wire on its output, and each with its own supply. CLK and every D are ideal ramps of 0.05 ns, and every Q carries 0.005 pF. Each session runs three transients.
 
 | Run | Stimulus | Figure per variant |
 |---|---|---|
@@ -190,7 +190,7 @@ gorvel_sweep then runs one ngspice session for each bank, corner and driver, in 
 
 The pin's charge is half the integral of the magnitude of its current, since the pin takes as much charge on a rising edge as it gives back on a falling one. `gorvel_sweep report` fits a0 + a1 k + a2 / k by least squares to the energy at 10% activity (power) and to the worst-bit CLK to Q from the driver's input (delay), and writes reports/clock_sweep.csv. Each fit row holds the optimum sqrt(a2 / a1), or the end of the range that the optimum lies past (end_of_range_low or end_of_range_high), the sampled variant nearest it, the sampled least and the worst residual. A session that fails, a table that does not parse or is cut short, or a sweep of fewer than five variants stops the report, and nothing is written. A variant in whose extracted netlist no two-stage inverter pair hangs off CLK stops its session. build/sweep/BANK.CORNER.png plots both figures against k behind both drivers, with the optima marked (gnuplot).
 
-The committed report comes from sessions of gorvel_sweep at b8bfd5c, run on 2026-12-20, over 1X to 9X. The fitted optima are given below.
+The committed report comes from the banks' sessions of gorvel_sweep at b8bfd5c and the kit flop's of the commit that adds its rows, all run on 2026-12-20, over 1X to 9X. The bank sessions took 27 minutes, four at a time on cores shared with a CI run, and drawing the variants took 4 minutes on six cores, apart from the 10X variants that z3 could not place. The fitted optima are given below.
 
 | Bank | Corner | Power optimum, both drivers | Delay optimum behind clkbuf_1 (fit, nearest, least sampled) | Delay behind clkbuf_16 |
 |---|---|---|---|---|
@@ -198,6 +198,14 @@ The committed report comes from sessions of gorvel_sweep at b8bfd5c, run on 2026
 | mbdfxtp4_1 | ss | 1X (end of range) | 7.3X, 7X, 6X | still falling at 9X |
 | mbdfxtp2_1 | tt | 1X (end of range) | 5.5X, 5X, 6X | still falling at 9X |
 | mbdfxtp2_1 | ss | 1X (end of range) | 5.7X, 6X, 6X | still falling at 9X |
+
+At tt behind clkbuf_1 the drawn banks (1X) and the kit's flop from the same bench compare as follows.
+
+| Cell | Sites | Energy at 10% (fJ an edge a bit) | Energy at 100% | Worst-bit CLK to Q from the driver's input (ps) |
+|---|---:|---:|---:|---:|
+| sky130_fd_sc_hd__dfxtp_1 | 16 | 25.4 | 48.0 | 439 |
+| gorvel__mbdfxtp2_1 | 26 | 28.6 | 52.6 | 847 |
+| gorvel__mbdfxtp4_1 | 47 | 25.6 | 49.8 | 1,209 |
 
 Energy rises with k at every point. For mbdfxtp4_1 at tt behind clkbuf_1 it goes from 25.6 fJ an edge a bit at 1X to 41.2 fJ at 9X, because a transmission-gate bank draws no crowbar current from slow clock edges while its data is still (design-review finding DR18). Both banks therefore keep the minimum pair, which is their power optimum. The worst-bit CLK to Q from the driver's input falls from 1,209 ps at 1X to 635 ps at 6X and rises again to 652 ps at 9X. The worst residuals are 0.7 to 2.0 fJ for energy and 7 to 15 ps for delay. The 10X variants are not drawn, because z3 returns unknown on their clock slices of 24 fingers even with its largest budget (signoff/pending).
 

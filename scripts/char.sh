@@ -15,25 +15,9 @@ cells=("$@")
 root=$(cd "$(dirname "$0")/.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT must name the kit folder}"
 
-# corners of the specification, from its locked limits file: name, process, VDD, temperature
-limits=$root/signoff/gorvel.limits.toml
-mapfile -t corners < <(awk '
-  function flush() { if (block) print name, process, vdd, temp; block = 0 }
-  /^\[\[corner\]\]/ { flush(); block = 1; name = process = vdd = temp = ""; next }
-  /^\[/ { flush(); next }
-  block && /^(name|process|vdd|temp) *=/ {
-    value = $0; sub(/^[^=]*= */, "", value); gsub(/"/, "", value); sub(/ *#.*$/, "", value)
-    key = $1
-    if (key == "name") name = value; else if (key == "process") process = value
-    else if (key == "vdd") vdd = value; else temp = value
-  }
-  END { flush() }' "$limits")
-[ ${#corners[@]} -ge 1 ] || { echo "char: no [[corner]] in $limits" >&2; exit 1; }
-for corner in "${corners[@]}"; do
-  read -r name process vdd temp extra <<< "$corner"
-  [[ -n $temp && -z $extra && $vdd =~ ^[0-9.]+$ && $temp =~ ^-?[0-9.]+$ ]] ||
-    { echo "char: cannot read the corner '$corner' in $limits" >&2; exit 1; }
-done
+# corners of the specification: name, process, VDD, temperature
+listed=$("$root/scripts/corners.sh" "$root/signoff/gorvel.limits.toml")
+mapfile -t corners <<< "$listed"
 
 jobs_file=$build/char/sessions.txt
 mkdir -p "$build/char"

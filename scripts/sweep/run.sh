@@ -16,45 +16,29 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT must name the kit folder}"
 
 # corners of the specification: name, process, VDD, temperature
-limits=$root/signoff/gorvel.limits.toml
-mapfile -t corners < <(awk '
-  function flush() { if (block) print name, process, vdd, temp; block = 0 }
-  /^\[\[corner\]\]/ { flush(); block = 1; name = process = vdd = temp = ""; next }
-  /^\[/ { flush(); next }
-  block && /^(name|process|vdd|temp) *=/ {
-    value = $0; sub(/^[^=]*= */, "", value); gsub(/"/, "", value); sub(/ *#.*$/, "", value)
-    key = $1
-    if (key == "name") name = value; else if (key == "process") process = value
-    else if (key == "vdd") vdd = value; else temp = value
-  }
-  END { flush() }' "$limits")
-[ ${#corners[@]} -ge 1 ] || { echo "sweep: no [[corner]] in $limits" >&2; exit 1; }
+listed=$("$root/scripts/corners.sh" "$root/signoff/gorvel.limits.toml")
+mapfile -t corners <<< "$listed"
 
-# sessions
+# sessions: FOLDER then gorvel_sweep measure's own arguments
 jobs_file=$sweep/sessions.txt
 : > "$jobs_file"
+session() {
+  local folder=$1 name=$2 process=$3 vdd=$4 temp=$5 driver=$6
+  shift 6
+  rm -rf "$folder" && mkdir -p "$folder"
+  echo "$tool measure $* --netlists $root/$sweep/extracted --driver $driver --driver-netlist $root/$sweep/extracted/$driver.spice" \
+       "--corner $name --process $process --vdd $vdd --temp $temp --work $folder --out $folder/variants.csv --options rshunt=1e12" \
+       >> "$jobs_file"
+}
 tables=() references=()
 for corner in "${corners[@]}"; do
   read -r name process vdd temp <<< "$corner"
   for driver in ${drivers//,/ }; do
-    folder=$sweep/$name/$driver/$kit
-    rm -rf "$folder" && mkdir -p "$folder"
-    references+=("$folder/variants.csv")
-    echo "$tool measure --func kitref/$kit.func --bank $kit --netlists $root/$sweep/extracted --scales 1 --as-drawn 1" \
-         "--driver $driver --driver-netlist $root/$sweep/extracted/$driver.spice --corner $name --process $process" \
-         "--vdd $vdd --temp $temp --work $folder --out $folder/variants.csv --options rshunt=1e12" >> "$jobs_file"
-  done
-done
-for bank in "${banks[@]}"; do
-  for corner in "${corners[@]}"; do
-    read -r name process vdd temp <<< "$corner"
-    for driver in ${drivers//,/ }; do
-      folder=$sweep/$name/$driver/$bank
-      rm -rf "$folder" && mkdir -p "$folder"
-      tables+=("$folder/variants.csv")
-      echo "$tool measure --func cells/$bank.func --bank $bank --netlists $root/$sweep/extracted --scales $scales" \
-           "--driver $driver --driver-netlist $root/$sweep/extracted/$driver.spice --corner $name --process $process" \
-           "--vdd $vdd --temp $temp --work $folder --out $folder/variants.csv --options rshunt=1e12" >> "$jobs_file"
+    references+=("$sweep/$name/$driver/$kit/variants.csv")
+    session "$sweep/$name/$driver/$kit" $corner $driver --func kitref/$kit.func --bank $kit --scales 1 --as-drawn 1
+    for bank in "${banks[@]}"; do
+      tables+=("$sweep/$name/$driver/$bank/variants.csv")
+      session "$sweep/$name/$driver/$bank" $corner $driver --func cells/$bank.func --bank $bank --scales $scales
     done
   done
 done

@@ -11,6 +11,7 @@
 
 #include "char/characterise.hpp"
 #include "char/session.hpp"
+#include "sweep/report.hpp"
 
 namespace gorvel::sweep {
 
@@ -19,13 +20,6 @@ namespace {
 std::string lower(std::string text) {
   for (auto &c : text) c = char(std::tolower(static_cast<unsigned char>(c)));
   return text;
-}
-
-double valueOf(const std::string &text, const std::string &where) {
-  char *end = nullptr;
-  double value = std::strtod(text.c_str(), &end);
-  if (text.empty() || *end != '\0' || !std::isfinite(value)) throw std::runtime_error(where + ": '" + text + "' is not a number");
-  return value;
 }
 
 // linear between the two points of `axis` round x; x outside the axis throws
@@ -74,12 +68,12 @@ Netlist readNetlist(const std::string &text, const std::string &file, const std:
       if (tokens.size() < 7) throw std::runtime_error(where + ": a transistor needs four nets, a model and a width");
       Transistor device{tokens[0], tokens[1], tokens[2], tokens[3], tokens[4], tokens[5], 0};
       for (size_t i = 6; i < tokens.size(); ++i)
-        if (lower(tokens[i]).rfind("w=", 0) == 0) device.width = valueOf(tokens[i].substr(2), where);
+        if (lower(tokens[i]).rfind("w=", 0) == 0) device.width = numberIn(tokens[i].substr(2), where);
       if (!(device.width > 0)) throw std::runtime_error(where + ": " + device.name + " has no width");
       netlist.transistors.push_back(device);
     } else if (head[0] == 'c') {
       if (tokens.size() != 4) throw std::runtime_error(where + ": a capacitor needs two nets and a value");
-      double farads = valueOf(tokens[3], where);
+      double farads = numberIn(tokens[3], where);
       auto key = std::minmax(tokens[1], tokens[2]);
       netlist.wires[{key.first, key.second}] += farads * 1e15;
     } else {

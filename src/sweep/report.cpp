@@ -27,12 +27,6 @@ std::vector<std::string> fields(const std::string &line) {
   return out;
 }
 
-double number(const std::string &text, const std::string &where) {
-  char *end = nullptr;
-  double value = std::strtod(text.c_str(), &end);
-  if (text.empty() || *end != '\0' || !std::isfinite(value)) throw std::runtime_error(where + ": '" + text + "' is not a number");
-  return value;
-}
 
 const char *whereName(Where where) {
   switch (where) {
@@ -44,6 +38,13 @@ const char *whereName(Where where) {
 }
 
 }  // namespace
+
+double numberIn(const std::string &text, const std::string &where) {
+  char *end = nullptr;
+  double value = std::strtod(text.c_str(), &end);
+  if (text.empty() || *end != '\0' || !std::isfinite(value)) throw std::runtime_error(where + ": '" + text + "' is not a number");
+  return value;
+}
 
 std::string variantsText(const Sweep &sweep) {
   std::ostringstream out;
@@ -77,7 +78,7 @@ Sweep readVariants(const std::string &text, const std::string &file) {
     const std::string where = file + " line " + std::to_string(number_);
     if (ended) throw std::runtime_error(where + ": text after the closing line");
     if (line.rfind("# end of ", 0) == 0) {
-      double count = number(line.substr(9, line.find(' ', 9) - 9), where);
+      double count = numberIn(line.substr(9, line.find(' ', 9) - 9), where);
       if (count != double(sweep.variants.size()))
         throw std::runtime_error(where + ": closes " + std::to_string(int(count)) + " variants, " +
                                  std::to_string(sweep.variants.size()) + " read");
@@ -100,14 +101,14 @@ Sweep readVariants(const std::string &text, const std::string &file) {
       throw std::runtime_error(where + ": another bank, corner or driver");
     }
     VariantResult v;
-    v.k = number(items[3], where);
-    v.energyTenth = number(items[4], where);
-    v.energyFull = number(items[5], where);
-    v.clockToQRise = number(items[6], where);
-    v.clockToQFall = number(items[7], where);
-    v.pinSlew = number(items[8], where);
-    v.pinRise = number(items[9], where);
-    v.pinFall = number(items[10], where);
+    v.k = numberIn(items[3], where);
+    v.energyTenth = numberIn(items[4], where);
+    v.energyFull = numberIn(items[5], where);
+    v.clockToQRise = numberIn(items[6], where);
+    v.clockToQFall = numberIn(items[7], where);
+    v.pinSlew = numberIn(items[8], where);
+    v.pinRise = numberIn(items[9], where);
+    v.pinFall = numberIn(items[10], where);
     if (!(v.k > 0) || !(v.energyTenth > 0) || !(v.energyFull > 0) || !(v.clockToQRise > 0) || !(v.clockToQFall > 0) ||
         !(v.pinSlew > 0) || !(v.pinRise > 0) || !(v.pinFall > 0))
       throw std::runtime_error(where + ": a figure that is not positive");

@@ -16,6 +16,9 @@ struct Sweep {
   std::vector<VariantResult> variants;
 };
 
+// a whole field as a finite number, or a throw naming `where`
+double numberIn(const std::string &text, const std::string &where);
+
 void writeVariants(const std::string &path, const std::string &bank, const std::string &corner, const std::string &driver,
                    const std::vector<VariantResult> &results);
 std::string variantsText(const Sweep &sweep);

@@ -102,6 +102,17 @@ inline int finish(const std::string &suite) {
   return state.failures == 0 ? 0 : 1;
 }
 
+// whether the body throws a std::exception
+template <typename Body>
+bool throws(Body body) {
+  try {
+    body();
+  } catch (const std::exception &) {
+    return true;
+  }
+  return false;
+}
+
 }  // namespace check
 
 #define CHECK(condition) check::record((condition), __FILE__, __LINE__, #condition)

@@ -23,15 +23,7 @@ std::vector<std::string> readLines(const std::string &path) {
   return lines;
 }
 
-template <typename Body>
-bool throws(Body body) {
-  try {
-    body();
-  } catch (const std::exception &) {
-    return true;
-  }
-  return false;
-}
+using check::throws;
 
 // a margin that falls linearly through zero at `boundary`, as a pushout does near setup
 gorvel::chr::SearchPoint at(double x, double boundary) { return {x, (x - boundary) * 0.5}; }

@@ -35,15 +35,7 @@ std::vector<Sample> reversed(std::vector<Sample> samples) {
   return samples;
 }
 
-template <typename Body>
-bool throws(Body body) {
-  try {
-    body();
-  } catch (const std::exception &) {
-    return true;
-  }
-  return false;
-}
+using check::throws;
 
 // a fit that fails must name what was being fitted
 template <typename Body>

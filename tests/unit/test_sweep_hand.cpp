@@ -12,15 +12,7 @@
 
 namespace {
 
-template <typename Body>
-bool throws(Body body) {
-  try {
-    body();
-  } catch (const std::exception &) {
-    return true;
-  }
-  return false;
-}
+using check::throws;
 
 // a 1-bit bank in the extractor's form: the pair in two fingers, one drawn source first
 const char *netlistText = R"(* made for the test

@@ -15,15 +15,7 @@ namespace {
 using gorvel::sweep::Sweep;
 using gorvel::sweep::VariantResult;
 
-template <typename Body>
-bool throws(Body body) {
-  try {
-    body();
-  } catch (const std::exception &) {
-    return true;
-  }
-  return false;
-}
+using check::throws;
 
 // energy falling then rising with k, delay falling: the DR18 and DR21 shapes
 Sweep made(int variants) {

@@ -25,7 +25,7 @@ Two commands do everything on a fresh machine:
 
 The tools needed are CMake, a C++17 compiler (through ccache where the machine has it), the Boost Graph Library headers, Python 3.11 (for a venv that holds the pinned z3-solver wheel, whose z3++.h and libz3.so the build links), Magic with the sky130A PDK under $PDK_ROOT, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (its sky130hd platform), ngspice, Icarus Verilog, Yosys and OpenSTA, tclsh with tcllib, and `signoff`. .ci/run installs the Debian packages and runs `make check`.
 
-At 2d18860, .ci/run on a clean clone with an empty HOME, pinned to two cores (taskset -c 0,1), took 3,440 s against the specification's 60 minutes: packages 6 s, tools 141 s, layouts 44 s, unit tests 548 s, access recount 39 s, tour 101 s, characterisation 1,878 s (the 4-bit sessions 1,191 and 1,242 s side by side) and signoff about 640 s, of which the faults check took 280 s. The same stages vary by about 10% between runs on this machine.
+At 2d18860, .ci/run on a clean clone with an empty HOME, pinned to two cores (taskset -c 0,1), took 3,440 s against the specification's 60 minutes: packages 6 s, tools 141 s, layouts 44 s, unit tests 548 s, access recount 39 s, tour 101 s, characterisation 1,878 s (the 4-bit sessions 1,191 and 1,242 s side by side) and signoff about 650 s, of which the faults check took 280 s. The same stages vary by about 10% between runs on this machine.
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 

@@ -139,7 +139,7 @@ The measurements are made as follows.
 - Setup and hold: a constraint is the D offset at which the CLK-to-Q delay has grown by 10% over its value with D far from the edge. Q must also end at the new level. A trial is one init edge that stores the old level and one test edge, and a transient holds one trial or several in sequence. For hold and for the pulse widths, D takes the new level halfway through the high phase after the init edge, clear of that edge's own hold. It moved 0.3 ns after the init edge before, and at ss the 4-bit bank's hold is as long, so the init edge stored the new level: the ss library of main fd057b4 gives mbdfxtp4_1 a hold of D rising of 297 ps at 0.01 ns slews, which is the time of that D edge.
   - With all bits moving, each bit at its own offset, a search takes its bracket from one transient. At the first grid point of a table it holds six trials spread from a sure pass to a sure failure. At each later point it holds three: the far end, which gives the reference delay, and the ends of a window round a guess from the points before it (the neighbours before it in each slew less their shared corner, within 15 ps, or the one neighbour before it, within 200 ps). A window whose far end fails keeps the bracket from there to the far end, and one that passes at both ends sends the point back to the six-trial scan.
   - Illinois secant steps, one trial a transient, then narrow each bracket to 1 ps. The steps are counted (24 at most), and a search that cannot bracket fails the cell. A hold has no gradual pushout: Q switches on time or not at all, so its steps halve the bracket.
-  - Where bit 0 alone was more than 16 ps later than the bits together at the point of the row before (at the same clock slew), the all-bits search stops at an 8 ps bracket, whose passing end then stands for the all-bits value. The table takes the per-bit values, which are still found to 1 ps, so the all-bits value only bounds them. Should any bit store alone at that passing end, the point is searched again from the start at 1 ps. constraints.csv gives each point's all-bits step.
+  - Where bit 0 alone was more than 16 ps later than the bits together at the point of the row before at the same clock slew (in the first row, at the point before), the all-bits search stops at an 8 ps bracket, whose passing end then stands for the all-bits value. The table takes the per-bit values, which are still found to 1 ps, so the all-bits value only bounds them. Should any bit store alone at that passing end, the point is searched again from the start at 1 ps. constraints.csv gives each point's all-bits step.
   - In a bank, each bit is then searched alone with the other bits still, in at most three transients within a window of 10% of its all-bits value or of its CLK to Q, the larger (design-review findings DR19 and DR20). Bit 0 goes first. Its first transient tries its own far end, which gives its reference delay, its all-bits value and, where the bits were later alone at the last point of the table, probes at an eighth, a quarter and three eighths of the window after that value. A bit that stores at its all-bits value is done. Otherwise the second transient tries the window's far end where nothing passed yet and evenly spaced points, and the third every 1 ps step of the bracket left. The other bits, copies of bit 0 under a renaming, then go together in the same way, and where bit 0 was later alone each tries bit 0's value, 1 and 2 ps before it and 1 ps after it, in place of its all-bits value. A boundary outside the window fails the cell with its name, bit and grid point, and nothing is filled from the all-bits value.
   - The table takes the later of the all-bits and the per-bit value. build/char/CORNER/CELL/constraints.csv lists both, the per-bit bracket and both reference delays at every grid point.
 - Pulse widths: the same search on CLK's high or low phase, all bits sharing one clock. Each width is searched first storing 1 with every Q at max_capacitance (0.16 pF). Storing 0, and both levels at the lightest table load (0.0005 pF), are each tried at the widest width found so far, in one transient with the far end, and searched only where that fails. The widest is reported. At CLK slews past the first, the narrowest full-swing pulse (its ramps and 1 ps) is tried first in the same way, because it stores in most cells there. A cell that stores at it is held to it.

@@ -23,6 +23,21 @@ stop() { echo "FAIL: $1"; exit 1; }
 cd "$root"
 [ -f "$report" ] || stop "no $report"
 
+# ratio_within A B LOW HIGH: A within LOW to HIGH times B; share_within A B LIMIT: A within LIMIT of B,
+# as a share of B (B a positive figure)
+ratio_within() { awk -v a="$1" -v b="$2" -v low="$3" -v high="$4" 'BEGIN { if (!(b + 0 > 0)) exit 1; exit !(a >= low * b && a <= high * b) }'; }
+share_within() { awk -v a="$1" -v b="$2" -v limit="$3" 'BEGIN { if (!(b + 0 > 0)) exit 1; d = a - b; exit !(d <= limit * b && -d <= limit * b) }'; }
+
+# the judges themselves, just inside and just past each limit, and on an empty figure
+ratio_within 80 100 0.8 1.5 && ratio_within 150 100 0.8 1.5 || stop "ratio_within refuses a ratio at a limit"
+ratio_within 79.99 100 0.8 1.5 && stop "ratio_within takes 0.7999"
+ratio_within 150.01 100 0.8 1.5 && stop "ratio_within takes 1.5001"
+ratio_within 40 "" 0.8 1.5 && stop "ratio_within takes an empty figure"
+share_within 110 100 0.1 && share_within 90 100 0.1 || stop "share_within refuses 10% either way"
+share_within 110.01 100 0.1 && stop "share_within takes 10.01% over"
+share_within 89.99 100 0.1 && stop "share_within takes 10.01% under"
+share_within 500 "" 0.1 && stop "share_within takes an empty figure"
+
 # value RECORD BANK FIGURE K COLUMN: one field of a report row (k empty for fit rows)
 value() {
   awk -F, -v record="$1" -v bank="$2" -v figure="$4" -v k="$5" -v column="$6" -v driver="$driver" -v corner="$3" '
@@ -44,7 +59,7 @@ for bank in gorvel__mbdfxtp4_1 gorvel__mbdfxtp2_1; do
   hand=$(awk '$1 == "hand_energy_100_fj" { print $2 }' "$work/$bank.hand")
   [ -n "$hand" ] || { fail "$bank: no hand figure"; continue; }
   echo "$bank: energy at 100% activity $bench fJ against the hand figure $hand fJ ($(grep _ff "$work/$bank.hand" | tr '\n' ' '))"
-  awk -v a="$bench" -v b="$hand" 'BEGIN { r = a / b; exit !(r >= 0.8 && r <= 1.5) }' ||
+  ratio_within "$bench" "$hand" 0.8 1.5 ||
     fail "$bank: $bench fJ is not within 0.8 to 1.5 times the hand figure $hand fJ"
 
   # CLK to Q from the pin against the Liberty at the pin's slew
@@ -58,7 +73,7 @@ for bank in gorvel__mbdfxtp4_1 gorvel__mbdfxtp2_1; do
     sweep=$([ $edge = rise ] && echo "$rise" || echo "$fall")
     table=$(awk -v key="liberty_clk_to_q_${edge}_ps" '$1 == key { print $2 }' "$work/$bank.lib")
     echo "$bank: CLK to Q $edge from the pin $sweep ps at a $slew ns pin slew, the Liberty $table ps"
-    awk -v a="$sweep" -v b="$table" 'BEGIN { d = a / b - 1; exit !(d <= 0.1 && d >= -0.1) }' ||
+    share_within "$sweep" "$table" 0.1 ||
       fail "$bank: CLK to Q $edge $sweep ps is more than 10% from the Liberty's $table ps"
   done
 done

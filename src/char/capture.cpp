@@ -2,6 +2,7 @@
 // capture.cpp  per-bit capture and pulse bench from the Liberty
 // ----------------------------------------------------------------------------
 #include "char/capture.hpp"
+#include "common/text.hpp"
 #include "char/characterise.hpp"
 
 #include <algorithm>
@@ -19,11 +20,6 @@ using chr::ramp;
 using chr::seconds;
 
 namespace {
-
-std::string lower(std::string text) {
-  for (auto &c : text) c = char(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
 
 double dataSlew(const TablePoint &entry, const std::string &what) {
   return slewOf(entry, "constrained_pin_transition", what);

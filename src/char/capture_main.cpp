@@ -19,6 +19,7 @@
 #include <string>
 #include <vector>
 
+#include "common/text.hpp"
 #include "char/capture.hpp"
 #include "char/characterise.hpp"
 
@@ -40,11 +41,7 @@ std::string environment(const char *name) {
   return value ? value : "";
 }
 
-bool number(const std::string &text, double &value) {
-  char *end = nullptr;
-  value = std::strtod(text.c_str(), &end);
-  return !text.empty() && *end == '\0' && std::isfinite(value);
-}
+bool number(const std::string &text, double &value) { return gorvel::wholeNumber(text, value); }
 
 std::string textOf(const std::string &path) {
   std::ifstream in(path, std::ios::binary);

@@ -16,6 +16,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "common/text.hpp"
 #include "char/session.hpp"
 #include "char/waveform.hpp"
 
@@ -140,11 +141,6 @@ std::optional<GridGuess> gridGuess(const std::vector<std::vector<double>> &found
 namespace {
 
 constexpr double nan = std::numeric_limits<double>::quiet_NaN();
-
-std::string lower(std::string text) {
-  for (auto &c : text) c = char(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
 
 struct BitPins {
   std::string d, q, state;

@@ -10,6 +10,7 @@
 #include <string>
 #include <vector>
 
+#include "common/text.hpp"
 #include "char/characterise.hpp"
 #include "char/liberty_writer.hpp"
 #include "char/results_json.hpp"
@@ -28,11 +29,7 @@ int usage() {
   return 2;
 }
 
-bool number(const std::string &text, double &value) {
-  char *end = nullptr;
-  value = std::strtod(text.c_str(), &end);
-  return !text.empty() && *end == '\0';
-}
+bool number(const std::string &text, double &value) { return gorvel::wholeNumber(text, value); }
 
 // the cell's area from its LEF: SIZE W BY H of its macro
 double lefArea(const std::string &path, const std::string &cell) {

@@ -11,6 +11,8 @@
 #include <set>
 #include <sstream>
 
+#include "common/text.hpp"
+
 namespace gorvel {
 
 CdlError::CdlError(const std::string &file_, int line_, const std::string &reason_)
@@ -35,12 +37,6 @@ struct LogicalLine {
   std::string text;
   int line;
 };
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
 
 std::vector<std::string> split(const std::string &text) {
   std::istringstream stream(text);

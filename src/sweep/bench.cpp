@@ -7,13 +7,13 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
-#include <fstream>
 #include <map>
 #include <memory>
 #include <random>
 #include <sstream>
 #include <stdexcept>
 
+#include "common/text.hpp"
 #include "char/characterise.hpp"
 #include "char/session.hpp"
 #include "char/waveform.hpp"
@@ -51,11 +51,6 @@ namespace {
 using chr::seconds;
 using chr::SimulationError;
 using chr::Wave;
-
-std::string lower(std::string text) {
-  for (auto &c : text) c = char(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
 
 struct Pins {
   std::string clock;
@@ -125,7 +120,7 @@ std::string deck(const CellFunction &function, const std::vector<Variant> &varia
 class SweepBench {
 public:
   SweepBench(const CellFunction &function, const std::vector<Variant> &variants, const SweepOptions &options)
-      : function_(function), variants_(variants), options_(options), pins_(pinsOf(function)) {
+      : variants_(variants), options_(options), pins_(pinsOf(function)) {
     session_ = std::make_unique<chr::Session>(options.folder, deck(function, variants, options, pins_), options.simulationLimit);
     session_->run({"set num_threads=1"}, {});
     if (!options.spiceOptions.empty()) session_->run({"option " + options.spiceOptions}, {});
@@ -244,7 +239,6 @@ private:
     return session_->run(commands, wanted);
   }
 
-  const CellFunction &function_;
   const std::vector<Variant> &variants_;
   const SweepOptions &options_;
   Pins pins_;
@@ -260,11 +254,7 @@ std::vector<VariantResult> measureSweep(const CellFunction &function, const std:
   // each variant's pair: two inverter stages from CLK, each with both devices
   const Pins pins = pinsOf(function);
   for (const auto &variant : variants) {
-    std::ifstream in(variant.netlist);
-    if (!in) throw std::runtime_error("cannot open " + variant.netlist);
-    std::stringstream text;
-    text << in.rdbuf();
-    auto stages = clockStages(readNetlist(text.str(), variant.netlist, variant.cell), pins.clock);
+    auto stages = clockStages(readNetlistFile(variant.netlist, variant.cell), pins.clock);
     if (stages.size() < 2 || !(stages[0].nWidth > 0 && stages[0].pWidth > 0 && stages[1].nWidth > 0 && stages[1].pWidth > 0))
       throw std::runtime_error(variant.netlist + ": no clock pair found; looked for nFETs and pFETs with their gate on " + pins.clock +
                                " and one end on VGND or VPWR, and for the same on the net they drive");

@@ -6,9 +6,11 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <fstream>
 #include <sstream>
 #include <stdexcept>
 
+#include "common/text.hpp"
 #include "char/characterise.hpp"
 #include "char/session.hpp"
 #include "sweep/report.hpp"
@@ -16,11 +18,6 @@
 namespace gorvel::sweep {
 
 namespace {
-
-std::string lower(std::string text) {
-  for (auto &c : text) c = char(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
 
 // linear between the two points of `axis` round x; x outside the axis throws
 std::pair<size_t, double> locate(const std::vector<double> &axis, double x, const std::string &what) {
@@ -83,6 +80,14 @@ Netlist readNetlist(const std::string &text, const std::string &file, const std:
   if (!found) throw std::runtime_error(file + " holds no .subckt " + cell);
   if (netlist.transistors.empty()) throw std::runtime_error(file + ": " + cell + " has no transistors");
   return netlist;
+}
+
+Netlist readNetlistFile(const std::string &path, const std::string &cell) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot open " + path);
+  std::stringstream text;
+  text << in.rdbuf();
+  return readNetlist(text.str(), path, cell);
 }
 
 std::set<std::string> clockNets(const Netlist &netlist, const std::string &clockPin) {

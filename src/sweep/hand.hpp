@@ -30,6 +30,7 @@ struct Netlist {
 // The .subckt `cell` of an extracted netlist; a transistor line without four nets, a model
 // and a width, or a capacitor without a value, throws with the file and line.
 Netlist readNetlist(const std::string &text, const std::string &file, const std::string &cell);
+Netlist readNetlistFile(const std::string &path, const std::string &cell);
 
 bool isRail(const std::string &net);
 

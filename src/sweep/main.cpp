@@ -12,6 +12,7 @@
 #include <tuple>
 #include <vector>
 
+#include "common/text.hpp"
 #include "sweep/bench.hpp"
 #include "sweep/fit.hpp"
 #include "sweep/hand.hpp"
@@ -29,11 +30,7 @@ int usage() {
   return 2;
 }
 
-bool number(const std::string &text, double &value) {
-  char *end = nullptr;
-  value = std::strtod(text.c_str(), &end);
-  return !text.empty() && *end == '\0' && std::isfinite(value);
-}
+bool number(const std::string &text, double &value) { return gorvel::wholeNumber(text, value); }
 
 }  // namespace
 
@@ -112,11 +109,7 @@ int main(int argc, char **argv) {
       if (funcPath.empty() || netlist.empty() || options.corner.process.empty() || !(options.corner.vdd > 0) || options.folder.empty())
         return usage();
       auto function = gorvel::readFunc(funcPath);
-      std::ifstream in(netlist);
-      if (!in) throw std::runtime_error("cannot open " + netlist);
-      std::stringstream text;
-      text << in.rdbuf();
-      auto parsed = gorvel::sweep::readNetlist(text.str(), netlist, function.cell);
+      auto parsed = gorvel::sweep::readNetlistFile(netlist, function.cell);
       auto devices = gorvel::sweep::deviceCapacitance(parsed, netlist, function, pdk, options.corner, options.folder);
       auto energy = gorvel::sweep::handEnergy(parsed, gorvel::sweep::netCapacitance(parsed, devices), function, options.qLoad * 1000,
                                               options.corner.vdd);

@@ -9,6 +9,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "common/text.hpp"
 #include "sweep/fit.hpp"
 
 namespace gorvel::sweep {
@@ -40,9 +41,8 @@ const char *whereName(Where where) {
 }  // namespace
 
 double numberIn(const std::string &text, const std::string &where) {
-  char *end = nullptr;
-  double value = std::strtod(text.c_str(), &end);
-  if (text.empty() || *end != '\0' || !std::isfinite(value)) throw std::runtime_error(where + ": '" + text + "' is not a number");
+  double value = 0;
+  if (!wholeNumber(text, value)) throw std::runtime_error(where + ": '" + text + "' is not a number");
   return value;
 }
 

@@ -9,6 +9,8 @@
 #include <fstream>
 #include <sstream>
 
+#include "common/text.hpp"
+
 namespace gorvel {
 
 LibertyError::LibertyError(const std::string &file, int line, const std::string &reason)
@@ -223,11 +225,6 @@ bool readNumber(const std::string &text, double &value) {
   char *end = nullptr;
   value = std::strtod(word.c_str(), &end);
   return end == word.c_str() + word.size() && std::isfinite(value);
-}
-
-std::string lower(std::string text) {
-  for (auto &c : text) c = std::tolower(static_cast<unsigned char>(c));
-  return text;
 }
 
 }  // namespace

@@ -126,5 +126,46 @@ int main(int, char **) {
     CHECK(throws([&] { gorvel::sweep::libertyClockToQ(liberty, function, 0.1, 0.001); }));
   });
 
+  // the worst of two Q pins, the later one given first and then second
+  check::run("Liberty CLK to Q: the worst pin in both orders", [] {
+    const char *func2 = R"(cell bank
+bits 2
+pin CLK input clock
+pin D0 input
+pin D1 input
+pin VGND ground
+pin VNB ground
+pin VPB power
+pin VPWR power
+pin Q0 output
+pin Q1 output
+ff IQ0 clocked_on CLK next_state D0
+ff IQ1 clocked_on CLK next_state D1
+output Q0 IQ0
+output Q1 IQ1
+)";
+    auto library = [](const char *first, const char *second) {
+      auto pin = [](const std::string &name, const char *fall) {
+        return "    pin (\"" + name + "\") {\n      direction : \"output\";\n      timing () {\n        related_pin : \"CLK\";\n"
+               "        timing_type : \"rising_edge\";\n"
+               "        cell_rise (\"delay_2x2\") { index_1 (\"0.01, 0.2\"); index_2 (\"0.002, 0.008\"); values (\"0.5, 0.5\", \"0.5, 0.5\"); }\n"
+               "        cell_fall (\"delay_2x2\") { index_1 (\"0.01, 0.2\"); index_2 (\"0.002, 0.008\"); values (" + std::string(fall) + "); }\n"
+               "      }\n    }\n";
+      };
+      return std::string("library (made) {\n  time_unit : \"1ns\";\n  capacitive_load_unit (1, pf);\n"
+                         "  lu_table_template (\"delay_2x2\") {\n    variable_1 : \"input_net_transition\";\n"
+                         "    variable_2 : \"total_output_net_capacitance\";\n    index_1 (\"1, 2\");\n    index_2 (\"1, 2\");\n  }\n"
+                         "  cell (\"bank\") {\n") +
+             pin("Q0", first) + pin("Q1", second) + "  }\n}\n";
+    };
+    auto function = gorvel::parseFunc(func2, "made2.func");
+    const char *slow = "\"1.2, 1.2\", \"1.2, 1.2\"", *fast = "\"1.0, 1.0\", \"1.0, 1.0\"";
+    auto later = gorvel::sweep::libertyClockToQ(gorvel::parseLiberty(library(slow, fast), "a.lib"), function, 0.1, 0.005);
+    auto earlier = gorvel::sweep::libertyClockToQ(gorvel::parseLiberty(library(fast, slow), "b.lib"), function, 0.1, 0.005);
+    CHECK_NEAR(later.second, 1200, 1e-6);
+    CHECK_NEAR(earlier.second, 1200, 1e-6);
+    CHECK_NEAR(later.first, 500, 1e-6);
+  });
+
   return check::finish("sweep_hand");
 }

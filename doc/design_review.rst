@@ -15,8 +15,10 @@ specification; that reading simulated nothing, and each row says what has
 been simulated for it since. DR12 to DR16 come from the review of the
 revised plan for gorvel_place (Design review of the plan, DR12 to DR16).
 DR18 and DR21 come from probes of the clock-driver sweep, DR19 and DR20 from
-the review of the characterisation budget, and DR23 from a probe at the
-third review (Design review of the plan, DR18 to DR21 and DR23). Each finding keys one row of the table below, and the table
+the review of the characterisation budget, DR23 from a probe at the third
+review, and DR24 to DR26 from the fourth review, of the characterisation
+budget and its searches (Design review of the plan, DR18 to DR21 and DR23 to
+DR26). Each finding keys one row of the table below, and the table
 is kept up to date as the steps in the order of work (Gorvel architecture,
 section 14) land. gorvel__dfxtp_1 and the banks gorvel__mbdfxtp2_1 and
 gorvel__mbdfxtp4_1 are drawn, pass signoff's drawn checks, and are
@@ -305,21 +307,15 @@ The findings, their fixes and the tests that cover them are listed below.
      - high
      - Built in part. Every transient but the leakage's runs with
        chgtol=1e-16 and trtol=1 and a largest step of 1 ns, so the step
-       follows the edges. The all-bits search of each grid point after the
-       first starts from a window round a guess from the points before it,
-       and Illinois steps narrow it. Each bit alone then takes at most
-       three transients, bit 0 first and the other bits round bit 0's
-       value. Where the bits were later alone by more than 16 ps at the
-       point of the row before, the all-bits search stops at an 8 ps
-       bracket, because the table takes the per-bit values. Pulse widths
-       other than the first are tried at the widest width found before
-       they are searched, and past the first slew at the narrowest
-       full-swing pulse first. The 4-bit sessions still take 1,037 and
-       1,137 s, and signoff/pending gives their times.
+       follows the edges. Each search step is one short transient, the
+       all-bits search starts from a guess of the points before it, and
+       bits alone at known offsets go one after another in one transient
+       (DR24, DR25). The 4-bit sessions still miss the budget of DR24, and
+       signoff/pending gives their times.
      - reports/char_time.csv and phases.csv in each session's folder give
-       every session's time; test char_point_step compares CLK to Q and a
-       setup of mbdfxtp2_1 with a run at a 10 ps bound and ngspice's own
-       tolerances (within 0.5 ps and 1 ps).
+       every session's CPU time and test edges; test char_point_step
+       compares CLK to Q and a setup of mbdfxtp2_1 with a run at a 10 ps
+       bound and ngspice's own tolerances (within 0.5 ps and 1 ps).
    * - DR20
      - A bank's constraints searched with all bits moving differ from
        those of a bit alone with the other bits still, which is how
@@ -332,17 +328,15 @@ The findings, their fixes and the tests that cover them are listed below.
        earlier.
      - high
      - Built. Each setup and hold is the later of the all-bits value and
-       the bit's own value alone, searched within 10% of its all-bits value
-       or of its CLK to Q, the larger. The plan's window of 10% of the
-       value alone is too narrow for this bank, as the figures above show.
-       A boundary outside the window fails the cell.
-     - Test char_point_alone prints both values of every bit of
-       mbdfxtp4_1 at one grid point (setup of D rising and hold of D
-       falling, 0.01 ns slews) and requires the table's value no earlier
-       than the later of each pair. Unit test char_search picks the later
-       of two values given in both orders and fails a per-bit bracket just
-       outside its window. The capture and max-load rows of every bank bit
-       pass at both corners.
+       the bit's own value alone, both the least passing offset on the
+       1 ps grid. A bit alone is searched upward from its own all-bits
+       bracket with no window, and a boundary the search cannot bracket
+       within the range fails the cell.
+     - Unit test char_search picks the later of two values given in both
+       orders and finds each bit's value with bits driven at one offset
+       given in both orders. The capture and max-load rows of every bank
+       bit pass at both corners, and signoff's arcs check passes every
+       setup and hold.
    * - DR21
      - A probe of the first bank found the worst-bit CLK to Q from the
        driver's input still falling at 10X behind clkbuf_1 (532 ps) and
@@ -373,7 +367,8 @@ The findings, their fixes and the tests that cover them are listed below.
        inverter (XN_SFB, XP_SFB) and gate, and Q is driven from s2 by the
        output inverter, outside every loop (Gorvel library specification,
        section 4). gorvel_char searches each min_pulse_width with every Q at
-       the lightest table load and at max_capacitance and writes the wider.
+       the lightest table load and at max_capacitance, and a width passes
+       only where both pass.
      - Test pulse_transient: a plain ngspice transient of the extracted
        reference at tt with Q at 0.16 pF stores 1 with the Liberty's
        min_pulse_width high (0.186 ns) and keeps its 0 at 70% of it. Test
@@ -384,5 +379,66 @@ The findings, their fixes and the tests that cover them are listed below.
        as well (DR20). Test
        fault_slave_loop_through_q: a copy with the loop through Q again
        fails bit0_pulse at max_capacitance and passes it at 0.0005 pF.
-       Unit test char_search picks the wider of two loads' widths given in
-       both orders.
+       Unit test char_search takes the least margin of several bits given in
+       both orders, so the worst bit holds the width.
+   * - DR24
+     - Five 4-bit cells at two corners at 300 s a session, with the smaller
+       sessions cut alike, take about 30 minutes of two-core CI, and the
+       rest of the run with eight cells about 37, past the 60 minutes. The
+       reset bank's recovery and removal were not in the 300 s.
+     - high
+     - Built in part. The budget is CPU time: 200 s a 4-bit session, 100 s
+       a 2-bit one and 50 s a single flop on the machine where main
+       5dd344b's 4-bit session took about 1,100 s, read elsewhere as a share
+       of that session timed on the same machine (18% for a 4-bit
+       session). Each search step is one transient of a settled trial,
+       references come from one chain transient a clock slew, the bits
+       alone at known offsets share one transient, and the pulse widths
+       are searched at the lightest load first. Each session run alone took
+       31 to 65% of main 5dd344b's, the 4-bit bank 43% at tt and 31% at
+       ss, so the budget is not met, and signoff/pending gives the
+       figures.
+     - reports/char_time.csv gives every session's CPU seconds, test edges
+       and simulated time, and phases.csv each phase's.
+   * - DR25
+     - A per-bit search that starts from a neighbouring point's bracket,
+       or a split of points over processes taken from the core count,
+       gives each point another path on two cores than on eight. A secant
+       search that stops anywhere inside a 1 ps bracket can then report
+       values up to 1 ps apart, where the rebuilt check allows 0.5 ps, and
+       the clock spine moves by 230 ps between clock slews of 0.01 and
+       0.755 ns, so a neighbour's bracket is no bracket.
+     - high
+     - Built. Every constraint and pulse width is the least passing offset
+       on a fixed 1 ps grid. Each point's per-bit trials start from its
+       own all-bits bracket, neighbours give only the first guess of the
+       all-bits search, and each search step is a transient of its own
+       from the operating point, so the outcome of an offset is the same
+       whatever came before. A trial in a chain transient follows a
+       restoring edge. Sessions are not split over processes.
+     - Test char_point_path: the hold of D falling of mbdfxtp4_1 at 0.01 ns
+       slews from guesses 40 ps below and 40 ps above gives every bit
+       exactly the same value. Test char_point_history: bit 1 alone at its
+       hold and 1 ps short of it has the same outcome right after a trial
+       of bit 0 that stored as after one that failed. Test
+       fault_drop_restoring_edge: a copy without the restoring edge
+       (a deliberate test bug) fails char_point_history. Unit test
+       char_search finds the same value from guesses on either side and
+       far off.
+   * - DR26
+     - With each trial edge lasting the slew and the CLK to Q, a 0.01 ns
+       point closes its window 1.7 ps after the nominal Q crossing of
+       mbdfxtp4_1, while a 10% pushout lies 54 ps (Q rising) and 107 ps
+       (worst Q falling) later, so the trial would find no crossing, the
+       next trial's, or call a 0.3% pushout a failure.
+     - medium
+     - Built. Every CLK phase lasts the clock ramp, three times the
+       slowest CLK to Q of the delay tables at that slew and 1 ns, and the
+       level check stands just before CLK falls after the test edge. A Q
+       that has not crossed, or has not reached its level there, counts as
+       disturbed. The same settled phases moved setup and hold of
+       mbdfxtp4_1 at ss by up to 10 ps from main 5dd344b, whose 2.05 ns
+       phases at 0.01 ns slews left the init edge's switching unsettled.
+     - Unit test char_search: at a reference of 510 ps, the fastest point
+       of mbdfxtp4_1, a pushout of 12% fails, 8% and exactly 10% pass,
+       and a Q that never crosses or misses its level fails.

@@ -19,6 +19,7 @@
 #include <string>
 #include <vector>
 
+#include "common/ports.hpp"
 #include "common/text.hpp"
 #include "char/capture.hpp"
 #include "char/characterise.hpp"
@@ -162,7 +163,7 @@ int main(int argc, char **argv) {
     setup.netlist = std::filesystem::absolute(netlist).string();
     setup.vdd = vdd;
     for (size_t b = 0; b < loads.size(); ++b) setup.loads[limits.bits[b].q] = loads[b];
-    auto ports = gorvel::chr::subcktPorts(netlist, cell);
+    auto ports = gorvel::subcktPorts(netlist, cell);
     {
       std::ofstream out(folder + "/capture.sp");
       out << gorvel::capture::deckText(function, ports, plan, setup);

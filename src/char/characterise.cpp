@@ -5,138 +5,22 @@
 
 #include <algorithm>
 #include <chrono>
-#include <functional>
-#include <memory>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <limits>
 #include <map>
+#include <memory>
 #include <optional>
 #include <sstream>
 #include <stdexcept>
 
-#include "common/text.hpp"
 #include "char/session.hpp"
 #include "char/waveform.hpp"
+#include "common/ports.hpp"
+#include "common/text.hpp"
 
 namespace gorvel::chr {
-
-bool SearchPoint::passes() const { return std::isfinite(margin) && margin >= 0; }
-
-bool Bracket::done(double resolution) const { return std::fabs(pass.x - fail.x) <= resolution; }
-
-double Bracket::next(double resolution) const {
-  double width = pass.x - fail.x;
-  double middle = fail.x + width / 2;
-  // within two resolution steps the middle ends the search in one step
-  if (std::fabs(width) <= 2 * resolution) return middle;
-  if (!std::isfinite(fail.margin) || !std::isfinite(pass.margin) || pass.margin == fail.margin) return middle;
-  // Illinois: an end kept twice running has its margin halved for each further step, so that
-  // a margin that bends sharply near failure, as a pushout does, cannot hold the guess on one side
-  double failMargin = fail.margin, passMargin = pass.margin;
-  if (kept >= 2) failMargin *= std::pow(0.5, kept - 1);
-  if (kept <= -2) passMargin *= std::pow(0.5, -kept - 1);
-  double guess = fail.x + width * (0 - failMargin) / (passMargin - failMargin);
-  // half the resolution inside either end, so that every step shrinks the bracket
-  double low = std::min(fail.x, pass.x) + resolution / 2, high = std::max(fail.x, pass.x) - resolution / 2;
-  if (low > high) return middle;
-  return std::clamp(guess, low, high);
-}
-
-void Bracket::take(const SearchPoint &point) {
-  if (point.passes()) {
-    pass = point;
-    kept = kept > 0 ? kept + 1 : 1;
-  } else {
-    fail = point;
-    kept = kept < 0 ? kept - 1 : -1;
-  }
-}
-
-Bracket bracketFromScan(const std::vector<SearchPoint> &scan, const std::string &what) {
-  if (scan.empty() || !scan.front().passes()) throw std::runtime_error(what + ": the far end does not pass");
-  for (size_t t = 1; t < scan.size(); ++t)
-    if (!scan[t].passes()) return {scan[t], scan[t - 1], 0};
-  throw std::runtime_error(what + ": cannot bracket; it still passes at " + std::to_string(scan.back().x) + " ns");
-}
-
-size_t latestBit(const std::vector<Bracket> &brackets, double low) {
-  if (brackets.empty()) throw std::logic_error("no bits");
-  size_t worst = 0;
-  for (size_t b = 1; b < brackets.size(); ++b)
-    if (std::fabs(brackets[b].pass.x - low) > std::fabs(brackets[worst].pass.x - low)) worst = b;
-  return worst;
-}
-
-bool holdsLevel(double level, bool stored, double vdd) { return stored ? level > 0.9 * vdd : level < 0.1 * vdd; }
-
-PulseAtLoad widestPulse(const std::vector<PulseAtLoad> &widths) {
-  if (widths.empty()) throw std::logic_error("no pulse widths");
-  const PulseAtLoad *widest = nullptr;
-  for (const auto &each : widths) {
-    if (!std::isfinite(each.width) || !(each.width > 0))
-      throw SimulationError("pulse width at Q load " + std::to_string(each.load) + " pF is " + std::to_string(each.width));
-    if (!widest || each.width > widest->width) widest = &each;
-  }
-  return *widest;
-}
-
-double aloneWindow(double together, double clockToQ) {
-  if (!std::isfinite(together) || !std::isfinite(clockToQ) || !(clockToQ > 0))
-    throw std::logic_error("aloneWindow: " + std::to_string(together) + ", " + std::to_string(clockToQ));
-  return 0.1 * std::max(std::fabs(together), clockToQ);
-}
-
-Bracket bracketOfPoints(std::vector<SearchPoint> points, const std::string &what) {
-  const SearchPoint *fail = nullptr, *pass = nullptr;
-  for (const auto &point : points)
-    if (!point.passes() && (!fail || point.x > fail->x)) fail = &point;
-  if (!fail) throw std::runtime_error(what + ": passes at every offset tried, down to the window's end");
-  for (const auto &point : points)
-    if (point.passes() && point.x > fail->x && (!pass || point.x < pass->x)) pass = &point;
-  if (!pass) throw std::runtime_error(what + ": fails at every offset tried, up to the window's end");
-  return {*fail, *pass, 0};
-}
-
-std::optional<Bracket> bracketBelow(const SearchPoint &together, const SearchPoint &windowBefore) {
-  if (windowBefore.x >= together.x) throw std::logic_error("bracketBelow: the window's end is not below the all-bits value");
-  if (!together.passes()) return std::nullopt;
-  if (windowBefore.passes()) throw std::runtime_error("passes at the window's end,");
-  return Bracket{windowBefore, together, 0};
-}
-
-std::vector<double> pointsInside(const Bracket &bracket, unsigned count, double resolution) {
-  double low = std::min(bracket.fail.x, bracket.pass.x), width = std::fabs(bracket.pass.x - bracket.fail.x);
-  if (count == 0) count = static_cast<unsigned>(std::max(0.0, std::ceil(width / resolution - 1e-9) - 1));
-  std::vector<double> inside;
-  for (unsigned k = 1; k <= count; ++k) inside.push_back(low + width * k / (count + 1));
-  return inside;
-}
-
-bool coarseTogether(std::optional<double> laterBy, double coarse) { return laterBy && *laterBy > 2 * coarse; }
-
-bool laterAlone(const std::vector<Bracket> &alone, const std::vector<double> &together) {
-  if (alone.empty() || alone.size() != together.size()) return false;
-  for (size_t b = 0; b < alone.size(); ++b)
-    if (!(std::isfinite(alone[b].fail.x) && alone[b].fail.x >= together[b])) return false;
-  return true;
-}
-
-double laterOf(double together, double alone) {
-  if (!std::isfinite(together) || !std::isfinite(alone))
-    throw std::logic_error("laterOf: " + std::to_string(together) + ", " + std::to_string(alone));
-  return std::max(together, alone);
-}
-
-std::optional<GridGuess> gridGuess(const std::vector<std::vector<double>> &found, size_t i, size_t j) {
-  auto known = [&](size_t a, size_t b) { return a < found.size() && b < found[a].size() && std::isfinite(found[a][b]); };
-  if (i > 0 && j > 0 && known(i, j - 1) && known(i - 1, j) && known(i - 1, j - 1))
-    return GridGuess{found[i][j - 1] + found[i - 1][j] - found[i - 1][j - 1], 0.015};
-  if (j > 0 && known(i, j - 1)) return GridGuess{found[i][j - 1], 0.200};
-  if (i > 0 && known(i - 1, j)) return GridGuess{found[i - 1][j], 0.200};
-  return std::nullopt;
-}
 
 namespace {
 
@@ -146,16 +30,51 @@ struct BitPins {
   std::string d, q, state;
 };
 
-// a guess of each bit's value, and the half-width of the window to try round it
-struct Guess {
-  std::vector<double> values;
-  double window = 0;
+// What a trial tests: setup or hold of a data edge, or a CLK pulse. For setup and pulses the
+// data edge's direction is Q's; a hold's data edge leaves the level that Q takes.
+enum class Kind { setup, hold, pulseHigh, pulseLow };
+
+bool qRisesFor(Kind kind, bool dataRise) { return kind == Kind::hold ? !dataRise : dataRise; }
+
+// The timing of one grid point's trials, in ns. Every phase of CLK is long enough for the cell
+// to settle after the slowest Q has switched, because an edge that comes earlier sees another
+// CLK to Q: mbdfxtp4_1 at tt gave 498.9 ps with the test edge 3 ns after the init edge and
+// 512.1 ps from 6 ns on. A quiet phase costs few time points.
+struct Shape {
+  double rampClock = 0, rampData = 0;
+  double high = 0, low = 0;  // CLK phases, from one 50% crossing to the next
+  double far = 0;            // the offset at which the cell surely works, as its references do
+  double near = 0;           // the lowest offset searched, past the edge
+  double period() const { return high + low; }
+  double check() const { return high - rampClock / 2 - 0.01; }  // test edge to the level check
 };
 
-// one grid point of a constraint, per bit: with the bits together, alone (NaN in a single
-// flop) and the table's value
+// One test edge of a chain. Each bit that moves does so at its own offset (NaN stays still),
+// and is expected to store or not: after its window, its D goes to the level that Q then
+// holds, so that the bit stands still at the next edge. An outcome other than expected leaves
+// the tests after it untrustworthy.
+struct Test {
+  bool dataRise = true;
+  std::vector<double> offsets;  // ns
+  bool expectStore = true;
+};
+
+struct TestResult {
+  std::vector<double> delay;    // ns, NaN where Q did not cross
+  std::vector<bool> reached;    // Q at its new level at the level check
+};
+
+// references of one clock slew and load, per bit: all bits switching, and each one alone
+struct References {
+  std::vector<double> together[2], alone[2];  // [Q falls, Q rises]
+};
+
+// one grid point of one constraint, per bit, in ps: the brackets known with the bits together
+// and with each alone (NaN where not tried), and the table's value
 struct ConstraintPoint {
-  std::vector<double> together, alone, table;
+  std::vector<double> togetherFail, togetherPass, aloneFail, alonePass;
+  std::vector<Ps> table;
+  unsigned trials = 0;  // test edges spent
 };
 
 class Bench {
@@ -182,7 +101,9 @@ public:
   }
 
   CellResult measure();
-  std::vector<std::string> point(const std::vector<std::pair<bool, bool>> &asked, double dataSlew, double clockSlew);
+  std::vector<std::string> point(const std::vector<std::pair<bool, bool>> &asked, double dataSlew, double clockSlew,
+                                 std::optional<Ps> guess);
+  std::vector<std::string> chain(bool setup, bool rise, double dataSlew, double clockSlew, const std::vector<ChainStep> &steps);
 
 private:
   std::string deck() const;
@@ -204,23 +125,30 @@ private:
   void leakage(CellResult &result);
   void constraints(CellResult &result);
   void pulseWidths(CellResult &result);
-  std::vector<double> search(const struct TrialPlan &plan, double low, double high, bool sameForAllBits, const std::string &what,
-                             double load, std::vector<double> *references = nullptr, const Guess &guess = {},
-                             double resolution = 0);
-  ConstraintPoint constraintAt(bool setup, bool rise, double dataSlew, double clockSlew, const Guess &guess = {},
-                               std::optional<double> laterBefore = std::nullopt, std::optional<double> laterNear = std::nullopt);
-  bool storesAt(const struct TrialPlan &plan, double high, double load, double x, const std::string &what);
-  std::vector<Bracket> searchAlone(const struct TrialPlan &plan, double high, const std::vector<double> &together,
-                                   const std::vector<double> &clockToQ, const std::vector<std::vector<double>> &probes,
-                                   const std::vector<size_t> &which, const std::string &what, double load,
-                                   std::vector<double> &references);
-  std::vector<struct TrialResult> runTrials(const struct TrialPlan &plan, double high, double load,
-                                                         const std::vector<std::vector<double>> &offsets, const std::string &what);
+
+  // trials
+  double slowestClockToQ(double slew, double load) const;
+  Shape shapeFor(double dataSlew, double clockSlew, double load) const;
+  std::vector<TestResult> runChain(Kind kind, const Shape &shape, double load, const std::vector<Test> &tests,
+                                   const std::string &what);
+  References references(double clockSlew, double load, bool alone);
+  std::vector<double> margins(const TestResult &result, const std::vector<double> &reference) const;
+
+  // constraints
+  ConstraintPoint constraintAt(bool setup, bool rise, double dataSlew, double clockSlew, std::optional<GridGuess> guess,
+                               bool aloneFirst, Ps aloneHint, Ps hintStep);
+  void logPoint(bool setup, bool rise, double dataSlew, double clockSlew, const ConstraintPoint &point,
+                const References &references);
+
+  // pulses
+  TestResult runPulse(Kind kind, bool store, double slew, double load, double width, const std::string &what);
 
   double settle(double clockSlew, double load) const { return ramp(clockSlew) + 2.0 + 15.0 * load; }
-  // the allowed delay less the one measured: the pushout criterion of every search
-  double margin(double delay, double reference) const {
-    return std::isfinite(delay) ? (1 + options_.pushout) * reference - delay : nan;
+  // the trials' step control in place of the session's, or back
+  void trialControl(bool trials) {
+    const std::string &wanted = trials ? options_.trialStepOptions : options_.stepOptions;
+    // ngspice's own tolerances where a control is left empty
+    session_->run({"option " + (wanted.empty() ? std::string("chgtol=1e-14 trtol=7") : wanted)}, {});
   }
   double constraintLoad() const { return options_.loads[std::min<size_t>(1, options_.loads.size() - 1)]; }
 
@@ -232,7 +160,10 @@ private:
   std::vector<double> clockEnergyRise_;  // per slew, no output change
   std::unique_ptr<Session> session_;
   double simulatedNs_ = 0;  // transient time simulated so far
+  unsigned long tests_ = 0;  // test edges simulated so far
   std::ofstream constraintLog_;  // every grid point's values, in the session's folder
+  std::vector<ArcTables> delays_;  // each bit's CLK to Q, for the trials' phases
+  std::map<std::pair<double, double>, References> references_;  // by clock slew and load
 };
 
 std::string Bench::deck() const {
@@ -281,7 +212,8 @@ std::map<std::string, double> Bench::transient(double stop, const std::map<std::
   commands.push_back("tran 10p " + seconds(stop) + " 0 " + (maxStep.empty() ? seconds(options_.maxStep) : maxStep));
   commands.insert(commands.end(), measures.begin(), measures.end());
   session_->count();
-  simulatedNs_ += stop;
+  // the leakage's 10 s holds take few points, so only the transients at the session's step count
+  if (maxStep.empty()) simulatedNs_ += stop;
   return session_->run(commands, wanted, optional);
 }
 
@@ -536,506 +468,459 @@ void Bench::leakage(CellResult &result) {
 }
 
 // ----------------------------------------------------------------------------
-// setup, hold and pulse width
+// trials
 // ----------------------------------------------------------------------------
 
-// One trial: an init edge of CLK stores the old value, then the test edge should store
-// the new one. Setup moves the data edge to `offset` before the test edge, hold to
-// `offset` after it, and the pulse checks shorten CLK's high or low phase to `offset`.
-enum class Kind { setup, hold, pulseHigh, pulseLow };
+// The slowest CLK to Q of any bit at the first table entry at or past a slew and a load, so that
+// a grid point between table slews takes the slower neighbour.
+double Bench::slowestClockToQ(double slew, double load) const {
+  if (delays_.empty()) throw std::logic_error("trial phases asked for before the delay tables");
+  const auto &slews = options_.slews, &loads = options_.loads;
+  size_t i = 0, j = 0;
+  while (i + 1 < slews.size() && slews[i] < slew - 1e-12) ++i;
+  while (j + 1 < loads.size() && loads[j] < load - 1e-12) ++j;
+  double slowest = 0;
+  for (const auto &arcs : delays_)
+    for (const Table *table : {&arcs.cellRise, &arcs.cellFall})
+      slowest = std::max(slowest, (*table)[i][j]);
+  if (!(slowest > 0)) throw std::logic_error("no CLK to Q for the trial phases");
+  return slowest;
+}
 
-struct TrialPlan {
-  Kind kind;
-  bool dataRise;  // the data edge, so a rising Q for setup and pulses
-  double dataSlew, clockSlew;
-};
+// Each CLK phase lasts the clock ramp and three times the slowest CLK to Q and 1 ns, or, where
+// longer, room for a data edge at the far end of the range and a ramp to spare. The level check
+// stands just before CLK falls, so a Q whose pushout is up to about twice its delay still crosses
+// inside the window and counts as disturbed (DR26).
+Shape Bench::shapeFor(double dataSlew, double clockSlew, double load) const {
+  Shape shape;
+  shape.rampClock = ramp(clockSlew);
+  shape.rampData = ramp(dataSlew);
+  const double reach = shape.rampData / 2 + shape.rampClock / 2;
+  shape.far = reach + 1.5;
+  shape.near = reach + 0.5;
+  const double phase =
+      std::max(shape.rampClock + 3 * slowestClockToQ(clockSlew, load) + 1.0, shape.far + shape.rampData + 0.1);
+  shape.high = shape.low = phase;
+  return shape;
+}
 
-struct TrialResult {
-  std::vector<double> delay;  // per bit, NaN where Q did not reach its new level
-};
+// A chain: the operating point with every D at the first test's old level, an init edge that
+// stores that level in every bit, then one test edge a period for each test. Each bit that
+// moves in a test must hold the test's old level from the edge before; setup moves its D to the
+// new level `offset` before the test edge, hold moves it at the CLK fall before and back
+// `offset` after the test edge. After the window, at the next CLK fall, a restoring edge takes
+// D to the level the bit is expected to hold, so that the next edge stores that level again and
+// the bit stands still beside the next test.
+std::vector<TestResult> Bench::runChain(Kind kind, const Shape &shape, double load, const std::vector<Test> &tests,
+                                        const std::string &what) {
+  if (tests.empty()) throw std::logic_error("runChain: no tests");
+  if (kind != Kind::setup && kind != Kind::hold) throw std::logic_error("runChain: a pulse is no chain");
+  const size_t bits = bits_.size();
+  const double dataSlew = shape.rampData * 0.6, clockSlew = shape.rampClock * 0.6;
+  const double init = 0.1 + shape.rampClock / 2;
+  auto edgeAt = [&](size_t k) { return init + double(k) * shape.period(); };
 
-class Trials {
-public:
-  Trials(const TrialPlan &plan, double half, double far) : plan_(plan), half_(half), far_(far) {}
-
-  // the waves and measures of trials in sequence, each with its own offset per bit
-  double build(const std::vector<std::vector<double>> &offsets, const std::string &clock, const std::vector<BitPins> &bits,
-               std::map<std::string, Wave> &waves, std::vector<std::string> &measures, std::vector<std::string> &optional,
-               const std::function<std::string(const std::string &, double, const std::string &, bool, double)> &delayMeasure,
-               const std::function<std::string(const std::string &, const std::string &, double)> &finalMeasure) {
-    double rampClock = ramp(plan_.clockSlew), rampData = ramp(plan_.dataSlew);
-    bool qRises = plan_.kind == Kind::hold ? !plan_.dataRise : plan_.dataRise;
-    bool oldValue = !qRises;
-    double time = 1.0 + rampClock / 2;
-    Wave &clockWave = waves[clock];
-    for (const auto &bit : bits) waves[bit.d].high = oldValue;
-    for (size_t t = 0; t < offsets.size(); ++t) {
-      double init = time, test = init + 2 * half_;
-      double testHigh = half_ + far_ + rampData;
-      clockWave.edge(init, plan_.clockSlew);
-      if (plan_.kind != Kind::pulseLow) clockWave.edge(init + half_, plan_.clockSlew);
-      for (size_t b = 0; b < bits.size(); ++b) {
-        Wave &data = waves[bits[b].d];
-        double offset = offsets[t][b];
-        if (std::isnan(offset)) continue;  // a bit held still keeps its level
-        if (data.levelAt(init - half_ / 2) != oldValue) data.edge(init - half_ / 2, plan_.dataSlew);
-        // D takes the new level halfway through the high phase after the init edge, clear of that
-        // edge's own hold: at ss the 4-bit bank's hold reaches 0.3 ns, and a D edge that close
-        // stored the new level at the init edge, so that the test edge changed nothing
-        double prepare = init + half_ / 2;
-        switch (plan_.kind) {
-          case Kind::setup: data.edge(test - offset, plan_.dataSlew); break;
-          case Kind::hold:
-            data.edge(prepare, plan_.dataSlew);
-            data.edge(test + offset, plan_.dataSlew);
-            break;
-          case Kind::pulseHigh:
-          case Kind::pulseLow: data.edge(prepare, plan_.dataSlew); break;
-        }
-      }
-      double end;
-      if (plan_.kind == Kind::pulseHigh) {
-        double width = offsets[t].front();
-        clockWave.edge(test, plan_.clockSlew);
-        clockWave.edge(test + width, plan_.clockSlew);
-        end = test + width + half_;
-      } else if (plan_.kind == Kind::pulseLow) {
-        double width = offsets[t].front();
-        clockWave.edge(test - width, plan_.clockSlew);
-        clockWave.edge(test, plan_.clockSlew);
-        clockWave.edge(test + testHigh, plan_.clockSlew);
-        end = test + testHigh;
-      } else {
-        clockWave.edge(test, plan_.clockSlew);
-        clockWave.edge(test + testHigh, plan_.clockSlew);
-        end = test + testHigh;
-      }
-      for (size_t b = 0; b < bits.size(); ++b) {
-        if (std::isnan(offsets[t][b])) continue;
-        std::string name = "t" + std::to_string(t) + "b" + std::to_string(b);
-        measures.push_back(delayMeasure("c" + name, test, bits[b].q, qRises, test - rampClock / 2));
-        measures.push_back(finalMeasure("f" + name, bits[b].q, end - rampClock / 2 - 0.01));
-        optional.push_back("c" + name);
-        optional.push_back("f" + name);
-      }
-      tests_.push_back(test);
-      time = end + half_;
-    }
-    qRises_ = qRises;
-    return time;
-  }
-
-  std::vector<TrialResult> read(const std::map<std::string, double> &values, size_t trials, size_t bits, double vdd) const {
-    std::vector<TrialResult> results(trials);
-    for (size_t t = 0; t < trials; ++t)
-      for (size_t b = 0; b < bits; ++b) {
-        std::string name = "t" + std::to_string(t) + "b" + std::to_string(b);
-        auto delay = values.find("c" + name), level = values.find("f" + name);
-        bool settled = level != values.end() && (qRises_ ? level->second > 0.9 * vdd : level->second < 0.1 * vdd);
-        results[t].delay.push_back(delay != values.end() && settled ? delay->second * 1e9 : nan);
-      }
-    return results;
-  }
-
-private:
-  TrialPlan plan_;
-  double half_, far_;
-  bool qRises_ = true;
-  std::vector<double> tests_;
-};
-
-// Trials in sequence, in one transient; an offset of NaN holds that bit still in that trial.
-std::vector<TrialResult> Bench::runTrials(const TrialPlan &plan, double high, double load,
-                                         const std::vector<std::vector<double>> &offsets, const std::string &what) {
-  // the data ramp widens every phase, so that the data edges of a trial never meet
-  const double half = settle(plan.clockSlew, load) + ramp(plan.dataSlew);
-  Trials trials(plan, half, high);
   std::map<std::string, Wave> waves;
+  Wave &clock = waves[clock_];
+  for (size_t k = 0; k <= tests.size(); ++k) {
+    clock.edge(edgeAt(k), clockSlew);
+    if (k < tests.size()) clock.edge(edgeAt(k) + shape.high, clockSlew);
+  }
+
+  const bool firstOld = !qRisesFor(kind, tests.front().dataRise);
+  std::vector<bool> stored(bits, firstOld);
+  for (size_t b = 0; b < bits; ++b) waves[bits_[b].d].high = firstOld;
   std::vector<std::string> measures, optional;
-  double stop = trials.build(
-      offsets, clock_, bits_, waves, measures, optional,
-      [&](const std::string &n, double at, const std::string &q, bool rise, double from) { return delayMeasure(n, at, q, rise, from); },
-      [&](const std::string &n, const std::string &q, double at) { return finalMeasure(n, q, at); });
+  for (size_t k = 1; k <= tests.size(); ++k) {
+    const Test &test = tests[k - 1];
+    if (test.offsets.size() != bits) throw std::logic_error("runChain: a test without an offset for each bit");
+    const bool qRises = qRisesFor(kind, test.dataRise), old = !qRises, last = k == tests.size();
+    const double at = edgeAt(k), before = edgeAt(k - 1) + shape.high, after = at + shape.high;
+    for (size_t b = 0; b < bits; ++b) {
+      double offset = test.offsets[b];
+      if (std::isnan(offset)) continue;
+      if (stored[b] != old)
+        throw std::logic_error("runChain: " + bits_[b].d + " holds the wrong level before test " + std::to_string(k));
+      Wave &data = waves[bits_[b].d];
+      if (kind == Kind::setup) {
+        data.edge(at - offset, dataSlew);
+        if (!test.expectStore && !last) data.edge(after, dataSlew);
+      } else {
+        data.edge(before, dataSlew);
+        data.edge(at + offset, dataSlew);
+        if (test.expectStore && !last) data.edge(after, dataSlew);
+      }
+      stored[b] = test.expectStore ? qRises : old;
+      std::string name = std::to_string(k) + "b" + std::to_string(b);
+      measures.push_back(delayMeasure("c" + name, at, bits_[b].q, qRises, at - shape.rampClock / 2));
+      measures.push_back(finalMeasure("f" + name, bits_[b].q, at + shape.check()));
+      optional.push_back("c" + name);
+      optional.push_back("f" + name);
+    }
+  }
+
+  std::map<std::string, double> values;
   try {
-    auto values = transient(stop, waves, load, measures, {}, optional);
-    return trials.read(values, offsets.size(), bits_.size(), vdd_);
+    values = transient(edgeAt(tests.size()) + shape.check() + 0.01, waves, load, measures, {}, optional);
   } catch (const std::invalid_argument &error) {
     throw std::logic_error(function_.cell + ": " + what + ": " + error.what());
   }
+  tests_ += tests.size();
+  std::vector<TestResult> results;
+  for (size_t k = 1; k <= tests.size(); ++k) {
+    const bool qRises = qRisesFor(kind, tests[k - 1].dataRise);
+    TestResult result{std::vector<double>(bits, nan), std::vector<bool>(bits, false)};
+    for (size_t b = 0; b < bits; ++b) {
+      std::string name = std::to_string(k) + "b" + std::to_string(b);
+      auto delay = values.find("c" + name), level = values.find("f" + name);
+      if (level == values.end()) continue;
+      result.reached[b] = holdsLevel(level->second, qRises, vdd_);
+      if (delay != values.end()) result.delay[b] = delay->second * 1e9;
+    }
+    results.push_back(result);
+  }
+  return results;
 }
 
-// the least passing offset of every bit: a bracket from one transient of many trials,
-// then secant or halving steps, all bits in each transient, to `resolution` (0: the options')
-std::vector<double> Bench::search(const TrialPlan &plan, double low, double high, bool sameForAllBits, const std::string &what,
-                                  double load, std::vector<double> *references, const Guess &guess, double resolution) {
-  if (resolution == 0) resolution = options_.resolution;
-  const size_t bits = bits_.size(), trials = std::max(3u, options_.bracketTrials);
-  auto run = [&](const std::vector<std::vector<double>> &offsets) { return runTrials(plan, high, load, offsets, what); };
-  std::vector<double> reference(bits);
-  std::vector<Bracket> brackets(bits);
-  auto marginOf = [&](double delay, size_t b) { return margin(delay, reference[b]); };
-
-  // bracket: the far end first, which gives the reference delay, then either a window round
-  // each bit's guess or an even scan of the whole range; a bit whose window passes at both
-  // ends sends every bit to the scan
-  auto bracketFrom = [&](const std::vector<std::vector<double>> &grid, bool whole) {
-    auto scan = run(grid);
-    for (size_t b = 0; b < bits; ++b) {
-      reference[b] = scan[0].delay[b];
-      if (!std::isfinite(reference[b]))
-        throw SimulationError(function_.cell + ": " + what + ": " + bits_[b].q + " does not switch even at " + std::to_string(high) + " ns");
-      std::vector<SearchPoint> points;
-      for (size_t t = 0; t < grid.size(); ++t) points.push_back({grid[t][b], marginOf(scan[t].delay[b], b)});
-      try {
-        brackets[b] = bracketFromScan(points, what + ", " + bits_[b].q);
-      } catch (const std::runtime_error &error) {
-        if (!whole) return false;
-        throw SimulationError(function_.cell + ": " + error.what());
-      }
-    }
-    return true;
-  };
-  bool bracketed = false;
-  if (!guess.values.empty() && !sameForAllBits) {
-    std::vector<double> above(bits), below(bits);
-    for (size_t b = 0; b < bits; ++b) {
-      above[b] = std::min(guess.values[b] + guess.window, high - resolution);
-      below[b] = std::max(std::min(guess.values[b] - guess.window, above[b] - resolution), low);
-    }
-    bracketed = bracketFrom({std::vector<double>(bits, high), above, below}, false);
-  }
-  if (!bracketed) {
-    std::vector<std::vector<double>> grid;
-    for (size_t t = 0; t < trials; ++t) grid.push_back(std::vector<double>(bits, high - (high - low) * double(t) / double(trials - 1)));
-    bracketFrom(grid, true);
-  }
-  if (sameForAllBits) {
-    // one clock for every bit: the bracket that fails latest holds them all
-    size_t worst = latestBit(brackets, low);
-    for (size_t b = 0; b < bits; ++b) brackets[b] = {{brackets[worst].fail.x, nan}, {brackets[worst].pass.x, nan}};
-  }
-
-  // steps
-  for (unsigned step = 0;; ++step) {
-    bool done = true;
-    for (const auto &bracket : brackets) done = done && bracket.done(resolution);
-    if (done) break;
-    if (step == options_.searchSteps)
-      throw SimulationError(function_.cell + ": " + what + ": not within " + std::to_string(resolution * 1000) + " ps after " +
-                            std::to_string(step) + " steps");
-    std::vector<double> offsets(bits);
-    for (size_t b = 0; b < bits; ++b)
-      offsets[b] = brackets[b].done(resolution) ? brackets[b].pass.x : brackets[b].next(resolution);
-    if (sameForAllBits) std::fill(offsets.begin(), offsets.end(), offsets.front());
-    auto result = run({offsets});
-    if (sameForAllBits) {
-      bool all = true;
-      double least = std::numeric_limits<double>::infinity();
-      for (size_t b = 0; b < bits; ++b) {
-        double margin = marginOf(result[0].delay[b], b);
-        all = all && std::isfinite(margin) && margin >= 0;
-        least = std::isfinite(margin) ? std::min(least, margin) : nan;
-      }
-      SearchPoint point{offsets.front(), all ? least : (std::isfinite(least) && least < 0 ? least : nan)};
-      for (auto &bracket : brackets) bracket.take(point);
-    } else {
-      for (size_t b = 0; b < bits; ++b)
-        if (!brackets[b].done(resolution)) brackets[b].take({offsets[b], marginOf(result[0].delay[b], b)});
-    }
-  }
-  std::vector<double> answer;
-  for (const auto &bracket : brackets) answer.push_back(bracket.pass.x);
-  if (references) *references = reference;
-  return answer;
-}
-
-// Whether every bit stores at one offset, all bits together, each within the pushout of its
-// own delay at the far end: two trials in one transient.
-bool Bench::storesAt(const TrialPlan &plan, double high, double load, double x, const std::string &what) {
+// One chain at the far end gives every reference of a clock slew and load: all bits rising,
+// all falling, then, in a bank, each bit rising alone and each falling alone. A bit that has
+// moved alone stays at its new level; a still bit's level moved its neighbour's CLK to Q by
+// 0.06 ps in mbdfxtp4_1, far inside the search's 1 ps.
+References Bench::references(double clockSlew, double load, bool alone) {
   const size_t bits = bits_.size();
-  auto results = runTrials(plan, high, load, {std::vector<double>(bits, high), std::vector<double>(bits, x)}, what);
+  const Shape shape = shapeFor(options_.constraintSlews.front(), clockSlew, load);
+  std::vector<Test> tests = {{true, std::vector<double>(bits, shape.far), true}, {false, std::vector<double>(bits, shape.far), true}};
+  const bool each = alone && bits > 1;
+  if (each)
+    for (bool rise : {true, false})
+      for (size_t b = 0; b < bits; ++b) {
+        tests.push_back({rise, std::vector<double>(bits, nan), true});
+        tests.back().offsets[b] = shape.far;
+      }
+  char what[96];
+  std::snprintf(what, sizeof what, "references at clock slew %g ns, Q load %g pF", clockSlew, load);
+  auto results = runChain(Kind::setup, shape, load, tests, what);
+  References found;
+  for (size_t t = 0; t < tests.size(); ++t)
+    for (size_t b = 0; b < bits; ++b) {
+      if (std::isnan(tests[t].offsets[b])) continue;
+      if (!results[t].reached[b] || !std::isfinite(results[t].delay[b]))
+        throw SimulationError(function_.cell + ": " + what + ": " + bits_[b].q + " does not switch at the far end");
+    }
+  for (int q : {1, 0}) {
+    found.together[q] = results[q == 1 ? 0 : 1].delay;
+    found.alone[q] = found.together[q];
+    if (each)
+      for (size_t b = 0; b < bits; ++b) found.alone[q][b] = results[2 + (q == 1 ? 0 : bits) + b].delay[b];
+  }
+  return found;
+}
+
+std::vector<double> Bench::margins(const TestResult &result, const std::vector<double> &reference) const {
+  std::vector<double> found(bits_.size(), nan);
+  for (size_t b = 0; b < bits_.size(); ++b)
+    found[b] = trialMargin(result.delay[b], result.reached[b], reference[b], options_.pushout);
+  return found;
+}
+
+// ----------------------------------------------------------------------------
+// setup and hold
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// every bit bracketed by the all-bits trials within `coarse`
+bool bracketedWithin(const CommonSearch &search, size_t bits, Ps coarse) {
   for (size_t b = 0; b < bits; ++b) {
-    double reference = results[0].delay[b];
-    if (!std::isfinite(reference))
-      throw SimulationError(function_.cell + ": " + what + ": " + bits_[b].q + " does not switch even at " + std::to_string(high) + " ns");
-    if (!SearchPoint{x, margin(results[1].delay[b], reference)}.passes()) return false;
+    const auto &bit = search.bit(b);
+    if (!bit.done() && !(bit.fail() && bit.pass() && bit.pass()->offset - bit.fail()->offset <= coarse)) return false;
   }
   return true;
 }
 
-// Some bits alone, the other bits still, each in at most three transients round its all-bits
-// value. The first transient holds the bit's far end, which gives its own reference delay, its
-// all-bits value and the probes given for it. A bit that stores at its all-bits value is done,
-// as the table takes the later value (in refineEarlier mode its own value is searched below).
-// Otherwise the second transient closes the bracket, with the window's far end where nothing
-// passed yet, and the third tries every resolution step left; a bracket of four steps or less
-// is filled at once. A boundary outside the window fails the cell.
-std::vector<Bracket> Bench::searchAlone(const TrialPlan &plan, double high, const std::vector<double> &together,
-                                        const std::vector<double> &clockToQ, const std::vector<std::vector<double>> &probes,
-                                        const std::vector<size_t> &which, const std::string &what, double load,
-                                        std::vector<double> &references) {
+double psOr(const std::optional<Tried> &tried) { return tried ? double(tried->offset) : nan; }
+
+}  // namespace
+
+// One grid point of one constraint. The all-bits search drives every bit at one offset a
+// trial. In a bank each bit is then tried alone with the others still, starting from its own
+// all-bits bracket, and the table takes the later of the two (DR19, DR20).
+//  - Where the bits together are expected to be later (`aloneFirst` false), the all-bits value
+//    is found to 1 ps and every bit is tried alone at it, one after another in one transient;
+//    a bit that fails there is searched upward alone.
+//  - Where each bit alone is expected to be later, as for most holds of a bank, the all-bits
+//    search stops at a bracket of half the expected margin, bit 0 is searched alone upward from
+//    its passing end, starting `aloneHint` above it, and the other bits try bit 0's value and
+//    1 ps less, one after another. A bit that stores alone at its all-bits passing end is not
+//    later alone, and the all-bits search then runs on to 1 ps for it.
+// Every value is the least passing offset on the 1 ps grid, and every search step is a
+// transient of its own from the operating point, so no value depends on the steps before it.
+ConstraintPoint Bench::constraintAt(bool setup, bool rise, double dataSlew, double clockSlew, std::optional<GridGuess> guess,
+                                    bool aloneFirst, Ps aloneHint, Ps hintStep) {
+  const Kind kind = setup ? Kind::setup : Kind::hold;
   const size_t bits = bits_.size();
-  const double resolution = options_.resolution;
-  std::vector<double> window(bits, nan);
-  std::vector<Bracket> brackets(bits);
-  std::vector<std::vector<SearchPoint>> points(bits);
-  std::vector<bool> done(bits, true);
-  references.resize(bits, nan);
-  auto name = [&](size_t b) { return function_.cell + ": " + what + ", bit " + bits_[b].d + " with the other bits still"; };
-  auto outside = [&](size_t b, const std::string &text) {
-    char figures[96];
-    std::snprintf(figures, sizeof figures, " (window %.1f ps round the all-bits value of %.1f ps)", window[b] * 1000, together[b] * 1000);
-    return SimulationError(name(b) + ": " + text + figures);
-  };
-  // one transient; each entry is a bit and the offset it alone moves at, and a bit's far end
-  // (an entry past `bits`) comes before its other offsets, so that its reference is read first
-  const size_t far = bits;
-  auto run = [&](const std::vector<std::pair<size_t, double>> &trials) {
-    std::vector<std::vector<double>> offsets;
-    for (const auto &[entry, x] : trials) {
-      offsets.push_back(std::vector<double>(bits, nan));
-      offsets.back()[entry % far] = x;
-    }
-    auto results = runTrials(plan, high, load, offsets, what);
-    for (size_t t = 0; t < trials.size(); ++t) {
-      auto [entry, x] = trials[t];
-      size_t bit = entry % far;
-      double delay = results[t].delay[bit];
-      if (entry >= far) {
-        if (!std::isfinite(delay)) throw SimulationError(name(bit) + ": " + bits_[bit].q + " does not switch at the far end");
-        references[bit] = delay;
-      } else {
-        points[bit].push_back({x, margin(delay, references[bit])});
-      }
-    }
-  };
-  // every point tried inside the window above the all-bits value; the window's far end stands
-  // as an untried pass where nothing there passed yet
-  auto above = [&](size_t b) {
-    std::vector<SearchPoint> tried;
-    for (const auto &point : points[b])
-      if (point.x >= together[b]) tried.push_back(point);
-    bool passed = false;
-    for (const auto &point : tried) passed = passed || point.passes();
-    if (!passed) {
-      double fail = together[b];
-      for (const auto &point : tried) fail = std::max(fail, point.x);
-      return std::make_pair(Bracket{{fail, nan}, {together[b] + window[b], nan}, 0}, false);
-    }
-    try {
-      return std::make_pair(bracketOfPoints(tried, name(b)), true);
-    } catch (const std::runtime_error &error) {
-      throw outside(b, error.what());
-    }
-  };
+  const bool bank = bits > 1;
+  const double load = constraintLoad();
+  const Shape shape = shapeFor(dataSlew, clockSlew, load);
+  auto known = references_.find({clockSlew, load});
+  if (known == references_.end()) known = references_.emplace(std::make_pair(clockSlew, load), references(clockSlew, load, true)).first;
+  const int q = qRisesFor(kind, rise) ? 1 : 0;
+  const std::vector<double> &together = known->second.together[q], &alone = known->second.alone[q];
+  char text[120];
+  std::snprintf(text, sizeof text, "%s %s at data slew %g ns, clock slew %g ns", setup ? "setup" : "hold", rise ? "rise" : "fall",
+                dataSlew, clockSlew);
+  const std::string what = text;
+  const Ps low = ceilPs(-shape.near), high = floorPs(shape.far);
 
-  // the first transient: the far end, the all-bits value unless probes are given, and the probes
-  std::vector<std::pair<size_t, double>> first;
-  for (size_t b : which) {
-    window[b] = aloneWindow(together[b], clockToQ[b]);
-    done[b] = false;
-    first.push_back({far + b, high});
-    bool probed = false;
-    if (b < probes.size() && !options_.refineEarlier)
-      for (double x : probes[b])
-        if (x > together[b] && x < together[b] + window[b]) {
-          first.push_back({b, x});
-          probed = true;
-        }
-    if (!probed) {
-      first.push_back({b, together[b]});
-      if (options_.refineEarlier) first.push_back({b, together[b] - window[b]});
-    }
-  }
-  run(first);
-
-  // the second: what closes each bracket
-  auto triedAt = [&](size_t b, double x) -> const SearchPoint * {
-    for (const auto &point : points[b])
-      if (point.x == x) return &point;
-    return nullptr;
-  };
-  auto spread = [&](size_t b, std::vector<std::pair<size_t, double>> &into) {
-    double width = std::fabs(brackets[b].pass.x - brackets[b].fail.x);
-    // as many points now as the last transient will need between two of them, or every step
-    unsigned count = width <= 4 * resolution ? 0 : static_cast<unsigned>(std::ceil(std::sqrt(width / resolution))) - 1;
-    for (double x : pointsInside(brackets[b], count, resolution)) into.push_back({b, x});
-  };
-  std::vector<std::pair<size_t, double>> second;
-  for (size_t b : which) {
-    const SearchPoint *atTogether = triedAt(b, together[b]);
-    bool anyFail = false;
-    const SearchPoint *leastPass = nullptr;
-    for (const auto &point : points[b]) {
-      anyFail = anyFail || (!point.passes() && point.x >= together[b]);
-      if (point.passes() && (!leastPass || point.x < leastPass->x)) leastPass = &point;
-    }
-    if (atTogether && atTogether->passes()) {
-      // its own boundary lies below, untried; the bracket's failing end is left unknown
-      brackets[b] = {{nan, nan}, *atTogether, 0};
-      done[b] = !options_.refineEarlier;
-      if (done[b]) continue;
-      try {
-        brackets[b] = *bracketBelow(*atTogether, points[b][1]);
-      } catch (const std::runtime_error &error) {
-        throw outside(b, error.what());
-      }
-    } else if (!anyFail && leastPass) {
-      // every probe passed: the all-bits value comes next, with points up to the least pass
-      second.push_back({b, together[b]});
-      brackets[b] = {{together[b], nan}, *leastPass, 0};
-    } else {
-      auto [bracket, closed] = above(b);
-      brackets[b] = bracket;
-      if (!closed) second.push_back({b, together[b] + window[b]});
-    }
-    if (brackets[b].done(resolution * (1 + 1e-9))) {
-      done[b] = true;
-      continue;
-    }
-    spread(b, second);
-  }
-  if (second.empty()) return brackets;
-  run(second);
-  std::vector<std::pair<size_t, double>> third;
-  for (size_t b : which) {
-    if (done[b]) continue;
-    const SearchPoint *atTogether = triedAt(b, together[b]);
-    if (atTogether && atTogether->passes() && !options_.refineEarlier) {
-      brackets[b] = {{nan, nan}, *atTogether, 0};
-      done[b] = true;
-      continue;
-    }
-    try {
-      brackets[b] = bracketOfPoints(points[b], name(b));
-    } catch (const std::runtime_error &error) {
-      throw outside(b, error.what());
-    }
-    for (double x : pointsInside(brackets[b], 0, resolution)) third.push_back({b, x});
-  }
-  if (!third.empty()) run(third);
-  for (size_t b : which) {
-    if (done[b]) continue;
-    brackets[b] = bracketOfPoints(points[b], name(b));
-    if (!brackets[b].done(resolution * (1 + 1e-9)))
-      throw SimulationError(name(b) + ": not within " + std::to_string(resolution * 1000) + " ps after three transients");
-  }
-  return brackets;
-}
-
-// One grid point of one constraint: every bit's value with the bits moving together, then,
-// in a bank, each bit alone with the others still, and the later of the two for the table.
-// `laterBefore` is how much later bit 0 was alone than together at the point before, and
-// `laterNear` the same at the point of the row before at this clock slew, which moves it most
-// (or at the point before, in the first row). Where that is more than two coarse steps, as for
-// most holds of the 4-bit bank, the all-bits search
-// stops at the coarse step: the table then takes the per-bit values, which are searched to the
-// resolution, and the all-bits value only bounds them. Should a bit then store at the coarse
-// pass end, the point is searched again at the resolution.
-// Every grid point goes to constraints.csv in the session's folder.
-ConstraintPoint Bench::constraintAt(bool setup, bool rise, double dataSlew, double clockSlew, const Guess &guess,
-                                    std::optional<double> laterBefore, std::optional<double> laterNear) {
-  if (!constraintLog_.is_open()) {
-    constraintLog_.open(options_.folder + "/constraints.csv");
-    constraintLog_ << "# ps; alone_fail and alone_pass bracket the bit searched alone with the other bits still (alone_fail\n"
-                      "# is nan where the bit stores at the all-bits value, which the table then takes, and its own value\n"
-                      "# is not searched); the references are each CLK to Q at the far end, the bits together and alone;\n"
-                      "# together_step is the all-bits search's resolution, coarse where every bit alone failed at its\n"
-                      "# passing end, so that the table takes the per-bit value\n"
-                      "kind,edge,data_slew_ns,clock_slew_ns,pin,together,alone_fail,alone_pass,table,together_reference,"
-                      "alone_reference,together_step\n";
-  }
-  TrialPlan plan{setup ? Kind::setup : Kind::hold, rise, dataSlew, clockSlew};
-  double reach = ramp(dataSlew) / 2 + ramp(clockSlew) / 2;
-  double low = -(reach + 0.5);
-  double high = reach + 1.5;
-  std::string what = std::string(setup ? "setup" : "hold") + (rise ? " rise" : " fall") + " at data slew " + std::to_string(dataSlew) +
-                     " ns, clock slew " + std::to_string(clockSlew) + " ns";
   ConstraintPoint point;
-  std::vector<double> clockToQ, aloneReference;
-  const bool coarse = bits_.size() > 1 && coarseTogether(laterNear, options_.coarse);
-  const double step = coarse ? options_.coarse : options_.resolution;
-  point.together = search(plan, low, high, false, what, constraintLoad(), &clockToQ, guess, step);
-  // Bit 0 goes first, with probes at an eighth, a quarter and three eighths of its window after
-  // its all-bits value where the bits were later alone at the last point of this table (or
-  // nothing is known yet). The other bits, copies of bit 0 under a renaming, then go together;
-  // where bit 0 was later alone, each tries bit 0's value, one and two steps before it and one
-  // after it, in place of its all-bits value.
-  std::vector<Bracket> alone;
-  if (bits_.size() > 1) {
-    const size_t bits = bits_.size();
-    std::vector<std::vector<double>> probes(bits);
-    if (!laterBefore || *laterBefore > 0) {
-      double window = aloneWindow(point.together[0], clockToQ[0]);
-      probes[0] = {point.together[0] + window / 8, point.together[0] + window / 4, point.together[0] + 3 * window / 8};
+  point.togetherFail.assign(bits, nan);
+  point.togetherPass = point.aloneFail = point.alonePass = point.togetherFail;
+  point.table.assign(bits, 0);
+  auto run = [&](const std::vector<Test> &tests) {
+    point.trials += unsigned(tests.size());
+    return runChain(kind, shape, load, tests, what);
+  };
+  auto aloneTest = [&](size_t b, Ps offset, bool expectStore) {
+    Test test{rise, std::vector<double>(bits, nan), expectStore};
+    test.offsets[b] = nsOf(offset);
+    return test;
+  };
+  auto failed = [&](size_t b, const std::string &with, const std::exception &error) {
+    return SimulationError(function_.cell + ": " + what + ", " + bits_[b].d + " " + with + ": " + error.what());
+  };
+
+  // all bits at one offset; the far end passes by the pushout, as the references were taken there
+  CommonSearch all(bits, low, high, guess ? Ps(std::lround(guess->value * psPerNs)) : 0, guess ? guess->step : 32);
+  std::vector<double> farEnd(bits);
+  for (size_t b = 0; b < bits; ++b) farEnd[b] = options_.pushout * together[b];
+  all.assume(high, farEnd);
+  // Where the bits are later alone, the all-bits bracket need only be narrower than half the
+  // margin by which bit 0 is expected later, so that the per-bit searches start below their own
+  // values; it is never wider than 32 ps, nor narrower than the options' coarse step.
+  const Ps coarse = std::clamp<Ps>(aloneHint / 2, options_.coarse, 32);
+  auto runTogether = [&](bool coarseEnough) {
+    while (!all.done() && !(coarseEnough && bracketedWithin(all, bits, coarse))) {
+      Ps offset = 0;
+      try {
+        offset = all.next();
+      } catch (const std::runtime_error &error) {
+        for (size_t b = 0; b < bits; ++b)
+          if (!all.bit(b).done()) throw failed(b, "with all bits moving", error);
+        throw;
+      }
+      all.take(offset, margins(run({{rise, std::vector<double>(bits, nsOf(offset)), true}}).front(), together));
     }
-    alone = searchAlone(plan, high, point.together, clockToQ, probes, {0}, what, constraintLoad(), aloneReference);
-    const Bracket &lead = alone[0];
-    if (std::isfinite(lead.fail.x) && lead.pass.x > point.together[0]) {
-      const double step = options_.resolution;
-      for (size_t b = 1; b < bits; ++b) probes[b] = {lead.pass.x - 2 * step, lead.pass.x - step, lead.pass.x, lead.pass.x + step};
+  };
+
+  // One bit alone, upward from `from`, where its all-bits value passes, as a bit of a bank is
+  // mostly later alone; `seeds` are trials made before. The search narrows down to `from` as if
+  // the bit failed there, and where it ends just above, it is tried there. Nothing where it
+  // stores alone at `from` itself, so that its own value lies below.
+  auto searchAlone = [&](size_t b, Ps from, Ps start, Ps step, const std::vector<Tried> &seeds) -> std::optional<Ps> {
+    GridSearch search(from, high, start, step);
+    bool triedFrom = false;
+    for (const auto &seed : seeds) {
+      search.take(seed.offset, seed.margin);
+      triedFrom = triedFrom || seed.offset == from;
     }
+    if (!triedFrom) search.assume(from, nan);
+    auto tryAt = [&](Ps offset) { return margins(run({aloneTest(b, offset, true)}).front(), alone)[b]; };
+    while (!search.done()) {
+      Ps offset = 0;
+      try {
+        offset = search.next();
+      } catch (const std::runtime_error &error) {
+        throw failed(b, "with the other bits still", error);
+      }
+      search.take(offset, tryAt(offset));
+    }
+    if (search.value() == from + 1 && !triedFrom) {
+      double margin = tryAt(from);
+      if (passes(margin)) return std::nullopt;
+    }
+    point.aloneFail[b] = double(search.fail()->offset);
+    point.alonePass[b] = double(search.value());
+    return search.value();
+  };
+
+  // Bits alone, upward from `from`: the first is searched from `start`, and the others try its
+  // value one after another in one transient, each expected to store and so to stand still
+  // afterwards. Those that store try 1 ps less in the same way, and each then finishes its own
+  // search from what it showed. A test after one whose bit stored against expectation is run
+  // again on its own. A bit that stores at its `from` gets nothing; where the first does, the
+  // others are not tried.
+  auto upward = [&](const std::vector<size_t> &which, const std::vector<Ps> &from, Ps start, Ps step,
+                    std::vector<std::vector<Tried>> seeds) {
+    std::vector<std::optional<Ps>> found(bits);
+    if (which.empty()) return found;
+    const size_t first = which.front();
+    found[first] = searchAlone(first, from[first], start, step, seeds[first]);
+    if (!found[first]) return found;
+    const Ps lead = *found[first];
+    auto chained = [&](const std::vector<std::pair<size_t, Ps>> &tries, bool store) {
+      if (tries.empty()) return;
+      std::vector<Test> chain;
+      for (auto [b, offset] : tries) chain.push_back(aloneTest(b, offset, store));
+      auto results = run(chain);
+      bool trusted = true;
+      for (size_t t = 0; t < tries.size(); ++t) {
+        auto [b, offset] = tries[t];
+        auto result = trusted ? results[t] : run({aloneTest(b, offset, store)}).front();
+        trusted = trusted && result.reached[b] == store;
+        seeds[b].push_back({offset, margins(result, alone)[b]});
+      }
+    };
+    std::vector<std::pair<size_t, Ps>> atLead, below;
+    for (size_t b : which)
+      if (b != first && lead - 1 > from[b]) atLead.push_back({b, lead});
+    chained(atLead, true);
+    for (auto [b, offset] : atLead)
+      if (passes(seeds[b].back().margin)) below.push_back({b, lead - 1});
+    chained(below, false);
+    for (size_t b : which)
+      if (b != first) found[b] = searchAlone(b, from[b], std::max(lead, from[b] + 1), 2, seeds[b]);
+    return found;
+  };
+
+  // Bits alone at their all-bits values, one after another in one transient, each expected to
+  // store. A bit that stores there takes its all-bits value; the others are later alone and are
+  // searched upward from it.
+  auto confirmAt = [&](const std::vector<size_t> &which, const std::vector<Ps> &values) {
+    std::vector<Test> chain;
+    for (size_t b : which) chain.push_back(aloneTest(b, values[b], true));
+    if (chain.empty()) return;
+    auto results = run(chain);
+    bool trusted = true;
+    std::vector<size_t> later;
+    std::vector<std::vector<Tried>> seeds(bits);
+    for (size_t t = 0; t < which.size(); ++t) {
+      size_t b = which[t];
+      auto result = trusted ? results[t] : run({aloneTest(b, values[b], true)}).front();
+      trusted = trusted && result.reached[b];
+      double margin = margins(result, alone)[b];
+      if (passes(margin)) {
+        point.alonePass[b] = double(values[b]);
+        point.table[b] = values[b];
+      } else {
+        later.push_back(b);
+        seeds[b].push_back({values[b], margin});
+      }
+    }
+    if (later.empty()) return;
+    auto found = upward(later, values, values[later.front()] + 2, 2, seeds);
+    for (size_t b : later) {
+      if (!found[b]) throw std::logic_error("upward: a bit stored at an offset that failed");
+      point.table[b] = *found[b];
+    }
+  };
+  std::vector<size_t> every;
+  for (size_t b = 0; b < bits; ++b) every.push_back(b);
+
+  if (!bank) {
+    runTogether(false);
+    point.table = all.values();
+  } else if (!aloneFirst) {
+    runTogether(false);
+    confirmAt(every, all.values());
+  } else {
+    runTogether(true);
+    std::vector<Ps> from(bits);
+    for (size_t b = 0; b < bits; ++b) from[b] = all.bit(b).pass()->offset;
+    auto found = upward(every, from, from[0] + aloneHint, hintStep, std::vector<std::vector<Tried>>(bits));
+    // bits that store alone at their all-bits passing end, and all of them where bit 0 does,
+    // need their all-bits value to 1 ps and are tried alone there
     std::vector<size_t> rest;
-    for (size_t b = 1; b < bits; ++b) rest.push_back(b);
-    auto others = searchAlone(plan, high, point.together, clockToQ, probes, rest, what, constraintLoad(), aloneReference);
-    for (size_t b = 1; b < bits; ++b) alone[b] = others[b];
-    if (coarse && !laterAlone(alone, point.together)) return constraintAt(setup, rise, dataSlew, clockSlew, guess);
+    for (size_t b = 0; b < bits; ++b) {
+      if (found[0] && found[b])
+        point.table[b] = *found[b];
+      else
+        rest.push_back(b);
+    }
+    if (!rest.empty()) {
+      runTogether(false);
+      confirmAt(rest, all.values());
+    }
   }
-  for (size_t b = 0; b < bits_.size(); ++b) {
-    point.alone.push_back(alone.empty() ? nan : alone[b].pass.x);
-    point.table.push_back(alone.empty() ? point.together[b] : laterOf(point.together[b], alone[b].pass.x));
-    char line[260];
-    std::snprintf(line, sizeof line, "%s,%s,%g,%g,%s,%.4f,%.4f,%.4f,%.4f,%.4f,%.4f,%g\n", setup ? "setup" : "hold", rise ? "rise" : "fall",
-                  dataSlew, clockSlew, bits_[b].d.c_str(), point.together[b] * 1000, alone.empty() ? nan : alone[b].fail.x * 1000,
-                  alone.empty() ? nan : alone[b].pass.x * 1000, point.table.back() * 1000, clockToQ[b] * 1000,
-                  alone.empty() ? nan : aloneReference[b] * 1000, step * 1000);
-    constraintLog_ << line << std::flush;
+
+  for (size_t b = 0; b < bits; ++b) {
+    point.togetherFail[b] = psOr(all.bit(b).fail());
+    point.togetherPass[b] = psOr(all.bit(b).pass());
   }
+  logPoint(setup, rise, dataSlew, clockSlew, point, known->second);
   return point;
 }
 
-// The grid in rows of data slew: each point's all-bits search starts from a guess of the
-// points before it, and its per-bit search knows whether the bits were later alone before.
+void Bench::logPoint(bool setup, bool rise, double dataSlew, double clockSlew, const ConstraintPoint &point,
+                     const References &references) {
+  if (!constraintLog_.is_open()) {
+    constraintLog_.open(options_.folder + "/constraints.csv");
+    constraintLog_ << "# ps. Each bracket is the greatest failing and the least passing offset tried, with every bit\n"
+                      "# moving (together) and with the bit alone and the others still (alone), nan where none was\n"
+                      "# tried. The table takes the later least passing offset: an alone_pass equal to together_pass\n"
+                      "# with no alone_fail is a bit that stored alone at its all-bits value. The references are each\n"
+                      "# CLK to Q at the far end, and tests counts the test edges the point took.\n"
+                      "kind,edge,data_slew_ns,clock_slew_ns,pin,together_fail,together_pass,alone_fail,alone_pass,table,"
+                      "together_reference,alone_reference,tests\n";
+  }
+  const int q = qRisesFor(setup ? Kind::setup : Kind::hold, rise) ? 1 : 0;
+  for (size_t b = 0; b < bits_.size(); ++b) {
+    char line[300];
+    std::snprintf(line, sizeof line, "%s,%s,%g,%g,%s,%g,%g,%g,%g,%ld,%.4f,%.4f,%u\n", setup ? "setup" : "hold", rise ? "rise" : "fall",
+                  dataSlew, clockSlew, bits_[b].d.c_str(), point.togetherFail[b], point.togetherPass[b], point.aloneFail[b],
+                  point.alonePass[b], point.table[b], references.together[q][b] * 1000, references.alone[q][b] * 1000, point.trials);
+    constraintLog_ << line << std::flush;
+  }
+}
+
+// The grid of each table in rows of data slew. The all-bits search of a point starts from a
+// guess of the points before it: a setup from its neighbours, a hold from the setup of the
+// same data edge at the same point. Whether the bits are later alone, and by how much bit 0
+// was, carry over from the point before to choose the order of work; neither moves a value.
 void Bench::constraints(CellResult &result) {
   const auto &slews = options_.constraintSlews;
+  const size_t count = slews.size();
   for (auto &bit : result.bits) {
-    Table empty(slews.size(), std::vector<double>(slews.size()));
+    Table empty(count, std::vector<double>(count));
     bit.setup = {empty, empty};
     bit.hold = {empty, empty};
   }
+  std::vector<std::pair<size_t, size_t>> order;
+  for (size_t i = 0; i < count; ++i)
+    for (size_t j = 0; j < count; ++j) order.push_back({i, j});
+  if (options_.reverseGrid) std::reverse(order.begin(), order.end());
+
+  Table setupFound[2];  // bit 0's all-bits value of each setup table, ns, NaN until found
   for (bool setup : {true, false})
     for (bool rise : {true, false}) {
-      std::vector<Table> together(bits_.size(), Table(slews.size(), std::vector<double>(slews.size(), nan)));
-      std::optional<double> later;  // how much later bit 0 was alone at the last point
-      std::vector<std::vector<std::optional<double>>> laterAt(slews.size(), std::vector<std::optional<double>>(slews.size()));
-      for (size_t i = 0; i < slews.size(); ++i)
-        for (size_t j = 0; j < slews.size(); ++j) {
-          Guess guess;
-          for (size_t b = 0; b < bits_.size(); ++b)
-            if (auto each = gridGuess(together[b], i, j)) {
-              guess.values.push_back(each->value);
-              guess.window = std::max(guess.window, each->window);
-            }
-          if (guess.values.size() != bits_.size()) guess = {};
-          auto point = constraintAt(setup, rise, slews[i], slews[j], guess, later, i > 0 ? laterAt[i - 1][j] : later);
-          later = point.alone[0] - point.together[0];
-          laterAt[i][j] = later;
-          for (size_t b = 0; b < bits_.size(); ++b) {
-            together[b][i][j] = point.together[b];
-            auto &tables = setup ? result.bits[b].setup : result.bits[b].hold;
-            (rise ? tables.rise : tables.fall)[i][j] = point.table[b];
-          }
+      Table found(count, std::vector<double>(count, nan));
+      bool aloneFirst = !setup;
+      std::vector<std::optional<Ps>> hint(count);  // bit 0 alone over its all-bits pass end, per clock slew
+      std::optional<Ps> lastHint;
+      for (auto [i, j] : order) {
+        auto guess = setup ? gridGuess(found, slews, i, j) : holdGuess(setupFound[rise], found, slews, i, j);
+        Ps aloneHint = hint[j] ? *hint[j] : lastHint ? *lastHint : 16;
+        auto point = constraintAt(setup, rise, slews[i], slews[j], guess, aloneFirst, std::max<Ps>(aloneHint, 1), hint[j] ? 2 : 4);
+        found[i][j] = nsOf(Ps(std::isfinite(point.togetherPass[0]) ? point.togetherPass[0] : point.table[0]));
+        aloneFirst = point.table[0] > Ps(point.togetherPass[0]) || (std::isfinite(point.aloneFail[0]) && point.aloneFail[0] >= point.togetherPass[0]);
+        if (aloneFirst && std::isfinite(point.togetherPass[0])) lastHint = hint[j] = point.table[0] - Ps(point.togetherPass[0]);
+        for (size_t b = 0; b < bits_.size(); ++b) {
+          auto &tables = setup ? result.bits[b].setup : result.bits[b].hold;
+          (rise ? tables.rise : tables.fall)[i][j] = nsOf(point.table[b]);
         }
+      }
+      if (setup) setupFound[rise] = found;
     }
 }
 
 // One grid point, for tests and probes: CLK to Q of every bit at the first slew and load, then
 // each constraint asked for at one data and clock slew, as constraints.csv gives them.
-std::vector<std::string> Bench::point(const std::vector<std::pair<bool, bool>> &asked, double dataSlew, double clockSlew) {
+std::vector<std::string> Bench::point(const std::vector<std::pair<bool, bool>> &asked, double dataSlew, double clockSlew,
+                                      std::optional<Ps> guess) {
   CellResult result;
   for (const auto &bit : bits_) result.bits.push_back({bit.d, bit.q, bit.state, {}, {}, {}, {}});
   inputPins(result);
   delayTables(result);
+  for (const auto &bit : result.bits) delays_.push_back(bit.clkToQ);
   std::vector<std::string> lines;
   char line[200];
   for (const auto &bit : result.bits) {
@@ -1043,7 +928,13 @@ std::vector<std::string> Bench::point(const std::vector<std::pair<bool, bool>> &
                   bit.clkToQ.cellFall[0][0] * 1000);
     lines.push_back(line);
   }
-  for (auto [setup, rise] : asked) constraintAt(setup, rise, dataSlew, clockSlew);
+  trialControl(true);
+  for (auto [setup, rise] : asked) {
+    std::optional<GridGuess> start;
+    if (guess) start = GridGuess{nsOf(*guess), 4};
+    constraintAt(setup, rise, dataSlew, clockSlew, start, !setup, 16, 4);
+  }
+  trialControl(false);
   constraintLog_.close();
   std::ifstream in(options_.folder + "/constraints.csv");
   for (std::string text; std::getline(in, text);)
@@ -1051,52 +942,179 @@ std::vector<std::string> Bench::point(const std::vector<std::pair<bool, bool>> &
   return lines;
 }
 
+// Steps of single bits in one chain, for tests of the chain's independence from what stored
+// before.
+std::vector<std::string> Bench::chain(bool setup, bool rise, double dataSlew, double clockSlew, const std::vector<ChainStep> &steps) {
+  CellResult result;
+  for (const auto &bit : bits_) result.bits.push_back({bit.d, bit.q, bit.state, {}, {}, {}, {}});
+  inputPins(result);
+  delayTables(result);
+  for (const auto &bit : result.bits) delays_.push_back(bit.clkToQ);
+  trialControl(true);
+  const Kind kind = setup ? Kind::setup : Kind::hold;
+  const double load = constraintLoad();
+  const References found = references(clockSlew, load, true);
+  const auto &reference = found.alone[qRisesFor(kind, rise) ? 1 : 0];
+  std::vector<Test> tests;
+  for (const auto &step : steps) {
+    if (step.bit >= bits_.size()) throw std::runtime_error(function_.cell + " has no bit " + std::to_string(step.bit));
+    tests.push_back({rise, std::vector<double>(bits_.size(), nan), step.stored});
+    tests.back().offsets[step.bit] = nsOf(step.offset);
+  }
+  auto results = runChain(kind, shapeFor(dataSlew, clockSlew, load), load, tests, "chain");
+  trialControl(false);
+  std::vector<std::string> lines;
+  for (size_t t = 0; t < steps.size(); ++t) {
+    const size_t b = steps[t].bit;
+    char line[200];
+    std::snprintf(line, sizeof line, "step %zu %s at %ld ps: clk_to_q %.4f ps, reached %d, margin %.4f ps", t, bits_[b].d.c_str(),
+                  steps[t].offset, results[t].delay[b] * 1000, int(results[t].reached[b]), margins(results[t], reference)[b] * 1000);
+    lines.push_back(line);
+  }
+  return lines;
+}
+
+// ----------------------------------------------------------------------------
+// pulse widths
+// ----------------------------------------------------------------------------
+
+// One CLK pulse, every bit storing the same level: a high pulse of `width` after a low phase in
+// which D took the new level, or a low pulse in a long high phase, with D moved halfway through
+// that phase. Q must switch within the pushout of its reference and still hold the new level a
+// whole settled phase after the pulse.
+TestResult Bench::runPulse(Kind kind, bool store, double slew, double load, double width, const std::string &what) {
+  const Shape shape = shapeFor(0.05, slew, load);
+  const size_t bits = bits_.size();
+  const double init = 0.1 + shape.rampClock / 2;
+  std::map<std::string, Wave> waves;
+  Wave &clock = waves[clock_];
+  clock.edge(init, slew);
+  double test = 0, check = 0, prepare = 0;
+  if (kind == Kind::pulseHigh) {
+    clock.edge(init + shape.high, slew);
+    test = init + shape.high + shape.low;
+    clock.edge(test, slew);
+    clock.edge(test + width, slew);
+    prepare = init + shape.high;
+    check = test + width + shape.high - 0.01;
+  } else {
+    test = init + shape.high + width;
+    clock.edge(test - width, slew);
+    clock.edge(test, slew);
+    prepare = init + shape.high / 2;
+    check = test + shape.check();
+  }
+  std::vector<std::string> measures, optional;
+  for (size_t b = 0; b < bits; ++b) {
+    Wave &data = waves[bits_[b].d];
+    data.high = !store;
+    data.edge(prepare, 0.05);
+    std::string name = "p" + std::to_string(b);
+    measures.push_back(delayMeasure("c" + name, test, bits_[b].q, store, test - shape.rampClock / 2));
+    measures.push_back(finalMeasure("f" + name, bits_[b].q, check));
+    optional.push_back("c" + name);
+    optional.push_back("f" + name);
+  }
+  std::map<std::string, double> values;
+  try {
+    values = transient(check + 0.01, waves, load, measures, {}, optional);
+  } catch (const std::invalid_argument &error) {
+    throw std::logic_error(function_.cell + ": " + what + ": " + error.what());
+  }
+  ++tests_;
+  TestResult result{std::vector<double>(bits, nan), std::vector<bool>(bits, false)};
+  for (size_t b = 0; b < bits; ++b) {
+    auto delay = values.find("cp" + std::to_string(b)), level = values.find("fp" + std::to_string(b));
+    if (level != values.end()) result.reached[b] = holdsLevel(level->second, store, vdd_);
+    if (delay != values.end()) result.delay[b] = delay->second * 1e9;
+  }
+  return result;
+}
+
 // Each width is found with every Q at max_capacitance and at the lightest load, because a
-// heavy Q can slow the output stage enough to matter, and the Liberty takes the wider. The
-// heavy load and storing 1 come first; a later load or level that stores with every bit at
-// the widest width found so far cannot need more, so one transient at that width stands in
-// for its search.
+// heavy Q can slow the output stage enough to matter, storing 1 and storing 0. The cell passes a
+// width only where all four pass, and every bit, which shares the clock, in each. The search runs
+// first on the two cases at the lightest load, whose trials cost least, trying them in turn at
+// each width and stopping at the first that fails, which then goes first at the next width. The
+// heavy cases are then tried at that width, and where one fails, the search goes on upward with
+// all four.
 void Bench::pulseWidths(CellResult &result) {
-  const std::vector<double> loads = {options_.loads.back(), options_.loads.front()};
+  const std::vector<double> loads = {options_.loads.front(), options_.loads.back()};
+  const std::vector<std::pair<size_t, bool>> cases = {{0, true}, {0, false}, {1, true}, {1, false}};
+  std::optional<Ps> before[2];  // each kind's width at the slew before
   for (double slew : options_.constraintSlews) {
     for (Kind kind : {Kind::pulseHigh, Kind::pulseLow}) {
-      // a pulse narrower than its own ramps never reaches a rail
-      double low = ramp(slew) + 0.001, high = ramp(slew) + 3.0;
-      std::vector<PulseAtLoad> found;
-      double widest = 0;
-      for (double load : loads) {
-        double width = low;
-        for (bool rise : {true, false}) {
-          TrialPlan plan{kind, rise, 0.05, slew};
-          char loadText[32];
-          std::snprintf(loadText, sizeof loadText, "%g", load);
-          std::string what = std::string(kind == Kind::pulseHigh ? "high" : "low") + " pulse storing " + (rise ? "1" : "0") +
-                             " at clock slew " + std::to_string(slew) + " ns, Q load " + loadText + " pF";
-          if (widest > 0 && storesAt(plan, high, load, widest, what)) {
-            width = std::max(width, widest);
-            continue;
-          }
-          // Past the first slew the narrowest full-swing pulse mostly stores (at 1.5 ns in every
-          // cell at both corners, at 0.5 ns in 8 of 12 tables, libraries of 9f5cfd9), where a search's scan
-          // would pass at all six trials and end the same: two trials show it.
-          if (widest == 0 && slew != options_.constraintSlews.front() && storesAt(plan, high, load, low, what)) {
-            widest = width = low;
-            continue;
-          }
-          try {
-            width = std::max(width, search(plan, low, high, true, what, load).front());
-          } catch (const SimulationError &error) {
-            // a cell that still works at the narrowest full-swing pulse is held to that pulse
-            if (std::string(error.what()).find("cannot bracket") == std::string::npos) throw;
-          }
-          widest = std::max(widest, width);
-        }
-        found.push_back({load, width});
+      const bool high = kind == Kind::pulseHigh;
+      const Ps narrowest = ceilPs(ramp(slew)) + 1, widestTried = floorPs(ramp(slew) + 3.0);
+      std::vector<const std::vector<double> *> reference;
+      for (auto [l, store] : cases) {
+        auto known = references_.find({slew, loads[l]});
+        if (known == references_.end())
+          known = references_.emplace(std::make_pair(slew, loads[l]), references(slew, loads[l], false)).first;
+        reference.push_back(&known->second.together[store ? 1 : 0]);
       }
-      (kind == Kind::pulseHigh ? result.minPulseHigh : result.minPulseLow).push_back(widestPulse(found).width);
+      std::vector<size_t> order = {0, 1, 2, 3};
+      size_t tried = 2;  // the cases in play, from the front of `order`
+      char text[100];
+      auto cellAt = [&](Ps width) {
+        double least = std::numeric_limits<double>::infinity();
+        for (size_t n = 0; n < tried; ++n) {
+          auto [l, store] = cases[order[n]];
+          std::snprintf(text, sizeof text, "%s pulse storing %d at clock slew %g ns, Q load %g pF", high ? "high" : "low", store ? 1 : 0,
+                        slew, loads[l]);
+          double margin = worstMargin(margins(runPulse(kind, store, slew, loads[l], nsOf(width), text), *reference[order[n]]));
+          if (!passes(margin)) {
+            std::rotate(order.begin(), order.begin() + long(n), order.begin() + long(n) + 1);
+            return margin;
+          }
+          least = std::min(least, margin);
+        }
+        return least;
+      };
+      auto searchFrom = [&](GridSearch search) {
+        while (!search.done()) {
+          Ps at = 0;
+          try {
+            at = search.next();
+          } catch (const std::runtime_error &error) {
+            if (search.pass() && search.pass()->offset <= narrowest) return narrowest;
+            throw SimulationError(function_.cell + ": " + (high ? "high" : "low") + " pulse at clock slew " + std::to_string(slew) +
+                                  " ns: " + error.what());
+          }
+          search.take(at, cellAt(at));
+        }
+        return search.value();
+      };
+
+      // Past the first slew the narrowest full-swing pulse mostly stores (at 1.5 ns in every cell
+      // at both corners, at 0.5 ns in 8 of 12 tables, libraries of 9f5cfd9), so it is tried first,
+      // and a cell that stores at it is held to it. The first guess of a search is the width at
+      // the slew before, or half the CLK to Q, and a low pulse half as wide again as the high.
+      Ps guess = before[high ? 0 : 1] ? *before[high ? 0 : 1] : ceilPs(0.55 * slowestClockToQ(slew, loads.front()));
+      if (!high && !before[1] && before[0]) guess = *before[0] * 3 / 2;
+      GridSearch light(narrowest, widestTried, guess, before[high ? 0 : 1] ? 32 : 16);
+      light.assume(widestTried, options_.pushout);
+      if (slew != options_.constraintSlews.front()) light.take(narrowest, cellAt(narrowest));
+      Ps width = searchFrom(light);
+
+      order = {2, 3, 0, 1};
+      double margin = cellAt(width);
+      if (!passes(margin)) {
+        tried = 4;
+        GridSearch all(narrowest, widestTried, width + 16, 16);
+        all.assume(widestTried, options_.pushout);
+        all.take(width, margin);
+        width = searchFrom(all);
+      }
+      before[high ? 0 : 1] = width;
+      (high ? result.minPulseHigh : result.minPulseLow).push_back(nsOf(width));
     }
   }
 }
+
+// ----------------------------------------------------------------------------
+// session
+// ----------------------------------------------------------------------------
 
 CellResult Bench::measure() {
   CellResult result;
@@ -1110,46 +1128,35 @@ CellResult Bench::measure() {
     if (pin.kind == "output") result.outputs.push_back(pin.name);
   for (const auto &bit : bits_) result.bits.push_back({bit.d, bit.q, bit.state, {}, {}, {}, {}});
 
-  // each phase's share of the session, for the budget of the plan's section 12
+  // each phase's share of the session, for the budget of the plan's section 6
   std::ofstream phases(options_.folder + "/phases.csv");
-  phases << "phase,simulations,simulated_ns,seconds\n";
+  phases << "phase,simulations,tests,simulated_ns,seconds,ngspice_cpu_seconds\n";
   auto timed = [&](const char *phase, void (Bench::*step)(CellResult &)) {
     auto started = std::chrono::steady_clock::now();
-    unsigned long simulations = session_->simulations();
-    double simulated = simulatedNs_;
+    unsigned long simulations = session_->simulations(), tests = tests_;
+    double simulated = simulatedNs_, cpu = session_->cpuSeconds();
     (this->*step)(result);
     double spent = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-    char line[160];
-    std::snprintf(line, sizeof line, "%s,%lu,%.0f,%.1f\n", phase, session_->simulations() - simulations, simulatedNs_ - simulated,
-                  spent);
+    char line[200];
+    std::snprintf(line, sizeof line, "%s,%lu,%lu,%.0f,%.1f,%.1f\n", phase, session_->simulations() - simulations, tests_ - tests,
+                  simulatedNs_ - simulated, spent, session_->cpuSeconds() - cpu);
     phases << line << std::flush;
   };
   timed("input_pins", &Bench::inputPins);
   timed("delay_tables", &Bench::delayTables);
+  for (const auto &bit : result.bits) delays_.push_back(bit.clkToQ);
+  trialControl(true);
   timed("constraints", &Bench::constraints);
   timed("pulse_widths", &Bench::pulseWidths);
+  trialControl(false);
   timed("leakage", &Bench::leakage);
   result.simulations = session_->simulations();
+  result.tests = tests_;
+  result.simulatedNs = simulatedNs_;
   return result;
 }
 
 }  // namespace
-
-std::vector<std::string> subcktPorts(const std::string &path, const std::string &cell) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot open " + path);
-  std::string line;
-  while (std::getline(in, line)) {
-    std::istringstream words(line);
-    std::string keyword, name;
-    words >> keyword >> name;
-    if (lower(keyword) != ".subckt" || name != cell) continue;
-    std::vector<std::string> ports;
-    for (std::string port; words >> port;) ports.push_back(port);
-    return ports;
-  }
-  throw std::runtime_error(path + " holds no .subckt " + cell);
-}
 
 CellResult characterise(const CellFunction &function, const CharOptions &options) {
   Bench bench(function, options);
@@ -1157,9 +1164,16 @@ CellResult characterise(const CellFunction &function, const CharOptions &options
 }
 
 std::vector<std::string> characterisePoint(const CellFunction &function, const CharOptions &options,
-                                           const std::vector<std::pair<bool, bool>> &asked, double dataSlew, double clockSlew) {
+                                           const std::vector<std::pair<bool, bool>> &asked, double dataSlew, double clockSlew,
+                                           std::optional<Ps> guess) {
   Bench bench(function, options);
-  return bench.point(asked, dataSlew, clockSlew);
+  return bench.point(asked, dataSlew, clockSlew, guess);
+}
+
+std::vector<std::string> characteriseChain(const CellFunction &function, const CharOptions &options, bool setup, bool rise,
+                                           double dataSlew, double clockSlew, const std::vector<ChainStep> &steps) {
+  Bench bench(function, options);
+  return bench.chain(setup, rise, dataSlew, clockSlew, steps);
 }
 
 }  // namespace gorvel::chr

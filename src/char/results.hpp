@@ -70,6 +70,8 @@ struct CellResult {
   std::vector<double> minPulseHigh, minPulseLow;  // CLK, over constraintSlews
   std::vector<Leakage> leakage;
   unsigned long simulations = 0;             // ngspice transients and operating points
+  unsigned long tests = 0;                   // test edges of the constraint and pulse trials
+  double simulatedNs = 0;                    // transient time at the session's step control
 };
 
 }  // namespace gorvel::chr

@@ -70,6 +70,26 @@ Session::~Session() {
   if (log_) std::fclose(log_);
 }
 
+double Session::cpuSeconds() const {
+  std::ifstream in("/proc/" + std::to_string(pid_) + "/stat");
+  std::string text;
+  if (pid_ <= 0 || !std::getline(in, text)) return std::nan("");
+  // fields after the command name, which is in parentheses and may hold spaces
+  auto close = text.rfind(')');
+  if (close == std::string::npos) return std::nan("");
+  std::istringstream fields(text.substr(close + 2));
+  std::string field;
+  double user = 0, system = 0;
+  for (int index = 3; fields >> field; ++index) {
+    if (index == 14) user = std::strtod(field.c_str(), nullptr);
+    if (index == 15) {
+      system = std::strtod(field.c_str(), nullptr);
+      return (user + system) / double(sysconf(_SC_CLK_TCK));
+    }
+  }
+  return std::nan("");
+}
+
 void Session::count() {
   if (++simulations_ > limit_)
     throw SimulationError("the session's limit of " + std::to_string(limit_) + " simulations is spent");
@@ -86,22 +106,26 @@ std::map<std::string, double> Session::run(const std::vector<std::string> &comma
   std::set<std::string> names(wanted.begin(), wanted.end());
   names.insert(optional.begin(), optional.end());
   for (const auto &name : names) std::fprintf(input_, "echo @@value %s $&%s\n", name.c_str(), name.c_str());
+  std::fprintf(input_, "destroy all\n");
   std::fprintf(input_, "echo %s\n", marker.c_str());
   std::fflush(input_);
 
   std::vector<std::string> lines;
   char buffer[8192];
+  const unsigned long firstLine = logLines_ + 1;
   while (true) {
     if (!std::fgets(buffer, sizeof buffer, output_))
-      throw SimulationError("ngspice ended in batch " + std::to_string(batch_) + "; see " + folder_ + "/session.log");
+      throw SimulationError("ngspice ended in batch " + std::to_string(batch_) + "; see " + folder_ + "/session.log:" +
+                            std::to_string(firstLine));
     std::fputs(buffer, log_);
+    ++logLines_;
     std::string line(buffer);
     while (!line.empty() && (line.back() == '\n' || line.back() == '\r')) line.pop_back();
     lines.push_back(line);
     if (line == marker) break;
   }
   std::fflush(log_);
-  return readBatch(lines, marker, wanted, folder_ + "/session.log, batch " + std::to_string(batch_));
+  return readBatch(lines, marker, wanted, folder_ + "/session.log:" + std::to_string(firstLine) + ", batch " + std::to_string(batch_));
 }
 
 std::map<std::string, double> readBatch(const std::vector<std::string> &lines, const std::string &marker,

@@ -38,6 +38,8 @@ public:
   // counts one simulation against the limit
   void count();
   unsigned long simulations() const { return simulations_; }
+  // the CPU time ngspice has used so far, from /proc; NaN where it cannot be read
+  double cpuSeconds() const;
   const std::string &folder() const { return folder_; }
 
 private:
@@ -45,6 +47,7 @@ private:
   unsigned long limit_;
   unsigned long simulations_ = 0;
   unsigned batch_ = 0;
+  unsigned long logLines_ = 0;  // lines of session.log so far, so that an error can name its line
   int pid_ = -1;
   FILE *input_ = nullptr;
   FILE *output_ = nullptr;

@@ -20,4 +20,10 @@ bool wholeNumber(const std::string &text, double &value) {
   return !text.empty() && *end == '\0' && std::isfinite(value);
 }
 
+std::string trimmed(const std::string &text) {
+  auto first = text.find_first_not_of(" \t");
+  auto last = text.find_last_not_of(" \t");
+  return first == std::string::npos ? "" : text.substr(first, last - first + 1);
+}
+
 }  // namespace gorvel

@@ -13,6 +13,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "common/ports.hpp"
 #include "common/text.hpp"
 #include "char/characterise.hpp"
 #include "char/session.hpp"
@@ -83,7 +84,7 @@ std::string deck(const CellFunction &function, const std::vector<Variant> &varia
   out << "vdrv vdrv 0 " << vdd << "\n";
   for (const auto &pin : pins.data) out << "vpin_" << lower(pin) << " d_" << lower(pin) << " 0 PWL(0 0 1 0)\n";
 
-  auto driverPorts = chr::subcktPorts(options.driverNetlist, options.driver);
+  auto driverPorts = subcktPorts(options.driverNetlist, options.driver);
   for (size_t i = 0; i < variants.size(); ++i) {
     const std::string n = std::to_string(i);
     out << "xdrv_" << n;
@@ -99,7 +100,7 @@ std::string deck(const CellFunction &function, const std::vector<Variant> &varia
     out << "vsense_" << n << " clkw_" << n << " clk_" << n << " 0\n";
     out << "vsup_" << n << " vpwr_" << n << " 0 " << vdd << "\n";
 
-    auto ports = chr::subcktPorts(variants[i].netlist, variants[i].cell);
+    auto ports = subcktPorts(variants[i].netlist, variants[i].cell);
     out << "xcell_" << n;
     for (const auto &port : ports) {
       const FuncPin *pin = function.pin(port);

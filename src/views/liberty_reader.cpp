@@ -153,7 +153,7 @@ private:
   }
 
   // after '(': values up to ')'
-  std::vector<std::string> arguments() {
+  std::vector<std::string> arguments(std::vector<int> *lines = nullptr) {
     std::vector<std::string> values;
     if (isSymbolToken(")")) {
       advance();
@@ -163,6 +163,7 @@ private:
       if (token_.kind != TokenKind::word && token_.kind != TokenKind::quoted)
         fail(token_, "expected a value, found " + shown());
       values.push_back(token_.text);
+      if (lines) lines->push_back(token_.line);
       advance();
       if (isSymbolToken(")")) break;
       expectSymbol(",");
@@ -192,19 +193,20 @@ private:
       advance();
       if (token_.kind != TokenKind::word && token_.kind != TokenKind::quoted)
         fail(token_, "expected a value of " + name.text + ", found " + shown());
-      parent.attributes.push_back({name.text, {token_.text}, false, name.line});
+      parent.attributes.push_back({name.text, {token_.text}, false, name.line, {token_.line}});
       advance();
       expectSymbol(";");
       return;
     }
     if (!isSymbolToken("(")) fail(token_, "expected ':' or '(' after " + name.text + ", found " + shown());
     advance();
-    auto values = arguments();
+    std::vector<int> lines;
+    auto values = arguments(&lines);
     if (isSymbolToken("{")) {
       parent.groups.push_back(groupAfterArguments(name, std::move(values)));
       return;
     }
-    parent.attributes.push_back({name.text, std::move(values), true, name.line});
+    parent.attributes.push_back({name.text, std::move(values), true, name.line, std::move(lines)});
     expectSymbol(";");
   }
 
@@ -213,19 +215,7 @@ private:
   Token token_;
 };
 
-std::string trimmed(const std::string &text) {
-  auto first = text.find_first_not_of(" \t");
-  auto last = text.find_last_not_of(" \t");
-  return first == std::string::npos ? "" : text.substr(first, last - first + 1);
-}
-
-bool readNumber(const std::string &text, double &value) {
-  std::string word = trimmed(text);
-  if (word.empty()) return false;
-  char *end = nullptr;
-  value = std::strtod(word.c_str(), &end);
-  return end == word.c_str() + word.size() && std::isfinite(value);
-}
+bool readNumber(const std::string &text, double &value) { return wholeNumber(trimmed(text), value); }
 
 }  // namespace
 
@@ -252,6 +242,7 @@ LibertyTable Liberty::table(const LibertyGroup &group) const {
   if (group.names.size() != 1) fail(group.line, group.kind + " names no template");
   table.templateName = group.names[0];
   const LibertyGroup *shape = library.named("lu_table_template", table.templateName);
+  if (!shape) shape = library.named("power_lut_template", table.templateName);
   if (!shape) fail(group.line, "template " + table.templateName + " of " + group.kind + " is not defined");
 
   // axes from the template

@@ -15,6 +15,7 @@ struct LibertyAttribute {
   std::vector<std::string> values;
   bool complex = false;
   int line = 0;
+  std::vector<int> valueLines;
 };
 
 // kind (name, ...) { ... }

@@ -1,17 +1,22 @@
 // ----------------------------------------------------------------------------
-// test_char_search.cpp  batch reading, brackets and the worst bit
+// test_char_search.cpp  batch reading, grid searches and guesses
 // ----------------------------------------------------------------------------
 #include <cmath>
 #include <fstream>
+#include <functional>
 #include <limits>
 #include <string>
 #include <vector>
 
-#include "char/characterise.hpp"
+#include "char/search.hpp"
 #include "char/session.hpp"
 #include "check.hpp"
 
 namespace {
+
+using gorvel::chr::CommonSearch;
+using gorvel::chr::GridSearch;
+using gorvel::chr::Ps;
 
 std::string fixtures;
 const double notSwitched = std::numeric_limits<double>::quiet_NaN();
@@ -25,8 +30,31 @@ std::vector<std::string> readLines(const std::string &path) {
 
 using check::throws;
 
-// a margin that falls linearly through zero at `boundary`, as a pushout does near setup
-gorvel::chr::SearchPoint at(double x, double boundary) { return {x, (x - boundary) * 0.5}; }
+// A setup's margin: flat far from the boundary, bending down to zero at `boundary` (ps) as the
+// pushout grows, and a Q that no longer switches 5 ps below it.
+std::function<double(Ps)> pushout(double boundary) {
+  return [boundary](Ps x) {
+    double distance = double(x) - boundary;
+    if (distance < -5) return notSwitched;
+    return 0.05 - 0.05 * 8 / (distance + 8);
+  };
+}
+
+// A hold's margin: Q switches on time or not at all.
+std::function<double(Ps)> cliff(double boundary) {
+  return [boundary](Ps x) { return double(x) >= boundary ? 0.1 : notSwitched; };
+}
+
+// runs a search to its end, returning the value and counting the trials
+Ps finish(GridSearch &search, const std::function<double(Ps)> &margin, unsigned &trials) {
+  trials = 0;
+  while (!search.done()) {
+    Ps x = search.next();
+    search.take(x, margin(x));
+    if (++trials > 60) throw std::runtime_error("no end");
+  }
+  return search.value();
+}
 
 }  // namespace
 
@@ -59,81 +87,152 @@ int main(int argc, char **argv) {
     CHECK(throws([&] { gorvel::chr::readBatch(extra, "@@done 33", {}, "fixture"); }));
   });
 
-  // the scan runs from the passing far end towards failure
-  check::run("bracket from a scan", [] {
-    using gorvel::chr::SearchPoint;
-    std::vector<SearchPoint> scan = {at(1.0, 0.21), at(0.6, 0.21), at(0.2, 0.21), {-0.2, notSwitched}};
-    auto bracket = gorvel::chr::bracketFromScan(scan, "inside");
-    CHECK_NEAR(bracket.pass.x, 0.6, 1e-12);
-    CHECK_NEAR(bracket.fail.x, 0.2, 1e-12);
-    // just inside: the boundary a hair above the last scan point
-    std::vector<SearchPoint> edge = {at(1.0, -0.199), at(0.4, -0.199), {-0.2, notSwitched}};
-    CHECK_NEAR(gorvel::chr::bracketFromScan(edge, "edge").fail.x, -0.2, 1e-12);
-    // the boundary below the whole scan: every point passes
-    std::vector<SearchPoint> outside = {at(1.0, -0.5), at(0.6, -0.5), at(0.2, -0.5), at(-0.2, -0.5)};
-    CHECK(throws([&] { gorvel::chr::bracketFromScan(outside, "outside"); }));
-    // the far end failing
-    std::vector<SearchPoint> far = {{1.0, notSwitched}, at(0.6, 0.0)};
-    CHECK(throws([&] { gorvel::chr::bracketFromScan(far, "far"); }));
+  // the grid is whole picoseconds, and 0.027 ns is 27 ps however it was summed
+  check::run("ps grid", [] {
+    CHECK_EQ(gorvel::chr::floorPs(0.027), Ps(27));
+    CHECK_EQ(gorvel::chr::ceilPs(0.027), Ps(27));
+    CHECK_EQ(gorvel::chr::floorPs(0.1 + 0.2), Ps(300));
+    CHECK_EQ(gorvel::chr::ceilPs(0.0271), Ps(28));
+    CHECK_EQ(gorvel::chr::floorPs(-0.0271), Ps(-28));
+    CHECK_NEAR(gorvel::chr::nsOf(-254), -0.254, 1e-15);
   });
 
-  check::run("secant and halving steps reach 1 ps", [] {
-    for (double boundary : {0.2137, 0.5999, 0.2001}) {
-      gorvel::chr::Bracket bracket{{0.2, notSwitched}, at(0.6, boundary), 0};
-      unsigned steps = 0;
-      while (!bracket.done(0.001) && steps < 24) {
-        double x = bracket.next(0.001);
-        CHECK(x > std::min(bracket.fail.x, bracket.pass.x) && x < std::max(bracket.fail.x, bracket.pass.x));
-        // past the boundary by 5 ps the cell stops switching, as a flop does
-        bracket.take(x < boundary - 0.005 ? gorvel::chr::SearchPoint{x, notSwitched} : at(x, boundary));
-        ++steps;
+  // DR26: at the fastest grid point of mbdfxtp4_1 (CLK to Q 510 ps), a 12% pushout fails, 8%
+  // passes, exactly 10% passes, and a Q that never crosses or misses its level fails
+  check::run("trial window and pushout", [] {
+    const double reference = 0.510;
+    CHECK(!gorvel::chr::passes(gorvel::chr::trialMargin(1.12 * reference, true, reference, 0.1)));
+    CHECK(gorvel::chr::passes(gorvel::chr::trialMargin(1.08 * reference, true, reference, 0.1)));
+    CHECK(gorvel::chr::passes(gorvel::chr::trialMargin(1.1 * reference, true, reference, 0.1)));
+    CHECK(!gorvel::chr::passes(gorvel::chr::trialMargin(1.1 * reference + 1e-9, true, reference, 0.1)));
+    CHECK(!gorvel::chr::passes(gorvel::chr::trialMargin(notSwitched, true, reference, 0.1)));
+    CHECK(!gorvel::chr::passes(gorvel::chr::trialMargin(1.0 * reference, false, reference, 0.1)));
+    CHECK(throws([&] { gorvel::chr::trialMargin(0.5, true, notSwitched, 0.1); }));
+    CHECK(throws([&] { gorvel::chr::trialMargin(0.5, true, 0.0, 0.1); }));
+  });
+
+  // The least passing whole ps, for boundaries on the grid, just past it and just short of it.
+  // A margin of exactly zero passes.
+  check::run("least passing offset, just inside and past the grid", [] {
+    struct Case {
+      double boundary;
+      Ps expected;
+    };
+    for (Case item : {Case{26.0, 26}, Case{26.001, 27}, Case{25.999, 26}, Case{-254.6, -254}, Case{-255.0, -255}}) {
+      for (Ps guess : {Ps(0), Ps(40), Ps(-300)}) {
+        GridSearch setup(-1500, 1500, guess, 16);
+        unsigned trials = 0;
+        CHECK_EQ(finish(setup, pushout(item.boundary), trials), item.expected);
+        GridSearch hold(-1500, 1500, guess, 16);
+        CHECK_EQ(finish(hold, cliff(item.boundary), trials), item.expected);
       }
-      CHECK(bracket.done(0.001));
-      CHECK(bracket.pass.x >= boundary && bracket.pass.x - boundary <= 0.001);
-      CHECK(steps <= 16);
     }
   });
 
-  // A pushout grows sharply near failure: margin 0.05 - 0.002 / (x - cliff) crosses zero 40 ps
-  // above the cliff and is lost below it. From the window of a grid guess, Illinois steps must
-  // reach 1 ps within 7 steps.
-  check::run("steps on a margin that bends near failure", [] {
-    for (double cliff : {0.100, 0.1234}) {
-      auto margin = [&](double x) { return x <= cliff + 0.002 ? notSwitched : 0.05 - 0.002 / (x - cliff); };
-      double boundary = cliff + 0.04;
-      gorvel::chr::Bracket bracket{{boundary - 0.03, margin(boundary - 0.03)}, {boundary + 0.03, margin(boundary + 0.03)}, 0};
-      unsigned steps = 0;
-      while (!bracket.done(0.001) && steps < 24) {
-        double x = bracket.next(0.001);
-        bracket.take({x, margin(x)});
-        ++steps;
-      }
-      CHECK(bracket.done(0.001));
-      CHECK(bracket.pass.x >= boundary - 1e-9 && bracket.pass.x - boundary <= 0.001);
-      CHECK(steps <= 7);
+  // DR25: the value does not depend on the path to it, from guesses on either side and far
+  // off, and a close guess costs few trials
+  check::run("one value along every path", [] {
+    for (double boundary : {-254.6, 12.3, 277.9}) {
+      Ps first = 0;
+      bool set = false;
+      for (Ps guess : {Ps(-600), Ps(-254), Ps(0), Ps(12), Ps(280), Ps(900)})
+        for (Ps step : {Ps(2), Ps(4), Ps(32)}) {
+          GridSearch search(-1500, 1500, guess, step);
+          search.assume(1500, 0.05);
+          unsigned trials = 0;
+          Ps value = finish(search, pushout(boundary), trials);
+          if (!set) first = value, set = true;
+          CHECK_EQ(value, first);
+        }
+      GridSearch close(-1500, 1500, Ps(std::lround(boundary)) + 3, 4);
+      unsigned trials = 0;
+      finish(close, pushout(boundary), trials);
+      CHECK(trials <= 5);
+      GridSearch steep(-1500, 1500, Ps(std::lround(boundary)) + 3, 4);
+      finish(steep, cliff(boundary), trials);
+      CHECK(trials <= 5);
     }
   });
 
-  // the bit whose pulse must be widest holds them all, whatever its place
-  check::run("worst bit, in both orders", [] {
-    gorvel::chr::Bracket narrow{{0.30, -0.1}, {0.31, 0.1}, 0}, wide{{0.34, -0.1}, {0.35, 0.1}, 0};
-    CHECK_EQ(gorvel::chr::latestBit({narrow, wide}, 0.1), size_t(1));
-    CHECK_EQ(gorvel::chr::latestBit({wide, narrow}, 0.1), size_t(0));
-    CHECK_EQ(gorvel::chr::latestBit({narrow, narrow, wide, narrow}, 0.1), size_t(2));
+  // a range that passes down to its low end, or fails up to its high end, cannot bracket
+  check::run("a range that cannot bracket", [] {
+    GridSearch passing(-100, 100, 0, 16);
+    unsigned trials = 0;
+    CHECK(throws([&] { finish(passing, cliff(-500), trials); }));
+    GridSearch failing(-100, 100, 0, 16);
+    CHECK(throws([&] { finish(failing, cliff(500), trials); }));
+    CHECK(throws([] { GridSearch(10, 10, 10, 1); }));
+    GridSearch finished(-100, 100, 0, 4);
+    finished.take(5, notSwitched);
+    finished.take(6, 0.01);
+    CHECK(finished.done());
+    CHECK_EQ(finished.value(), Ps(6));
+    CHECK(throws([&] { finished.next(); }));
+    GridSearch open(-100, 100, 0, 4);
+    CHECK(throws([&] { open.value(); }));
   });
 
-  // the Liberty takes the wider of the pulses at the lightest load and at max_capacitance
-  check::run("wider pulse of two loads, in both orders", [] {
-    using gorvel::chr::PulseAtLoad;
-    PulseAtLoad light{0.0005, 0.176}, heavy{0.16, 0.1761};
-    CHECK_NEAR(gorvel::chr::widestPulse({light, heavy}).load, 0.16, 1e-12);
-    CHECK_NEAR(gorvel::chr::widestPulse({heavy, light}).width, 0.1761, 1e-12);
-    PulseAtLoad slowLight{0.0005, 0.2}, fastHeavy{0.16, 0.19};
-    CHECK_NEAR(gorvel::chr::widestPulse({slowLight, fastHeavy}).load, 0.0005, 1e-12);
-    CHECK_NEAR(gorvel::chr::widestPulse({fastHeavy, slowLight}).load, 0.0005, 1e-12);
-    CHECK(throws([] { gorvel::chr::widestPulse({}); }));
-    CHECK(throws([&] { gorvel::chr::widestPulse({light, {0.16, notSwitched}}); }));
-    CHECK(throws([&] { gorvel::chr::widestPulse({{0.16, 0.0}, light}); }));
+  // an offset known before the search bounds it, and one against it is refused
+  check::run("assumed ends", [] {
+    GridSearch search(-100, 100, 50, 4);
+    search.assume(100, 0.05);
+    search.assume(-20, notSwitched);
+    unsigned trials = 0;
+    CHECK_EQ(finish(search, cliff(-7.5), trials), Ps(-7));
+    GridSearch wrong(-100, 100, 50, 4);
+    wrong.assume(10, notSwitched);
+    CHECK(throws([&] { wrong.assume(5, 0.05); }));
+  });
+
+  // a pass below a fail tells nothing the search can use, and is left out
+  check::run("trials against each other", [] {
+    GridSearch search(-100, 100, 0, 4);
+    search.take(10, notSwitched);
+    search.take(30, 0.05);
+    search.take(5, 0.05);
+    search.take(40, notSwitched);
+    CHECK_EQ(search.fail()->offset, Ps(10));
+    CHECK_EQ(search.pass()->offset, Ps(30));
+  });
+
+  // bits driven at one offset: each finds its own value, whatever their order
+  check::run("bits at one offset, in both orders", [] {
+    for (bool swapped : {false, true}) {
+      std::vector<double> boundaries = {26.9, 31.2};
+      if (swapped) std::swap(boundaries[0], boundaries[1]);
+      CommonSearch search(2, -1500, 1500, 0, 16);
+      search.assume(1500, {0.05, 0.05});
+      unsigned trials = 0;
+      while (!search.done()) {
+        Ps x = search.next();
+        search.take(x, {pushout(boundaries[0])(x), pushout(boundaries[1])(x)});
+        CHECK(++trials < 40);
+      }
+      auto values = search.values();
+      CHECK_EQ(values[swapped ? 1 : 0], Ps(27));
+      CHECK_EQ(values[swapped ? 0 : 1], Ps(32));
+    }
+    CHECK(throws([] { CommonSearch(0, -10, 10, 0, 1); }));
+    CommonSearch two(2, -10, 10, 0, 1);
+    CHECK(throws([&] { two.take(0, {0.1}); }));
+  });
+
+  // the cell passes a pulse only where every bit does, at the least margin
+  check::run("worst margin of the bits, in both orders", [] {
+    CHECK_NEAR(gorvel::chr::worstMargin({0.02, 0.05}), 0.02, 1e-15);
+    CHECK_NEAR(gorvel::chr::worstMargin({0.05, 0.02}), 0.02, 1e-15);
+    CHECK_NEAR(gorvel::chr::worstMargin({0.05, -0.01, 0.02}), -0.01, 1e-15);
+    CHECK(std::isnan(gorvel::chr::worstMargin({0.05, notSwitched})));
+    CHECK(std::isnan(gorvel::chr::worstMargin({notSwitched, 0.05})));
+    CHECK(throws([] { gorvel::chr::worstMargin({}); }));
+  });
+
+  // the table takes the later of the all-bits and the per-bit value
+  check::run("later of two, in both orders", [] {
+    CHECK_EQ(gorvel::chr::laterOf(249, 278), Ps(278));
+    CHECK_EQ(gorvel::chr::laterOf(278, 249), Ps(278));
+    CHECK_EQ(gorvel::chr::laterOf(-255, -266), Ps(-255));
+    CHECK_EQ(gorvel::chr::laterOf(-266, -255), Ps(-255));
   });
 
   // a written leakage state holds only within 10% of its rail
@@ -147,119 +246,48 @@ int main(int argc, char **argv) {
     CHECK(!gorvel::chr::holdsLevel(notSwitched, false, 1.8));
   });
 
-  // each bank bit alone: a window of 10% of its value or of its CLK to Q, the larger
-  check::run("per-bit window", [] {
-    CHECK_NEAR(gorvel::chr::aloneWindow(0.249, 0.510), 0.051, 1e-12);
-    CHECK_NEAR(gorvel::chr::aloneWindow(-0.9, 0.510), 0.09, 1e-12);
-    CHECK_NEAR(gorvel::chr::aloneWindow(-0.003, 1.052), 0.1052, 1e-12);
-    CHECK(throws([] { gorvel::chr::aloneWindow(notSwitched, 0.5); }));
-    CHECK(throws([] { gorvel::chr::aloneWindow(0.1, notSwitched); }));
-    CHECK(throws([] { gorvel::chr::aloneWindow(0.1, 0.0); }));
-  });
-
-  // the all-bits hold of mbdfxtp4_1 at 0.01 ns slews, 249 ps, and its window of 51 ps
-  check::run("per-bit bracket just inside and just outside the window", [] {
-    const double together = 0.249, window = gorvel::chr::aloneWindow(together, 0.510);
-    // a boundary below the all-bits value: bracketed where the window's end fails
-    auto inside = gorvel::chr::bracketBelow(at(together, together - window + 0.0001), at(together - window, together - window + 0.0001));
-    CHECK(inside.has_value());
-    CHECK_NEAR(inside->pass.x, together, 1e-12);
-    CHECK(throws([&] {
-      gorvel::chr::bracketBelow(at(together, together - window - 0.0001), at(together - window, together - window - 0.0001));
-    }));
-    // a boundary above it: the window's far end must pass
-    CHECK(!gorvel::chr::bracketBelow(at(together, together + 0.03), at(together - window, together + 0.03)).has_value());
-    auto points = [&](double boundary) {
-      std::vector<gorvel::chr::SearchPoint> tried = {at(together, boundary), at(together + window, boundary)};
-      for (double x : gorvel::chr::pointsInside({at(together, boundary), at(together + window, boundary), 0}, 6, 0.001))
-        tried.push_back(at(x, boundary));
-      return tried;
-    };
-    auto found = gorvel::chr::bracketOfPoints(points(together + window - 0.0001), "inside");
-    CHECK(found.pass.x > found.fail.x);
-    CHECK_NEAR(found.pass.x, together + window, 1e-12);
-    CHECK(throws([&] { gorvel::chr::bracketOfPoints(points(together + window + 0.0001), "outside"); }));
-    CHECK(throws([&] { gorvel::chr::bracketOfPoints({at(0.1, 0.0), at(0.2, 0.0)}, "all pass"); }));
-    CHECK(throws([&] { gorvel::chr::bracketOfPoints({}, "none"); }));
-    // an unswitched Q is a failing point
-    auto withNan = gorvel::chr::bracketOfPoints({{0.30, notSwitched}, at(0.31, 0.305), at(0.32, 0.305)}, "nan");
-    CHECK_NEAR(withNan.fail.x, 0.30, 1e-12);
-    CHECK_NEAR(withNan.pass.x, 0.31, 1e-12);
-  });
-
-  check::run("points inside a bracket", [] {
-    auto every = gorvel::chr::pointsInside({{0.010, -1}, {0.0135, 1}, 0}, 0, 0.001);
-    CHECK(every.size() == 3);
-    for (size_t k = 0; k < every.size(); ++k) CHECK(every[k] > 0.010 && every[k] < 0.0135);
-    CHECK_NEAR(every[1] - every[0], 0.000875, 1e-12);
-    CHECK(gorvel::chr::pointsInside({{0.010, -1}, {0.011, 1}, 0}, 0, 0.001).empty());
-    auto four = gorvel::chr::pointsInside({{0.05, 1}, {0.0, -1}, 0}, 4, 0.001);
-    CHECK(four.size() == 4);
-    CHECK_NEAR(four.front(), 0.01, 1e-12);
-    CHECK_NEAR(four.back(), 0.04, 1e-12);
-  });
-
-  // the guess of a grid point from the points before it, on the reference's setup of D rising
+  // guesses of a table's points from those found, on the reference's setup of D rising
   check::run("grid guess", [] {
     const double unknown = notSwitched;
-    std::vector<std::vector<double>> found = {{0.1043, -0.0087, -0.0291}, {0.2106, unknown, unknown}, {unknown, unknown, unknown}};
-    CHECK(!gorvel::chr::gridGuess(found, 0, 0).has_value());
-    auto row = gorvel::chr::gridGuess(found, 0, 1);
-    CHECK(row.has_value());
-    CHECK_NEAR(row->value, 0.1043, 1e-12);
-    CHECK_NEAR(row->window, 0.200, 1e-12);
-    auto column = gorvel::chr::gridGuess(found, 2, 0);
-    CHECK(column.has_value());
-    CHECK_NEAR(column->value, 0.2106, 1e-12);
-    CHECK_NEAR(column->window, 0.200, 1e-12);
-    found[2][0] = 0.2829;
-    auto inner = gorvel::chr::gridGuess(found, 1, 1);
-    CHECK(inner.has_value());
-    CHECK_NEAR(inner->value, 0.2106 - 0.0087 - 0.1043, 1e-12);  // 97.6 ps against the 99.0 ps found
-    CHECK_NEAR(inner->window, 0.015, 1e-12);
-    auto first = gorvel::chr::gridGuess(found, 2, 1);
+    const std::vector<double> slews = {0.01, 0.5, 1.5};
+    std::vector<std::vector<double>> found = {{0.104, unknown, unknown}, {unknown, unknown, unknown}, {unknown, unknown, unknown}};
+    CHECK(!gorvel::chr::gridGuess({{unknown}}, {0.01}, 0, 0).has_value());
+    auto one = gorvel::chr::gridGuess(found, slews, 0, 1);
+    CHECK(one.has_value());
+    CHECK_NEAR(one->value, 0.104, 1e-12);
+    CHECK_EQ(one->step, Ps(32));
+    found[0][1] = -0.009;
+    auto line = gorvel::chr::gridGuess(found, slews, 0, 2);
+    CHECK(line.has_value());
+    CHECK_NEAR(line->value, -0.009 + (-0.009 - 0.104) * (1.5 - 0.5) / (0.5 - 0.01), 1e-12);
+    CHECK_EQ(line->step, Ps(16));
+    found[1][0] = 0.211;
+    auto corner = gorvel::chr::gridGuess(found, slews, 1, 1);
+    CHECK(corner.has_value());
+    CHECK_NEAR(corner->value, 0.211 - 0.009 - 0.104, 1e-12);
+    CHECK_EQ(corner->step, Ps(4));
+    // walked from the other end: the corner above and to the right
+    std::vector<std::vector<double>> reversed = {{unknown, unknown, unknown}, {unknown, unknown, 0.077}, {unknown, 0.161, 0.137}};
+    auto back = gorvel::chr::gridGuess(reversed, slews, 1, 1);
+    CHECK(back.has_value());
+    CHECK_NEAR(back->value, 0.161 + 0.077 - 0.137, 1e-12);
+  });
+
+  // a hold from the setup of the same edge and the window of the points before
+  check::run("hold guess", [] {
+    const double unknown = notSwitched;
+    const std::vector<double> slews = {0.01, 0.5, 1.5};
+    std::vector<std::vector<double>> setup = {{0.026, -0.111, -0.231}, {0.127, -0.016, -0.141}, {0.187, 0.038, -0.093}};
+    std::vector<std::vector<double>> hold(3, std::vector<double>(3, unknown));
+    auto first = gorvel::chr::holdGuess(setup, hold, slews, 0, 0);
     CHECK(first.has_value());
-    CHECK_NEAR(first->value, 0.2829, 1e-12);  // (1, 1) is not known, so the one neighbour
-    CHECK_NEAR(first->window, 0.200, 1e-12);
-  });
-
-  // the table takes the later of the all-bits and the per-bit value
-  check::run("later of two, in both orders", [] {
-    CHECK_NEAR(gorvel::chr::laterOf(0.249, 0.289), 0.289, 1e-12);
-    CHECK_NEAR(gorvel::chr::laterOf(0.289, 0.249), 0.289, 1e-12);
-    CHECK_NEAR(gorvel::chr::laterOf(-0.255, -0.266), -0.255, 1e-12);
-    CHECK_NEAR(gorvel::chr::laterOf(-0.266, -0.255), -0.255, 1e-12);
-    CHECK(throws([] { gorvel::chr::laterOf(notSwitched, 0.1); }));
-    CHECK(throws([] { gorvel::chr::laterOf(0.1, notSwitched); }));
-  });
-
-  // the all-bits search stops at the coarse step only where bit 0 was later alone by more
-  // than two coarse steps at the point before
-  check::run("coarse all-bits step, just past its limit", [] {
-    const double coarse = 0.008;
-    CHECK(!gorvel::chr::coarseTogether(std::nullopt, coarse));
-    CHECK(!gorvel::chr::coarseTogether(0.016, coarse));
-    CHECK(gorvel::chr::coarseTogether(0.0161, coarse));
-    CHECK(gorvel::chr::coarseTogether(0.0305, coarse));  // mbdfxtp4_1, hold fall at 0.5 ns slews
-    CHECK(!gorvel::chr::coarseTogether(0.0, coarse));
-    CHECK(!gorvel::chr::coarseTogether(-0.02, coarse));
-    CHECK(!gorvel::chr::coarseTogether(notSwitched, coarse));
-  });
-
-  // the per-bit values stand only where every bit failed at or above its coarse pass end
-  check::run("later alone than the coarse all-bits value", [] {
-    using gorvel::chr::Bracket;
-    const std::vector<double> together = {0.2110, 0.2110};
-    Bracket later{{0.2366, -1}, {0.2376, 1}, 0}, atEnd{{0.2110, -1}, {0.2120, 1}, 0};
-    Bracket stored{{notSwitched, notSwitched}, {0.2110, 1}, 0}, below{{0.2090, -1}, {0.2100, 1}, 0};
-    CHECK(gorvel::chr::laterAlone({later, later}, together));
-    CHECK(gorvel::chr::laterAlone({later, atEnd}, together));
-    CHECK(!gorvel::chr::laterAlone({later, stored}, together));
-    CHECK(!gorvel::chr::laterAlone({stored, later}, together));
-    CHECK(!gorvel::chr::laterAlone({below, later}, together));
-    CHECK(!gorvel::chr::laterAlone({later, below}, together));
-    CHECK(!gorvel::chr::laterAlone({later}, together));
-    CHECK(!gorvel::chr::laterAlone({}, {}));
+    CHECK_NEAR(first->value, -0.026, 1e-12);
+    hold[0][0] = -0.003;
+    auto next = gorvel::chr::holdGuess(setup, hold, slews, 0, 1);
+    CHECK(next.has_value());
+    CHECK_NEAR(next->value, (0.026 - 0.003) + 0.111, 1e-12);  // 134 ps against 135 ps found
+    std::vector<std::vector<double>> noSetup(3, std::vector<double>(3, unknown));
+    CHECK(!gorvel::chr::holdGuess(noSetup, hold, slews, 1, 1).has_value());
   });
 
   return check::finish("char_search");

@@ -30,10 +30,10 @@ module gorvel__dfxtp_1 (CLK, D, Q);
   // for delays, and nearest 0.05 ns on each slew for setup, hold and pulse widths
   specify
     (posedge CLK => (Q +: D)) = (0.346677, 0.456824);  // CLK slew 0.05 ns, load 0.002 pF
-    $setuphold(posedge CLK, posedge D, 0.103837, -0.03375);  // CLK slew 0.01 ns, D slew 0.01 ns
-    $setuphold(posedge CLK, negedge D, 0.088884, -0.018183);
-    $width(posedge CLK, 0.18636);  // CLK slew 0.01 ns
-    $width(negedge CLK, 0.310767);
+    $setuphold(posedge CLK, posedge D, 0.104, -0.033);  // CLK slew 0.01 ns, D slew 0.01 ns
+    $setuphold(posedge CLK, negedge D, 0.089, -0.018);
+    $width(posedge CLK, 0.186);  // CLK slew 0.01 ns
+    $width(negedge CLK, 0.311);
   endspecify
 endmodule
 `endcelldefine

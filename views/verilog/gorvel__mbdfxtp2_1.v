@@ -36,12 +36,12 @@ module gorvel__mbdfxtp2_1 (CLK, D0, D1, Q0, Q1);
   specify
     (posedge CLK => (Q0 +: D0)) = (0.434958, 0.706537);  // CLK slew 0.05 ns, load 0.002 pF
     (posedge CLK => (Q1 +: D1)) = (0.434959, 0.706537);  // CLK slew 0.05 ns, load 0.002 pF
-    $setuphold(posedge CLK, posedge D0, 0.069711, -0.018904);  // CLK slew 0.01 ns, D0 slew 0.01 ns
-    $setuphold(posedge CLK, negedge D0, -0.02159, 0.0956);
-    $setuphold(posedge CLK, posedge D1, 0.069711, -0.018904);  // CLK slew 0.01 ns, D1 slew 0.01 ns
-    $setuphold(posedge CLK, negedge D1, -0.021559, 0.0956);
-    $width(posedge CLK, 0.342441);  // CLK slew 0.01 ns
-    $width(negedge CLK, 0.511052);
+    $setuphold(posedge CLK, posedge D0, 0.069, -0.019);  // CLK slew 0.01 ns, D0 slew 0.01 ns
+    $setuphold(posedge CLK, negedge D0, -0.022, 0.095);
+    $setuphold(posedge CLK, posedge D1, 0.07, -0.019);  // CLK slew 0.01 ns, D1 slew 0.01 ns
+    $setuphold(posedge CLK, negedge D1, -0.021, 0.096);
+    $width(posedge CLK, 0.342);  // CLK slew 0.01 ns
+    $width(negedge CLK, 0.511);
   endspecify
 endmodule
 `endcelldefine

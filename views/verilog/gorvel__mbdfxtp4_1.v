@@ -48,16 +48,16 @@ module gorvel__mbdfxtp4_1 (CLK, D0, D1, D2, D3, Q0, Q1, Q2, Q3);
     (posedge CLK => (Q1 +: D1)) = (0.525188, 1.06668);  // CLK slew 0.05 ns, load 0.002 pF
     (posedge CLK => (Q2 +: D2)) = (0.525252, 1.06673);  // CLK slew 0.05 ns, load 0.002 pF
     (posedge CLK => (Q3 +: D3)) = (0.525188, 1.06668);  // CLK slew 0.05 ns, load 0.002 pF
-    $setuphold(posedge CLK, posedge D0, 0.026856, 0.012012);  // CLK slew 0.01 ns, D0 slew 0.01 ns
-    $setuphold(posedge CLK, negedge D0, -0.254597, 0.277912);
-    $setuphold(posedge CLK, posedge D1, 0.026856, 0.012012);  // CLK slew 0.01 ns, D1 slew 0.01 ns
-    $setuphold(posedge CLK, negedge D1, -0.25446, 0.277912);
-    $setuphold(posedge CLK, posedge D2, 0.026875, 0.012012);  // CLK slew 0.01 ns, D2 slew 0.01 ns
-    $setuphold(posedge CLK, negedge D2, -0.254465, 0.277912);
-    $setuphold(posedge CLK, posedge D3, 0.026855, 0.012012);  // CLK slew 0.01 ns, D3 slew 0.01 ns
-    $setuphold(posedge CLK, negedge D3, -0.254461, 0.277912);
-    $width(posedge CLK, 0.574622);  // CLK slew 0.01 ns
-    $width(negedge CLK, 0.840049);
+    $setuphold(posedge CLK, posedge D0, 0.026, 0.013);  // CLK slew 0.01 ns, D0 slew 0.01 ns
+    $setuphold(posedge CLK, negedge D0, -0.256, 0.279);
+    $setuphold(posedge CLK, posedge D1, 0.026, 0.013);  // CLK slew 0.01 ns, D1 slew 0.01 ns
+    $setuphold(posedge CLK, negedge D1, -0.256, 0.279);
+    $setuphold(posedge CLK, posedge D2, 0.026, 0.013);  // CLK slew 0.01 ns, D2 slew 0.01 ns
+    $setuphold(posedge CLK, negedge D2, -0.256, 0.279);
+    $setuphold(posedge CLK, posedge D3, 0.026, 0.013);  // CLK slew 0.01 ns, D3 slew 0.01 ns
+    $setuphold(posedge CLK, negedge D3, -0.256, 0.279);
+    $width(posedge CLK, 0.575);  // CLK slew 0.01 ns
+    $width(negedge CLK, 0.84);
   endspecify
 endmodule
 `endcelldefine

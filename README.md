@@ -136,18 +136,23 @@ Thresholds are the kit's: delays at 50%, slews from 20% to 80%, and a straight r
 The measurements are made as follows.
 
 - Clock to Q: each Q takes 0, then 1, then 0 on three rising edges of CLK. The D edges fall in the middle of the low phases, with a 0.05 ns slew.
-- Setup and hold: a constraint is the D offset at which the CLK-to-Q delay has grown by 10% over its value with D far from the edge. Q must also end at the new level. A trial is one init edge that stores the old level and one test edge, and a transient holds one trial or several in sequence. For hold and for the pulse widths, D takes the new level halfway through the high phase after the init edge, clear of that edge's own hold. It moved 0.3 ns after the init edge before, and at ss the 4-bit bank's hold is as long, so the init edge stored the new level: the ss library of main fd057b4 gives mbdfxtp4_1 a hold of D rising of 297 ps at 0.01 ns slews, which is the time of that D edge.
-  - With all bits moving, each bit at its own offset, a search takes its bracket from one transient. At the first grid point of a table it holds six trials spread from a sure pass to a sure failure. At each later point it holds three: the far end, which gives the reference delay, and the ends of a window round a guess from the points before it (the neighbours before it in each slew less their shared corner, within 15 ps, or the one neighbour before it, within 200 ps). A window whose far end fails keeps the bracket from there to the far end, and one that passes at both ends sends the point back to the six-trial scan.
-  - Illinois secant steps, one trial a transient, then narrow each bracket to 1 ps. The steps are counted (24 at most), and a search that cannot bracket fails the cell. A hold has no gradual pushout: Q switches on time or not at all, so its steps halve the bracket.
-  - Where bit 0 alone was more than 16 ps later than the bits together at the point of the row before at the same clock slew (in the first row, at the point before), the all-bits search stops at an 8 ps bracket, whose passing end then stands for the all-bits value. The table takes the per-bit values, which are still found to 1 ps, so the all-bits value only bounds them. Should any bit store alone at that passing end, the point is searched again from the start at 1 ps. constraints.csv gives each point's all-bits step.
-  - In a bank, each bit is then searched alone with the other bits still, in at most three transients within a window of 10% of its all-bits value or of its CLK to Q, the larger (design-review findings DR19 and DR20). Bit 0 goes first. Its first transient tries its own far end, which gives its reference delay, its all-bits value and, where the bits were later alone at the last point of the table, probes at an eighth, a quarter and three eighths of the window after that value. A bit that stores at its all-bits value is done. Otherwise the second transient tries the window's far end where nothing passed yet and evenly spaced points, and the third every 1 ps step of the bracket left. The other bits, copies of bit 0 under a renaming, then go together in the same way, and where bit 0 was later alone each tries bit 0's value, 1 and 2 ps before it and 1 ps after it, in place of its all-bits value. A boundary outside the window fails the cell with its name, bit and grid point, and nothing is filled from the all-bits value.
-  - The table takes the later of the all-bits and the per-bit value. build/char/CORNER/CELL/constraints.csv lists both, the per-bit bracket and both reference delays at every grid point.
-- Pulse widths: the same search on CLK's high or low phase, all bits sharing one clock. Each width is searched first storing 1 with every Q at max_capacitance (0.16 pF). Storing 0, and both levels at the lightest table load (0.0005 pF), are each tried at the widest width found so far, in one transient with the far end, and searched only where that fails. The widest is reported. At CLK slews past the first, the narrowest full-swing pulse (its ramps and 1 ps) is tried first in the same way, because it stores in most cells there. A cell that stores at it is held to it.
-- Step control: every transient but the leakage's runs with ngspice's charge tolerance at 1e-16 C and trtol at 1 (option chgtol=1e-16 trtol=1), and a largest step of 1 ns; ngspice puts a breakpoint at every corner of the sources' PWL waveforms, so each edge starts on a small step. ngspice's defaults (1e-14 C, 7) let the step grow past a Q edge once a bound is lifted, and a 10 ps bound everywhere paid for quiet time as for an edge. Test char_point_step compares one point of mbdfxtp2_1 with a run at a 10 ps bound and ngspice's own tolerances.
-- `gorvel_char point` runs CLK to Q at one slew and load and the constraints asked for at one grid point, printing the lines of constraints.csv. Test char_point_alone runs it on mbdfxtp4_1 at tt and 0.01 ns slews, with the per-bit values searched to 1 ps even where they are earlier (`--refine-earlier 1`), and requires the table's value no earlier than the later of each pair.
-- Each session writes phases.csv in its folder: the simulations, simulated time and seconds of each phase.
-
-`make char` during this work (on the tree committed with this text, seven sessions at once on 8 cores, with other jobs on the spare core) took 127 and 128 s for each single flop, 378 and 403 s for mbdfxtp2_1 and 1,037 and 1,137 s for mbdfxtp4_1 at tt and ss (reports/char_time.csv), against the plan's 300 s a 4-bit session. At tt, mbdfxtp4_1 spent 791 s on the constraints (366 transients, 19.9 us simulated) and 202 s on the pulse widths. The same run at 9f5cfd9 took 1,119 and 1,208 s, with 406 constraint transients and 21.1 us. In the 9f5cfd9 session, 623 of the 1,176 constraint and pulse trials were bits alone. A session's time follows its number of trials more than their length: with the edges that a trial does not measure driven at the fastest slew, three grid points of mbdfxtp4_1 at tt took 141 to 158 s against 142 to 152 s (point mode, 4 constraints each), so that change was not kept. scripts/char.sh starts the sessions of the cells named last first, the banks, so that on two cores the two longest run at once.
+- Setup and hold: a constraint is the D offset at which the CLK-to-Q delay has grown by 10% over its value with D far from the edge, its reference. Q must also hold its new level at the end of the test's window. Each value is the least passing offset on a fixed 1 ps grid, so that no search path, grid order or split of points can move it (design-review finding DR25).
+  - A search step is a transient of its own. It starts from the operating point with every D at its old level, stores that level with an init edge and tests the offset at the next rising edge, so every step begins from the same stored state with the same edges before it.
+  - Every CLK phase lasts the clock ramp, three times the slowest CLK to Q of the delay tables at that slew and 1 ns, or, where longer, room for a data edge at the far end of the search. A test edge that follows the init edge too closely sees another CLK to Q. On mbdfxtp4_1 at tt the CLK to Q of Q rising was 498.9 ps with the test edge 3 ns after the init edge and 512.1 ps from 6 ns on. At ss the phases of main 5dd344b (2.05 ns at 0.01 ns slews) moved its setup of D rising at 0.01 ns slews from 57 to 67 ps (a plain ngspice deck of the extracted bank, 2 x 2.05, 2 x 3 and 2 x 5 ns between the edges). A quiet phase costs few time points, so a step's cost is its edges.
+  - The level check stands just before CLK falls after the test edge. A Q that has not crossed, or has not reached 90% of its new level there, counts as disturbed (DR26).
+  - One chain transient at the far end, for each clock slew, gives every bit's reference with all bits switching and each bit's with the others still, for Q rising and falling. The references serve every data slew and both setup and hold.
+  - With all bits moving, every bit is driven at one offset. The search starts at a guess from the points found before and gallops in doubling steps until it crosses the boundary. It then narrows the bracket by Illinois secant steps on the margins, along the line through its two least passes where the failing end did not switch, or by halving. A setup is guessed from three neighbours round a corner (first step 4 ps), from two in a row or column followed on in a line (16 ps), or from one neighbour (32 ps). A hold is guessed from the setup of the same data edge at the same point, since setup plus hold changes slowly over the grid.
+  - In a bank each bit is then tried alone with the other bits still, from its own all-bits bracket, and the table takes the later of the two values (DR19, DR20). Where the bits together are expected later, as for setup, the all-bits value is found to 1 ps and every bit is tried alone at it. A bit that fails there is searched upward alone. Where the bits alone are expected later, as for most holds of a bank, the all-bits bracket need only be narrower than half the expected margin (8 to 32 ps). Bit 0 is then searched upward from its passing end, starting at the margin by which it was later at the point before with the same clock slew, and the other bits try bit 0's value and 1 ps less. A bit that stores alone at its all-bits passing end is not later alone, and the all-bits search then runs on to 1 ps for it. Which of the two is expected later only orders the work; it moves no value.
+  - Bits tried alone at known offsets go one after another in one chain transient, one test edge each. After each test's window, at the CLK fall, a restoring edge takes the tested bit's D to the level that the bit is expected to hold, so that the next edge stores that level again and the bit stands still beside the next test. A bit whose outcome differs from the expected one leaves the tests after it to be run again on their own.
+  - A boundary that cannot be bracketed between the near end (the ramps and 0.5 ns past the edge) and the far end (the ramps and 1.5 ns before it) fails the cell with its name, bit and grid point.
+  - build/char/CORNER/CELL/constraints.csv gives every point's all-bits and per-bit brackets, the table's value, both references and the test edges spent.
+- Pulse widths: the least passing width on the same 1 ps grid, every bit sharing one clock. A width must pass with every Q at max_capacitance (0.16 pF) and at the lightest table load (0.0005 pF), storing 1 and storing 0. The search runs first on the two cases at the lightest load, whose trials cost least, trying them in turn at each width and stopping at the first that fails, which then goes first. The two heavy cases are then tried at the width found, and where one fails, the search goes on upward with all four. At CLK slews past the first, the narrowest full-swing pulse (its ramps and 1 ps) is tried first, because it stores in most cells there, and a cell that stores at it is held to it.
+- Step control: every transient but the leakage's runs with ngspice's charge tolerance at 1e-16 C and trtol at 1 (option chgtol=1e-16 trtol=1), and a largest step of 1 ns; ngspice puts a breakpoint at every corner of the sources' PWL waveforms, so each edge starts on a small step. The trials take their own option, `--trial-step-options`, with the same tolerances. Looser settings were tried on mbdfxtp4_1 at tt in point mode. At 0.01 ns slews trtol 3 and chgtol 3e-16 gave every constraint as the session's settings did, but at 0.5 ns slews trtol 7 moved setup of D rising by 22 ps and trtol 3 by 2 ps, and at 1.5 ns slews trtol 3 moved it by 4 ps, so none was taken. Runs bounded to 1 ps steps at 0.01 ns slews gave setup of D rising 26 ps, setup of D falling -255 ps, hold of D rising 13 ps and hold of D falling 279 ps, against 26, -256, 13 and 279 ps from the session's settings. At a data slew of 1.5 ns and a clock slew of 0.01 ns the bounded run gave a hold of D falling of -256 ps against -254 ps, so at slow slews the session's own settings are good to about 2 ps. Test char_point_step compares one point of mbdfxtp2_1 with a run at a 10 ps bound and ngspice's own tolerances.
+- `gorvel_char point` runs CLK to Q at one slew and load and the constraints asked for at one grid point, printing the lines of constraints.csv, with `--guess PS` to start the all-bits search elsewhere. `gorvel_char chain` runs single bits alone in one chain transient at one grid point, each expected to store or to fail, and prints each bit's CLK to Q, whether it reached its level and its margin. Three tests use them on mbdfxtp4_1 at tt and 0.01 ns slews:
+  - char_point_path searches the hold of D falling from guesses 40 ps below and 40 ps above it, and requires every bit's table value to be exactly equal.
+  - char_point_history tries bit 1 alone at its own hold of D falling and 1 ps short of it, right after a trial of bit 0 that stored and right after one that failed, and requires the same outcome after either.
+  - fault_drop_restoring_edge builds a copy with the deliberate test bug tests/faults/drop_restoring_edge.patch, which drops the restoring edge, and requires char_point_history to fail on bit 1.
+- Each session writes phases.csv in its folder: the simulations, test edges, simulated time, seconds and ngspice's CPU seconds of each phase.
 - Pin capacitance: the charge that the pin's source delivers over its edge, over the swing, at 0.05 ns.
 - Internal energy, from the VPWR supply:
   - CLK: a clock edge that changes no output.
@@ -160,7 +165,35 @@ The measurements are made as follows.
 
 A failed ngspice command, a measure that does not parse, or an unswitched output where one is required fails the cell with its name and the reason. No table point is interpolated or left at zero.
 
+The table below gives each session's CPU time, every session run alone on the 8-core machine of this work with nothing else running, beside main 5dd344b's sessions timed the same way on the same day. The test edges and the simulated time do not depend on the machine. The share is the new session's time over 5dd344b's.
+
+| Session | Corner | 5dd344b (s) | Now (s) | Share | Test edges | Simulated (ns) |
+|---|---|---:|---:|---:|---:|---:|
+| gorvel__mbdfxtp4_1 | tt | 525 | 226 | 43% | 595 | 10,075 |
+| gorvel__mbdfxtp4_1 | ss | 607 | 187 | 31% | 623 | 12,466 |
+| gorvel__mbdfxtp2_1 | tt | 202 | 93 | 46% | 492 | 7,545 |
+| gorvel__mbdfxtp2_1 | ss | 260 | 86 | 33% | 475 | 8,285 |
+| gorvel__dfxtp_1 | tt | 68 | 32 | 47% | 301 | 4,435 |
+| gorvel__dfxtp_1 | ss | 63 | 38 | 60% | 309 | 4,864 |
+| sky130_fd_sc_hd__dfxtp_1 | tt | 62 | 40 | 65% | 293 | 4,149 |
+
+The plan's section 6 holds a 4-bit session to 18% of 5dd344b's on the same machine, 95 s at tt and 109 s at ss here, and the smaller sessions alike, so the budget is not met, and signoff/pending gives each session's figure. The bits alone take about half of the test edges. A setup point of mbdfxtp4_1 takes 8 to 17 test edges, four of them the bits alone at the all-bits value, and a hold point 11 to 22 (constraints.csv). A test edge costs about 0.35 s on this machine, and most of that is the edges themselves: the quiet phases, the init edge and the edges' slews change it by under 5%. `make char` on 8 cores, seven sessions at once, ran its sessions in 218 s, where 5dd344b took 705 s (reports/char_time.csv).
+
+Against the libraries of 5dd344b (`gorvel_libcompare`), every delay, slew, capacitance, energy and leakage entry of the three drawn cells and of the kit's flop is equal at both corners. Constraints and pulse widths now lie on the 1 ps grid. At tt, 15 of the 270 constraint entries of the library and 1 of the kit's 42 differ by more than 1 ps, by at most 1.8 ps. At ss, 39 differ by more than 1 ps, 32 of them in mbdfxtp4_1 at a data slew of 0.01 ns, by up to 10.2 ps. The settled phases account for those: with 5dd344b's 2.05 ns phases, a plain transient of the extracted bank at ss gives 67 ps for its setup of D rising at 0.01 ns slews, and with phases of 3 ns and 5 ns it gives 57 ps, as the new library does. The differences of 1 to 2 ps at slow slews are of the size of the step control's own error there, shown above. kitref's median error of delays and slews against the kit's tables is 5.14% at 5dd344b and now, as signoff reports it on this machine.
+
 `gorvel_char library` writes one Liberty file for each corner: views/lib/gorvel__tt_025C_1v80.lib and views/lib/gorvel__ss_100C_1v80.lib. They use the kit's units and its constraint template order (related pin first). A bank has one ff group for each bit. gorvel_views writes views/verilog/CELL.v from cells/CELL.func. The specify block holds the tt table entries nearest a 0.05 ns slew and a 0.005 pF load. `make libviews` copies the built libraries and models into views/, and signoff's rebuilt check holds them equal to a fresh build.
+
+`gorvel_libcompare OLD.lib NEW.lib` compares two libraries entry by entry. Cells and pins are matched by name, timing groups by related pin, timing type and timing sense, internal_power groups by related pin and `when`, and leakage_power groups by `when`. Every table entry and number is held to the tolerance of its kind, given below. A relative tolerance is taken of the larger magnitude of the two values, so the verdict does not depend on the order of the files. An output's max_transition is the slowest entry of its transition tables, so it is held to the slew tolerance.
+
+| Kind | Tables and attributes | Tolerance (inclusive) |
+|---|---|---|
+| Constraints | rise_constraint, fall_constraint (setup, hold, pulse width) | 1 ps |
+| Delays and slews | cell_rise, cell_fall, rise_transition, fall_transition, an output's max_transition | 0.5% or 0.5 ps, the looser |
+| Capacitances | capacitance, rise_capacitance, fall_capacitance | 1% |
+| Energies | rise_power, fall_power | 1% |
+| Leakage | leakage_power value, cell_leakage_power | 1% |
+
+Every other number, the index points included, must be equal as read, and so must every text attribute. A group, attribute or table shape found in one file only is a difference. Each entry beyond its tolerance is printed on one line with its line in NEW and OLD, its cell, pin, group, table and index values, both values and the difference in ps or %. A summary follows with the worst entry of each kind, ranked by its share of the tolerance, whether within it or not. The command exits with 0 when every entry is within tolerance, 1 when any is beyond, and 2 on wrong arguments or a file that cannot be read, whose file and line are printed on stderr.
 
 The kit's dfxtp_1 goes through the same session at tt on its extracted layout. Its library is build/lib/kitref__tt_025C_1v80.lib, and signoff/kitref.toml holds it to the kit's own tables through signoff's reference check. That run is the characteriser's test against an outside source.
 

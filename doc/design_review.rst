@@ -418,7 +418,9 @@ The findings, their fixes and the tests that cover them are listed below.
        restoring edge. Sessions are not split over processes.
      - Test char_point_path: the hold of D falling of mbdfxtp4_1 at 0.01 ns
        slews from guesses 40 ps below and 40 ps above gives every bit
-       exactly the same value. Test char_point_history: bit 1 alone at its
+       exactly the same value. Test char_point_order: a session of
+       gorvel__dfxtp_1 at tt with every table walked from its last point
+       writes the same library as one walked from its first. Test char_point_history: bit 1 alone at its
        hold and 1 ps short of it has the same outcome right after a trial
        of bit 0 that stored as after one that failed. Test
        fault_drop_restoring_edge: a copy without the restoring edge

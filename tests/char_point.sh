@@ -2,10 +2,10 @@
 # ----------------------------------------------------------------------------
 # char_point.sh  one grid point of gorvel_char on the extracted banks
 # ----------------------------------------------------------------------------
-# usage: char_point.sh CHAR (path|history|step|badstep)
+# usage: char_point.sh CHAR (path|order|history|step|badstep)
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
-[ $# -eq 2 ] || { echo "usage: $0 CHAR (path|history|step|badstep)"; exit 2; }
+[ $# -eq 2 ] || { echo "usage: $0 CHAR (path|order|history|step|badstep)"; exit 2; }
 char=$(realpath -m "$1") part=$2
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
@@ -59,6 +59,28 @@ case $part in
       echo "hold fall D$bit: $below ps from below, $above ps from above"
       [ "$below" = "$above" ] || fail "D$bit: $below ps from below and $above ps from above"
     done
+    ;;
+  # DR25: a whole session of the reference flop at tt with every table walked from its first
+  # point and from its last must write exactly the same library
+  order)
+    cell=gorvel__dfxtp_1
+    extract $cell
+    for walk in first last; do
+      mkdir -p "$work/$walk"
+      reverse=0
+      [ $walk = last ] && reverse=1
+      "$char" session --func cells/$cell.func --netlist "$work/extracted/$cell.spice" --lef views/lef/$cell.lef --corner tt_025C_1v80 \
+        --process tt --vdd 1.8 --temp 25 --work "$work/$walk" --json "$work/$walk.json" --options "rshunt=1e12" \
+        --reverse-grid $reverse > "$work/$walk.out" 2>&1 || { cat "$work/$walk.out"; stop "gorvel_char session from the $walk point"; }
+      cat "$work/$walk.out"
+      "$char" library --lib "$work/$walk.lib" --json "$work/$walk.json" > /dev/null || stop "gorvel_char library from the $walk point"
+    done
+    # the libraries name their own JSON source, and nothing else may differ
+    if ! diff <(grep -v '\.json' "$work/first.lib") <(grep -v '\.json' "$work/last.lib") > "$work/walks.diff"; then
+      head -n 20 "$work/walks.diff"
+      fail "the library differs between the two walks of the grid"
+    fi
+    [ "$(grep -c 'rise_constraint\|fall_constraint' "$work/first.lib")" -gt 0 ] || fail "the library holds no constraint"
     ;;
   # Bit 1 alone at its own hold of D falling, and 1 ps short of it, right after a trial of bit 0
   # that stored and right after one that failed: the same outcome after either. The bit's value
@@ -126,7 +148,9 @@ case $part in
       fail "gorvel_char point ran with chgtol=fine"
     fi
     cat "$work/bad.out"
-    grep -q 'session\.log:[0-9][0-9]*, batch [0-9]' "$work/bad.out" || fail "the refusal names no line of session.log"
+    line=$(sed -n 's/.*session\.log:\([0-9][0-9]*\)).*/\1/p' "$work/bad.out" | head -n 1)
+    [ -n "$line" ] || fail "the refusal names no line of session.log"
+    [ -n "$line" ] && { sed -n "${line}p" "$work/bad/session.log" | grep -q '^Error' || fail "line $line of session.log is not ngspice's error"; }
     grep -q 'chgtol' "$work/bad.out" || fail "the refusal does not name chgtol"
     ;;
   *) stop "no part $part" ;;

@@ -8,6 +8,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <sstream>
@@ -141,7 +142,7 @@ int main(int argc, char **argv) {
       options.pdkRoot = pdk;
       auto started = std::chrono::steady_clock::now();
       auto function = gorvel::readFunc(funcPath);
-      options.netlist = netlist;
+      options.netlist = std::filesystem::absolute(netlist).string();
       options.folder = work;
       options.area = lefArea(lef, function.cell);
       auto result = gorvel::chr::characterise(function, options);
@@ -161,7 +162,7 @@ int main(int argc, char **argv) {
       const char *pdk = std::getenv("PDK_ROOT");
       if (!pdk || !*pdk) throw std::runtime_error("PDK_ROOT is not set");
       options.pdkRoot = pdk;
-      options.netlist = netlist;
+      options.netlist = std::filesystem::absolute(netlist).string();
       options.folder = work;
       options.slews = {clockSlew};
       options.loads = {load};

@@ -6,6 +6,8 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <csignal>
+
 #include <cerrno>
 #include <cmath>
 #include <cstring>
@@ -28,6 +30,9 @@ Session::Session(const std::string &folder, const std::string &deck, unsigned lo
     out << deck;
     if (!out) throw SimulationError("cannot write " + folder + "/session.sp");
   }
+  // ngspice that stops early, on a deck it cannot read, closes its end of the pipe; the write
+  // after that must fail and be read as the end of the session, not end this process
+  std::signal(SIGPIPE, SIG_IGN);
   log_ = std::fopen((folder + "/session.log").c_str(), "w");
   if (!log_) throw SimulationError("cannot write " + folder + "/session.log");
 
@@ -125,15 +130,18 @@ std::map<std::string, double> Session::run(const std::vector<std::string> &comma
     if (line == marker) break;
   }
   std::fflush(log_);
-  return readBatch(lines, marker, wanted, folder_ + "/session.log:" + std::to_string(firstLine) + ", batch " + std::to_string(batch_));
+  return readBatch(lines, marker, wanted, folder_ + "/session.log", firstLine);
 }
 
 std::map<std::string, double> readBatch(const std::vector<std::string> &lines, const std::string &marker,
-                                        const std::vector<std::string> &wanted, const std::string &where) {
+                                        const std::vector<std::string> &wanted, const std::string &where,
+                                        unsigned long firstLine) {
   std::map<std::string, double> values;
   std::vector<std::string> problems;
+  size_t problemAt = 0;
   bool ended = false;
-  for (const auto &line : lines) {
+  for (size_t index = 0; index < lines.size(); ++index) {
+    const std::string &line = lines[index];
     if (line == marker) {
       ended = true;
       break;
@@ -156,11 +164,16 @@ std::map<std::string, double> readBatch(const std::vector<std::string> &lines, c
     bool noVariable = line.find("no such variable") != std::string::npos;
     if (!measureFailed && !noVariable &&
         (startsWith(line, "Error") || line.find("error:") != std::string::npos || line.find("ERROR") != std::string::npos ||
-         line.find("Warning: singular matrix") != std::string::npos || line.find("timestep too small") != std::string::npos))
+         line.find("Warning: singular matrix") != std::string::npos || line.find("timestep too small") != std::string::npos)) {
+      if (problems.empty()) problemAt = index;
       problems.push_back(line);
+    }
   }
   if (!ended) throw SimulationError("the batch has no end marker '" + marker + "' (" + where + ")");
-  if (!problems.empty()) throw SimulationError("ngspice: " + problems.front() + " (" + where + ")");
+  if (!problems.empty()) {
+    std::string at = firstLine > 0 ? where + ":" + std::to_string(firstLine + problemAt) : where;
+    throw SimulationError("ngspice: " + problems.front() + " (" + at + ")");
+  }
   for (const auto &name : wanted)
     if (!values.count(name)) throw SimulationError("no value for " + name + " (" + where + ")");
   return values;

@@ -18,9 +18,11 @@ public:
 };
 
 // Reads one batch of ngspice's output, up to the line `marker`: the @@value lines of the
-// names asked for, and any error that voids the batch. Exposed for tests.
+// names asked for, and any error that voids the batch, named by its line of the log where the
+// batch's first line, `firstLine`, is known. Exposed for tests.
 std::map<std::string, double> readBatch(const std::vector<std::string> &lines, const std::string &marker,
-                                        const std::vector<std::string> &wanted, const std::string &where);
+                                        const std::vector<std::string> &wanted, const std::string &where,
+                                        unsigned long firstLine = 0);
 
 // ngspice -p on a deck in its own folder. The models load once; every batch of
 // commands then ends with an echo marker, and the values asked for are read back.

@@ -81,6 +81,14 @@ int main(int argc, char **argv) {
     auto error = readLines(fixtures + "/bracket_batch.txt");
     error.insert(error.begin() + 3, "Error: unknown parameter (cload)");
     CHECK(throws([&] { gorvel::chr::readBatch(error, "@@done 33", {}, "fixture"); }));
+    // the error is named by its own line of the log
+    std::string message;
+    try {
+      gorvel::chr::readBatch(error, "@@done 33", {}, "session.log", 120);
+    } catch (const std::exception &caught) {
+      message = caught.what();
+    }
+    CHECK(message.find("(session.log:123)") != std::string::npos);
     auto extra = readLines(fixtures + "/bracket_batch.txt");
     for (auto &line : extra)
       if (line.rfind("@@value ct1b0 ", 0) == 0) line += " 4";

@@ -148,8 +148,9 @@ The measurements are made as follows.
   - build/char/CORNER/CELL/constraints.csv gives every point's all-bits and per-bit brackets, the table's value, both references and the test edges spent.
 - Pulse widths: the least passing width on the same 1 ps grid, every bit sharing one clock. A width must pass with every Q at max_capacitance (0.16 pF) and at the lightest table load (0.0005 pF), storing 1 and storing 0. The search runs first on the two cases at the lightest load, whose trials cost least, trying them in turn at each width and stopping at the first that fails, which then goes first. The two heavy cases are then tried at the width found, and where one fails, the search goes on upward with all four. At CLK slews past the first, the narrowest full-swing pulse (its ramps and 1 ps) is tried first, because it stores in most cells there, and a cell that stores at it is held to it.
 - Step control: every transient but the leakage's runs with ngspice's charge tolerance at 1e-16 C and trtol at 1 (option chgtol=1e-16 trtol=1), and a largest step of 1 ns; ngspice puts a breakpoint at every corner of the sources' PWL waveforms, so each edge starts on a small step. The trials take their own option, `--trial-step-options`, with the same tolerances. Looser settings were tried on mbdfxtp4_1 at tt in point mode. At 0.01 ns slews trtol 3 and chgtol 3e-16 gave every constraint as the session's settings did, but at 0.5 ns slews trtol 7 moved setup of D rising by 22 ps and trtol 3 by 2 ps, and at 1.5 ns slews trtol 3 moved it by 4 ps, so none was taken. Runs bounded to 1 ps steps at 0.01 ns slews gave setup of D rising 26 ps, setup of D falling -255 ps, hold of D rising 13 ps and hold of D falling 279 ps, against 26, -256, 13 and 279 ps from the session's settings. At a data slew of 1.5 ns and a clock slew of 0.01 ns the bounded run gave a hold of D falling of -256 ps against -254 ps, so at slow slews the session's own settings are good to about 2 ps. Test char_point_step compares one point of mbdfxtp2_1 with a run at a 10 ps bound and ngspice's own tolerances.
-- `gorvel_char point` runs CLK to Q at one slew and load and the constraints asked for at one grid point, printing the lines of constraints.csv, with `--guess PS` to start the all-bits search elsewhere. `gorvel_char chain` runs single bits alone in one chain transient at one grid point, each expected to store or to fail, and prints each bit's CLK to Q, whether it reached its level and its margin. Three tests use them on mbdfxtp4_1 at tt and 0.01 ns slews:
+- `gorvel_char point` runs CLK to Q at one slew and load and the constraints asked for at one grid point, printing the lines of constraints.csv, with `--guess PS` to start the all-bits search elsewhere. `gorvel_char chain` runs single bits alone in one chain transient at one grid point, each expected to store or to fail, and prints each bit's CLK to Q, whether it reached its level and its margin. These tests use them, on mbdfxtp4_1 at tt and 0.01 ns slews where no cell is named:
   - char_point_path searches the hold of D falling from guesses 40 ps below and 40 ps above it, and requires every bit's table value to be exactly equal.
+  - char_point_order runs a whole session of gorvel__dfxtp_1 at tt twice, with every table walked from its first point and with `--reverse-grid 1` from its last, and requires the two libraries to be the same.
   - char_point_history tries bit 1 alone at its own hold of D falling and 1 ps short of it, right after a trial of bit 0 that stored and right after one that failed, and requires the same outcome after either.
   - fault_drop_restoring_edge builds a copy with the deliberate test bug tests/faults/drop_restoring_edge.patch, which drops the restoring edge, and requires char_point_history to fail on bit 1.
 - Each session writes phases.csv in its folder: the simulations, test edges, simulated time, seconds and ngspice's CPU seconds of each phase.
@@ -165,6 +166,8 @@ The measurements are made as follows.
 
 A failed ngspice command, a measure that does not parse, or an unswitched output where one is required fails the cell with its name and the reason. No table point is interpolated or left at zero.
 
+A step control whose value ngspice refuses fails the session with the line of session.log where ngspice said so (test char_point_badstep). ngspice takes an option name it does not know without a word, so a misspelled name is not caught. scripts/char.sh fails where a session's closing line, with its CPU time, does not read, and names the log of the sessions (test char_script).
+
 The table below gives each session's CPU time, every session run alone on the 8-core machine of this work with nothing else running, beside main 5dd344b's sessions timed the same way on the same day. The test edges and the simulated time do not depend on the machine. The share is the new session's time over 5dd344b's.
 
 | Session | Corner | 5dd344b (s) | Now (s) | Share | Test edges | Simulated (ns) |
@@ -179,7 +182,7 @@ The table below gives each session's CPU time, every session run alone on the 8-
 
 The plan's section 6 holds a 4-bit session to 18% of 5dd344b's on the same machine, 95 s at tt and 109 s at ss here, and the smaller sessions alike, so the budget is not met, and signoff/pending gives each session's figure. The bits alone take about half of the test edges. A setup point of mbdfxtp4_1 takes 8 to 17 test edges, four of them the bits alone at the all-bits value, and a hold point 11 to 22 (constraints.csv). A test edge costs about 0.35 s on this machine, and most of that is the edges themselves: the quiet phases, the init edge and the edges' slews change it by under 5%. `make char` on 8 cores, seven sessions at once, ran its sessions in 218 s, where 5dd344b took 705 s (reports/char_time.csv).
 
-Against the libraries of 5dd344b (`gorvel_libcompare`), every delay, slew, capacitance, energy and leakage entry of the three drawn cells and of the kit's flop is equal at both corners. Constraints and pulse widths now lie on the 1 ps grid. At tt, 15 of the 270 constraint entries of the library and 1 of the kit's 42 differ by more than 1 ps, by at most 1.8 ps. At ss, 39 differ by more than 1 ps, 32 of them in mbdfxtp4_1 at a data slew of 0.01 ns, by up to 10.2 ps. The settled phases account for those: with 5dd344b's 2.05 ns phases, a plain transient of the extracted bank at ss gives 67 ps for its setup of D rising at 0.01 ns slews, and with phases of 3 ns and 5 ns it gives 57 ps, as the new library does. The differences of 1 to 2 ps at slow slews are of the size of the step control's own error there, shown above. kitref's median error of delays and slews against the kit's tables is 5.14% at 5dd344b and now, as signoff reports it on this machine.
+Against the libraries of 5dd344b (`gorvel_libcompare`), every delay, slew, capacitance, energy and leakage entry of the three drawn cells and of the kit's flop is equal at both corners. Constraints and pulse widths now lie on the 1 ps grid. At tt, 15 of the 270 constraint entries of the library and 1 of the kit's 42 differ by more than 1 ps, by at most 1.8 ps. At ss, 39 differ by more than 1 ps, 33 of them in mbdfxtp4_1 at a data slew of 0.01 ns, by up to 10.2 ps. The settled phases account for those: with 5dd344b's 2.05 ns phases, a plain transient of the extracted bank at ss gives 67 ps for its setup of D rising at 0.01 ns slews, and with phases of 3 ns and 5 ns it gives 57 ps, as the new library does. The differences of 1 to 2 ps at slow slews are of the size of the step control's own error there, shown above. kitref's median error of delays and slews against the kit's tables is 5.14% at 5dd344b and now, as signoff reports it on this machine.
 
 `gorvel_char library` writes one Liberty file for each corner: views/lib/gorvel__tt_025C_1v80.lib and views/lib/gorvel__ss_100C_1v80.lib. They use the kit's units and its constraint template order (related pin first). A bank has one ff group for each bit. gorvel_views writes views/verilog/CELL.v from cells/CELL.func. The specify block holds the tt table entries nearest a 0.05 ns slew and a 0.005 pF load. `make libviews` copies the built libraries and models into views/, and signoff's rebuilt check holds them equal to a fresh build.
 

@@ -25,7 +25,7 @@ Two commands do everything on a fresh machine:
 
 The tools needed are CMake, a C++17 compiler (through ccache where the machine has it), the Boost Graph Library headers, Python 3.11 (for a venv that holds the pinned z3-solver wheel, whose z3++.h and libz3.so the build links), Magic with the sky130A PDK under $PDK_ROOT, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (its sky130hd platform), ngspice, Icarus Verilog, Yosys and OpenSTA, tclsh with tcllib, and `signoff`. .ci/run installs the Debian packages and runs `make check`.
 
-At 2d18860, .ci/run on a clean clone with an empty HOME, pinned to two cores (taskset -c 0,1), took 3,440 s against the specification's 60 minutes: packages 6 s, tools 141 s, layouts 44 s, unit tests 548 s, access recount 39 s, tour 101 s, characterisation 1,878 s (the 4-bit sessions 1,191 and 1,242 s side by side) and signoff about 650 s, of which the faults check took 280 s. The same stages vary by about 10% between runs on this machine.
+At 7f59583, .ci/run on a clean clone with an empty HOME, pinned to two cores (taskset -c 0,1), took 1,467 s against the specification's 60 minutes: packages 3 s, tools 78 s, layouts 26 s, unit tests 516 s, access recount 22 s, the tour block's flow 58 s, the characterisation sessions 350 s and signoff about 370 s, of which the faults check took 176 s. The unit tests' longest were the max-load bench (272 s), the capture bench (132 s) and the slave-loop fault (117 s). At 2d18860 the same run had taken 3,440 s on another machine, where main 5dd344b's 4-bit session took about 1,100 s against 525 s on this one.
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -180,7 +180,7 @@ The table below gives each session's CPU time, every session run alone on the 8-
 | gorvel__dfxtp_1 | ss | 63 | 38 | 60% | 309 | 4,864 |
 | sky130_fd_sc_hd__dfxtp_1 | tt | 62 | 40 | 65% | 293 | 4,149 |
 
-The plan's section 6 holds a 4-bit session to 18% of 5dd344b's on the same machine, 95 s at tt and 109 s at ss here, and the smaller sessions alike, so the budget is not met, and signoff/pending gives each session's figure. The bits alone take about half of the test edges. A setup point of mbdfxtp4_1 takes 8 to 17 test edges, four of them the bits alone at the all-bits value, and a hold point 11 to 22 (constraints.csv). A test edge costs about 0.35 s on this machine, and most of that is the edges themselves: the quiet phases, the init edge and the edges' slews change it by under 5%. `make char` on 8 cores, seven sessions at once, ran its sessions in 218 s, where 5dd344b took 705 s (reports/char_time.csv).
+The plan's section 6 holds a 4-bit session to 18% of 5dd344b's on the same machine, 95 s at tt and 109 s at ss here, and the smaller sessions alike, so the budget is not met, and signoff/pending gives each session's figure. A setup point of mbdfxtp4_1 takes 8 to 17 test edges, four of them the bits alone at the all-bits value, and a hold point 11 to 22 (constraints.csv). A test edge costs about 0.35 s on this machine, and most of that is the edges themselves: the quiet phases, the init edge and the edges' slews change it by under 5%. `make char` on 8 cores, seven sessions at once, ran its sessions in 218 s, where 5dd344b took 705 s (reports/char_time.csv).
 
 Against the libraries of 5dd344b (`gorvel_libcompare`), every delay, slew, capacitance, energy and leakage entry of the three drawn cells and of the kit's flop is equal at both corners. Constraints and pulse widths now lie on the 1 ps grid. At tt, 15 of the 270 constraint entries of the library and 1 of the kit's 42 differ by more than 1 ps, by at most 1.8 ps. At ss, 39 differ by more than 1 ps, 33 of them in mbdfxtp4_1 at a data slew of 0.01 ns, by up to 10.2 ps. The settled phases account for those: with 5dd344b's 2.05 ns phases, a plain transient of the extracted bank at ss gives 67 ps for its setup of D rising at 0.01 ns slews, and with phases of 3 ns and 5 ns it gives 57 ps, as the new library does. The differences of 1 to 2 ps at slow slews are of the size of the step control's own error there, shown above. kitref's median error of delays and slews against the kit's tables is 5.14% at 5dd344b and now, as signoff reports it on this machine.
 

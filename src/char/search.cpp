@@ -57,6 +57,7 @@ bool GridSearch::done() const { return fail_ && pass_ && pass_->offset - fail_->
 
 Ps GridSearch::next() const {
   if (done()) throw std::logic_error("GridSearch: already done");
+  if (taken_ >= limit) throw std::runtime_error("no 1 ps bracket after " + std::to_string(limit) + " trials");
   if (last_ == 0 && inside(guess_)) return guess_;
   if (!fail_) {
     if (pass_->offset <= low_) throw std::runtime_error("passes at every offset down to " + shown(low_));
@@ -106,6 +107,7 @@ std::optional<Ps> GridSearch::passZero() const {
 }
 
 void GridSearch::take(Ps offset, double margin) {
+  ++taken_;
   const int outcome = passes(margin) ? 1 : -1;
   // a step that crossed the boundary ends the gallop, and one in the same direction doubles
   const bool onwards = last_ == outcome;

@@ -34,9 +34,12 @@ struct Tried {
 // Illinois secant steps on the margins. Where the failing end has no margin (Q never switched),
 // the line through the two least passes found is followed to its zero instead, as a pushout
 // bends down to its cliff, and where that cannot be drawn the bracket is halved. Every offset it
-// proposes lies strictly inside what is already known.
+// proposes lies strictly inside what is already known, and a search that has taken `limit`
+// trials without ending throws.
 class GridSearch {
 public:
+  static constexpr unsigned limit = 40;
+
   GridSearch(Ps low, Ps high, Ps guess, Ps step);
 
   // a failing or passing offset known before the search, such as the far end, where every
@@ -61,6 +64,7 @@ private:
   int last_ = 0;          // the last trial: 1 passed, -1 failed, 0 none yet
   int kept_ = 0;          // steps running that kept the failing end (positive) or the passing end
   Ps downStep_, upStep_;  // the next gallop below a pass and above a fail
+  unsigned taken_ = 0;
 };
 
 // Several bits driven at one common offset in each trial. Each bit keeps its own search, and

@@ -180,6 +180,26 @@ int main(int argc, char **argv) {
     CHECK(throws([&] { open.value(); }));
   });
 
+  // A fail far below zero against passes barely above it holds the secant by the passing end,
+  // one ps a step, longer than the count allows; a plain cliff over a wide range ends well inside.
+  check::run("trial count, just at and past the limit", [] {
+    GridSearch search(-1000, 1000, 999, 1);
+    unsigned trials = 0;
+    auto lopsided = [](Ps x) { return x >= 0 ? 1e-6 : -1e12; };
+    bool stopped = false;
+    try {
+      finish(search, lopsided, trials);
+    } catch (const std::runtime_error &) {
+      stopped = true;
+    }
+    CHECK(stopped);
+    CHECK_EQ(trials, GridSearch::limit);
+    GridSearch wide(-100000, 100000, 0, 1);
+    unsigned fits = 0;
+    CHECK_EQ(finish(wide, cliff(-99999.5), fits), Ps(-99999));
+    CHECK(fits < GridSearch::limit);
+  });
+
   // an offset known before the search bounds it, and one against it is refused
   check::run("assumed ends", [] {
     GridSearch search(-100, 100, 50, 4);

@@ -144,7 +144,7 @@ The measurements are made as follows.
   - With all bits moving, every bit is driven at one offset. The search starts at a guess from the points found before and gallops in doubling steps until it crosses the boundary. It then narrows the bracket by Illinois secant steps on the margins, along the line through its two least passes where the failing end did not switch, or by halving. A setup is guessed from three neighbours round a corner (first step 4 ps), from two in a row or column followed on in a line (16 ps), or from one neighbour (32 ps). A hold is guessed from the setup of the same data edge at the same point, since setup plus hold changes slowly over the grid.
   - In a bank each bit is then tried alone with the other bits still, from its own all-bits bracket, and the table takes the later of the two values (DR19, DR20). Where the bits together are expected later, as for setup, the all-bits value is found to 1 ps and every bit is tried alone at it. A bit that fails there is searched upward alone. Where the bits alone are expected later, as for most holds of a bank, the all-bits bracket need only be narrower than half the expected margin (8 to 32 ps). Bit 0 is then searched upward from its passing end, starting at the margin by which it was later at the point before with the same clock slew, and the other bits try bit 0's value and 1 ps less. A bit that stores alone at its all-bits passing end is not later alone, and the all-bits search then runs on to 1 ps for it. Which of the two is expected later only orders the work; it moves no value.
   - Bits tried alone at known offsets go one after another in one chain transient, one test edge each. After each test's window, at the CLK fall, a restoring edge takes the tested bit's D to the level that the bit is expected to hold, so that the next edge stores that level again and the bit stands still beside the next test. A bit whose outcome differs from the expected one leaves the tests after it to be run again on their own.
-  - A boundary that cannot be bracketed between the near end (the ramps and 0.5 ns past the edge) and the far end (the ramps and 1.5 ns before it) fails the cell with its name, bit and grid point.
+  - A boundary that cannot be bracketed between the near end (the ramps and 0.5 ns past the edge) and the far end (the ramps and 1.5 ns before it) fails the cell with its name, bit and grid point, and so does a search that has not ended after 40 trials.
   - build/char/CORNER/CELL/constraints.csv gives every point's all-bits and per-bit brackets, the table's value, both references and the test edges spent.
 - Pulse widths: the least passing width on the same 1 ps grid, every bit sharing one clock. A width must pass with every Q at max_capacitance (0.16 pF) and at the lightest table load (0.0005 pF), storing 1 and storing 0. The search runs first on the two cases at the lightest load, whose trials cost least, trying them in turn at each width and stopping at the first that fails, which then goes first. The two heavy cases are then tried at the width found, and where one fails, the search goes on upward with all four. At CLK slews past the first, the narrowest full-swing pulse (its ramps and 1 ps) is tried first, because it stores in most cells there, and a cell that stores at it is held to it.
 - Step control: every transient but the leakage's runs with ngspice's charge tolerance at 1e-16 C and trtol at 1 (option chgtol=1e-16 trtol=1), and a largest step of 1 ns; ngspice puts a breakpoint at every corner of the sources' PWL waveforms, so each edge starts on a small step. The trials take their own option, `--trial-step-options`, with the same tolerances. Looser settings were tried on mbdfxtp4_1 at tt in point mode. At 0.01 ns slews trtol 3 and chgtol 3e-16 gave every constraint as the session's settings did, but at 0.5 ns slews trtol 7 moved setup of D rising by 22 ps and trtol 3 by 2 ps, and at 1.5 ns slews trtol 3 moved it by 4 ps, so none was taken. Runs bounded to 1 ps steps at 0.01 ns slews gave setup of D rising 26 ps, setup of D falling -255 ps, hold of D rising 13 ps and hold of D falling 279 ps, against 26, -256, 13 and 279 ps from the session's settings. At a data slew of 1.5 ns and a clock slew of 0.01 ns the bounded run gave a hold of D falling of -256 ps against -254 ps, so at slow slews the session's own settings are good to about 2 ps. Test char_point_step compares one point of mbdfxtp2_1 with a run at a 10 ps bound and ngspice's own tolerances.

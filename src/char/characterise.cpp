@@ -133,6 +133,10 @@ private:
                                    const std::string &what);
   References references(double clockSlew, double load, bool alone);
   std::vector<double> margins(const TestResult &result, const std::vector<double> &reference) const;
+  void watch(const std::string &name, size_t b, double at, bool qRises, double from, double check,
+             std::vector<std::string> &measures, std::vector<std::string> &optional) const;
+  TestResult outcome(const std::map<std::string, double> &values, const std::string &prefix, bool qRises) const;
+  CellResult pointDelays();
 
   // constraints
   ConstraintPoint constraintAt(bool setup, bool rise, double dataSlew, double clockSlew, std::optional<GridGuess> guess,
@@ -504,6 +508,30 @@ Shape Bench::shapeFor(double dataSlew, double clockSlew, double load) const {
   return shape;
 }
 
+// The measures of one bit at one test edge, named NAME after their kind: its CLK to Q from the
+// edge at `at`, Q's first crossing after `from`, and its level at `check`. Either may be
+// missing, as where Q never switched.
+void Bench::watch(const std::string &name, size_t b, double at, bool qRises, double from, double check,
+                  std::vector<std::string> &measures, std::vector<std::string> &optional) const {
+  measures.push_back(delayMeasure("c" + name, at, bits_[b].q, qRises, from));
+  measures.push_back(finalMeasure("f" + name, bits_[b].q, check));
+  optional.push_back("c" + name);
+  optional.push_back("f" + name);
+}
+
+// the result of one test edge, every bit's measures named PREFIX and the bit's index; a bit
+// with no level there was not watched, or its Q did not reach the level
+TestResult Bench::outcome(const std::map<std::string, double> &values, const std::string &prefix, bool qRises) const {
+  TestResult result{std::vector<double>(bits_.size(), nan), std::vector<bool>(bits_.size(), false)};
+  for (size_t b = 0; b < bits_.size(); ++b) {
+    auto delay = values.find("c" + prefix + std::to_string(b)), level = values.find("f" + prefix + std::to_string(b));
+    if (level == values.end()) continue;
+    result.reached[b] = holdsLevel(level->second, qRises, vdd_);
+    if (delay != values.end()) result.delay[b] = delay->second * 1e9;
+  }
+  return result;
+}
+
 // A chain: the operating point with every D at the first test's old level, an init edge that
 // stores that level in every bit, then one test edge a period for each test. Each bit that
 // moves in a test must hold the test's old level from the edge before; setup moves its D to the
@@ -551,11 +579,8 @@ std::vector<TestResult> Bench::runChain(Kind kind, const Shape &shape, double lo
         if (test.expectStore && !last) data.edge(after, dataSlew);
       }
       stored[b] = test.expectStore ? qRises : old;
-      std::string name = std::to_string(k) + "b" + std::to_string(b);
-      measures.push_back(delayMeasure("c" + name, at, bits_[b].q, qRises, at - shape.rampClock / 2));
-      measures.push_back(finalMeasure("f" + name, bits_[b].q, at + shape.check()));
-      optional.push_back("c" + name);
-      optional.push_back("f" + name);
+      watch(std::to_string(k) + "b" + std::to_string(b), b, at, qRises, at - shape.rampClock / 2, at + shape.check(), measures,
+            optional);
     }
   }
 
@@ -568,16 +593,7 @@ std::vector<TestResult> Bench::runChain(Kind kind, const Shape &shape, double lo
   tests_ += tests.size();
   std::vector<TestResult> results;
   for (size_t k = 1; k <= tests.size(); ++k) {
-    const bool qRises = qRisesFor(kind, tests[k - 1].dataRise);
-    TestResult result{std::vector<double>(bits, nan), std::vector<bool>(bits, false)};
-    for (size_t b = 0; b < bits; ++b) {
-      std::string name = std::to_string(k) + "b" + std::to_string(b);
-      auto delay = values.find("c" + name), level = values.find("f" + name);
-      if (level == values.end()) continue;
-      result.reached[b] = holdsLevel(level->second, qRises, vdd_);
-      if (delay != values.end()) result.delay[b] = delay->second * 1e9;
-    }
-    results.push_back(result);
+    results.push_back(outcome(values, std::to_string(k) + "b", qRisesFor(kind, tests[k - 1].dataRise)));
   }
   return results;
 }
@@ -914,13 +930,19 @@ void Bench::constraints(CellResult &result) {
 
 // One grid point, for tests and probes: CLK to Q of every bit at the first slew and load, then
 // each constraint asked for at one data and clock slew, as constraints.csv gives them.
-std::vector<std::string> Bench::point(const std::vector<std::pair<bool, bool>> &asked, double dataSlew, double clockSlew,
-                                      std::optional<Ps> guess) {
+// the input pins and the delay table of one grid point, which the trials' phases need
+CellResult Bench::pointDelays() {
   CellResult result;
   for (const auto &bit : bits_) result.bits.push_back({bit.d, bit.q, bit.state, {}, {}, {}, {}});
   inputPins(result);
   delayTables(result);
   for (const auto &bit : result.bits) delays_.push_back(bit.clkToQ);
+  return result;
+}
+
+std::vector<std::string> Bench::point(const std::vector<std::pair<bool, bool>> &asked, double dataSlew, double clockSlew,
+                                      std::optional<Ps> guess) {
+  CellResult result = pointDelays();
   std::vector<std::string> lines;
   char line[200];
   for (const auto &bit : result.bits) {
@@ -945,11 +967,7 @@ std::vector<std::string> Bench::point(const std::vector<std::pair<bool, bool>> &
 // Steps of single bits in one chain, for tests of the chain's independence from what stored
 // before.
 std::vector<std::string> Bench::chain(bool setup, bool rise, double dataSlew, double clockSlew, const std::vector<ChainStep> &steps) {
-  CellResult result;
-  for (const auto &bit : bits_) result.bits.push_back({bit.d, bit.q, bit.state, {}, {}, {}, {}});
-  inputPins(result);
-  delayTables(result);
-  for (const auto &bit : result.bits) delays_.push_back(bit.clkToQ);
+  pointDelays();
   trialControl(true);
   const Kind kind = setup ? Kind::setup : Kind::hold;
   const double load = constraintLoad();
@@ -1009,11 +1027,7 @@ TestResult Bench::runPulse(Kind kind, bool store, double slew, double load, doub
     Wave &data = waves[bits_[b].d];
     data.high = !store;
     data.edge(prepare, 0.05);
-    std::string name = "p" + std::to_string(b);
-    measures.push_back(delayMeasure("c" + name, test, bits_[b].q, store, test - shape.rampClock / 2));
-    measures.push_back(finalMeasure("f" + name, bits_[b].q, check));
-    optional.push_back("c" + name);
-    optional.push_back("f" + name);
+    watch("p" + std::to_string(b), b, test, store, test - shape.rampClock / 2, check, measures, optional);
   }
   std::map<std::string, double> values;
   try {
@@ -1022,13 +1036,7 @@ TestResult Bench::runPulse(Kind kind, bool store, double slew, double load, doub
     throw std::logic_error(function_.cell + ": " + what + ": " + error.what());
   }
   ++tests_;
-  TestResult result{std::vector<double>(bits, nan), std::vector<bool>(bits, false)};
-  for (size_t b = 0; b < bits; ++b) {
-    auto delay = values.find("cp" + std::to_string(b)), level = values.find("fp" + std::to_string(b));
-    if (level != values.end()) result.reached[b] = holdsLevel(level->second, store, vdd_);
-    if (delay != values.end()) result.delay[b] = delay->second * 1e9;
-  }
-  return result;
+  return outcome(values, "p", store);
 }
 
 // Each width is found with every Q at max_capacitance and at the lightest load, because a

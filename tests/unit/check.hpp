@@ -5,6 +5,7 @@
 
 #include <cmath>
 #include <exception>
+#include <fstream>
 #include <functional>
 #include <iostream>
 #include <sstream>
@@ -12,6 +13,14 @@
 #include <vector>
 
 namespace check {
+
+// the whole text of a case file, empty where it cannot be read
+inline std::string fileText(const std::string &path) {
+  std::ifstream in(path);
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
 
 struct Miss {
   std::string name;

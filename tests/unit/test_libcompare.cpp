@@ -23,12 +23,6 @@ std::string casesFolder;
 
 std::string casePath(const std::string &name) { return casesFolder + "/libcompare/" + name; }
 
-std::string textOf(const std::string &path) {
-  std::ifstream in(path);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
 
 // line of the first MARK, or 0 when it is not there
 int lineOf(const std::string &text, const std::string &mark) {
@@ -79,7 +73,7 @@ struct Moved {
 };
 
 void checkMoved(const Moved &moved) {
-  std::string baseText = textOf(casePath("base.lib")), movedText = textOf(casePath(moved.file));
+  std::string baseText = check::fileText(casePath("base.lib")), movedText = check::fileText(casePath(moved.file));
   int baseLine = lineOf(baseText, moved.baseMark), movedLine = lineOf(movedText, moved.movedMark);
   CHECK(baseLine > 0);
   CHECK(movedLine > 0);
@@ -186,7 +180,7 @@ void sameLibrary() {
 
 // "within" holds at each limit, and the relative limits take the larger magnitude
 void limits() {
-  const std::string base = textOf(casePath("base.lib"));
+  const std::string base = check::fileText(casePath("base.lib"));
   auto one = [&](const std::string &mark, const std::string &from, const std::string &to, CompareKind kind,
                  bool within) {
     for (bool baseFirst : {true, false}) {
@@ -224,7 +218,7 @@ void limits() {
 
 // what must match exactly, and what one file lacks
 void exactAndMissing() {
-  const std::string base = textOf(casePath("base.lib"));
+  const std::string base = check::fileText(casePath("base.lib"));
   auto one = [&](const std::string &moved, CompareKind kind, const std::string &where, const std::string &note,
                  int oldLine, int newLine) {
     auto comparison = compared(base, moved);
@@ -272,7 +266,7 @@ void exactAndMissing() {
 
 // the kit's one-value tables on the built-in template "scalar"
 void scalarTables() {
-  const std::string base = textOf(casePath("base.lib"));
+  const std::string base = check::fileText(casePath("base.lib"));
   const std::string table =
       "rise_power (\"energy_2\") {\n          index_1 (\"0.01, 1.5\");\n          values (\"0.0194, 0.0188\");";
   std::string scalar = edited(base, table, table, "rise_power (\"scalar\") {\n          values (\"0.0194\");");
@@ -294,8 +288,8 @@ void scalarTables() {
 // ----------------------------------------------------------------------------
 void reportLines() {
   std::string basePath = casePath("base.lib"), movedPath = casePath("setup_1p1ps.lib");
-  int baseLine = lineOf(textOf(basePath), "\"0.0700, 0.1369\"");
-  int movedLine = lineOf(textOf(movedPath), "\"0.0711, 0.1369\"");
+  int baseLine = lineOf(check::fileText(basePath), "\"0.0700, 0.1369\"");
+  int movedLine = lineOf(check::fileText(movedPath), "\"0.0711, 0.1369\"");
   std::string place =
       movedPath + ":" + std::to_string(movedLine) + " (" + basePath + ":" + std::to_string(baseLine) + ")";
   auto report = gorvel::comparisonReport(comparedFiles("base.lib", "setup_1p1ps.lib"));
@@ -333,13 +327,13 @@ void refusals() {
   CHECK_ERROR(gorvel::readLiberty(missing), missing, 0, "cannot open");
 
   std::string garbled = casePath("garbled.lib");
-  int after = lineOf(textOf(garbled), "timing_type : \"hold_rising\"") + 1;
+  int after = lineOf(check::fileText(garbled), "timing_type : \"hold_rising\"") + 1;
   CHECK(after > 1);
   CHECK_ERROR(gorvel::readLiberty(garbled), garbled, after, "expected ';'");
 
   // a table is read only when it is compared, in either position
   std::string table = casePath("garbled_table.lib");
-  int row = lineOf(textOf(table), "0.9871x");
+  int row = lineOf(check::fileText(table), "0.9871x");
   CHECK(row > 0);
   CHECK_ERROR(comparedFiles("base.lib", "garbled_table.lib"), table, row, "'0.9871x', which is not a number");
   CHECK_ERROR(comparedFiles("garbled_table.lib", "base.lib"), table, row, "'0.9871x', which is not a number");

@@ -31,12 +31,6 @@ const std::string bankSource = "build/pex/gorvel__mbdfxtp2_1.spice";
 
 std::string bankCase() { return casesFolder + "/char/mbdfxtp2_tt.json"; }
 
-std::string readText(const std::string &path) {
-  std::ifstream input(path);
-  std::ostringstream text;
-  text << input.rdbuf();
-  return text.str();
-}
 
 void writeText(const std::string &path, const std::string &text) {
   std::ofstream(path) << text;
@@ -69,7 +63,7 @@ void checkRefused(const std::function<void()> &read, const std::vector<std::stri
 
 // a copy of the bank's file with one piece of text replaced, written under `name`
 std::string edited(const std::string &name, const std::string &from, const std::string &to) {
-  std::string text = readText(bankCase());
+  std::string text = check::fileText(bankCase());
   auto at = text.find(from);
   CHECK(at != std::string::npos);
   if (at != std::string::npos) text.replace(at, from.size(), to);
@@ -194,11 +188,11 @@ void roundTrip() {
     gorvel::chr::writeCellResult(path, result);
     auto back = gorvel::chr::readCellResult(path);
     CHECK(same(result, back));
-    CHECK(contains(readText(path), "\"generator\": \"gorvel_char\""));
+    CHECK(contains(check::fileText(path), "\"generator\": \"gorvel_char\""));
     CHECK(!std::filesystem::exists(path + ".partial." + std::to_string(::getpid())));
 
     gorvel::chr::writeCellResult(path + ".again", back);
-    CHECK_EQ(readText(path + ".again"), readText(path));
+    CHECK_EQ(check::fileText(path + ".again"), check::fileText(path));
   });
 }
 

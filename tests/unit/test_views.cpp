@@ -23,12 +23,6 @@ std::string casesFolder;
 std::string casePath(const std::string &name) { return casesFolder + "/views/" + name; }
 std::string cellsPath(const std::string &name) { return casesFolder + "/../../cells/" + name; }
 
-std::string textOf(const std::string &path) {
-  std::ifstream in(path);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
 
 // The reason is matched as a substring, so that rewording the rest of a message does not fail a case.
 void checkLibertyError(const std::function<void()> &read, int line, const std::string &reason, const char *source,
@@ -225,7 +219,7 @@ void bankVerilog() {
 
 // each copy of the case file carries one fault
 void bankRefusals() {
-  const std::string text = textOf(casePath("gorvel__mbdfxtp2_1.lib"));
+  const std::string text = check::fileText(casePath("gorvel__mbdfxtp2_1.lib"));
   auto function = gorvel::readFunc(cellsPath("gorvel__mbdfxtp2_1.func"));
   auto pick = [&](const std::string &spoiled) {
     gorvel::pickSpecifyPoints(gorvel::parseLiberty(spoiled, "spoiled.lib"), function);

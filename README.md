@@ -159,7 +159,7 @@ The measurements are made as follows.
   - CLK: a clock edge that changes no output.
   - D: an edge while CLK is high.
   - Q: the extra energy of a clock edge that switches Q, with the load's C VDD2 taken out on a rising Q, shared out over the bits.
-- Leakage: a DC operating point for each level of CLK and of the D pins (all D pins at one level), with the power taken from every source, the inputs included. A transient with the trapezoidal rule is no use here, because junction charge still flows at some nA after microseconds, far above the leakage.
+- Leakage: a DC operating point for each level of CLK and of the D pins (all D pins at one level), with the power taken from every source, the inputs included. A transient with the trapezoidal rule is no use here, because junction charge still flows at some nA after microseconds, far above the leakage. gorvel_char runs with signoff's rshunt=1e12, whose 1 Tohm shunt to ground on every node adds more than the cell's own leakage (on gorvel__dfxtp_1 at tt, CLK low and D high, 283.9 pW with it and 76.5 pW without, design-review finding DR8). Every leakage figure in the Liberty is therefore an upper bound and is not comparable with the kit's.
   - Where every Q settles at a rail, that state is reported, and its `when` condition names the Q levels found.
   - A holding latch can settle on its metastable point instead, and Q stands outside every loop, so it cannot pull the latch off. Each level is then written by a clock edge and held, at the same input levels, through 10 s of gear integration in steps of up to 0.1 s. The last point is the static state, and both levels are reported. Gear's large steps carry no capacitor current, where the trapezoidal rule would keep ringing. On gorvel__dfxtp_1 at tt, with CLK low and D high, the DC operating point and such a transient gave the same 0.284 nW.
   - A written level that does not hold fails the cell.
